@@ -1,0 +1,140 @@
+# =============================================================================
+# touchstone.py  Strict reader of Touchstone 1 two-port files
+# =============================================================================
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
+FORMATS = ("ri", "ma", "db")
+PARAMETERS = ("s", "y", "z", "h", "g")
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+NON_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
+RELATIVE_TOLERANCE = 1e-6
+
+
+class TouchstoneError(ValueError):
+    pass
+
+
+@dataclass
+class TwoPort:
+    freq: np.ndarray
+    s: np.ndarray
+    z0: float
+
+
+def read_s2p(path, fmin=None, fmax=None):
+    """Read a two-port S-parameter file; fmin and fmax (Hz) are the span it must cover."""
+    try:
+        with open(path, encoding="utf-8") as stream:
+            text = stream.read()
+    except UnicodeDecodeError as error:
+        raise TouchstoneError(f"{path}: not a text file ({error})") from None
+
+    options = None
+    rows = []
+    lines = text.split("\n")
+    for number, raw in enumerate(lines, start=1):
+        line = raw.split("!", 1)[0].strip()
+        if not line:
+            continue
+        where = f"{path}:{number}"
+        if line.startswith("#"):
+            if options is not None:
+                raise TouchstoneError(f"{where}: second option line")
+            options = parse_options(line, where)
+            continue
+        if options is None:
+            raise TouchstoneError(f"{where}: data before the option line")
+        if number == len(lines):
+            raise TouchstoneError(f"{where}: last row has no line end, the file looks truncated")
+        rows.append(parse_row(line, where))
+
+    if options is None:
+        raise TouchstoneError(f"{path}: no option line ('# <unit> S <RI|MA|DB> R <z0>')")
+    if not rows:
+        raise TouchstoneError(f"{path}: no data rows")
+
+    unit, form, z0 = options
+    data = np.array(rows)
+    freq = data[:, 0] * UNITS[unit]
+    check_frequencies(path, freq, fmin, fmax)
+
+    pairs = data[:, 1:].reshape(-1, 4, 2)
+    values = to_complex(pairs[:, :, 0], pairs[:, :, 1], form)
+
+    # Touchstone 1 two-port order is S11 S21 S12 S22
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0] = values[:, 0]
+    s[:, 1, 0] = values[:, 1]
+    s[:, 0, 1] = values[:, 2]
+    s[:, 1, 1] = values[:, 3]
+    return TwoPort(freq=freq, s=s, z0=z0)
+
+
+def parse_options(line, where):
+    unit, parameter, form, z0 = "ghz", "s", "ma", 50.0
+    tokens = line[1:].lower().split()
+    index = 0
+    while index < len(tokens):
+        token = tokens[index]
+        if token in UNITS:
+            unit = token
+        elif token in PARAMETERS:
+            parameter = token
+        elif token in FORMATS:
+            form = token
+        elif token == "r":
+            index += 1
+            if index == len(tokens) or not NUMBER.fullmatch(tokens[index]):
+                raise TouchstoneError(f"{where}: option R needs a number")
+            z0 = float(tokens[index])
+        else:
+            raise TouchstoneError(f"{where}: unknown option '{token}'")
+        index += 1
+
+    if parameter != "s":
+        raise TouchstoneError(f"{where}: parameter {parameter.upper()} given, only S is read")
+    if not z0 > 0:
+        raise TouchstoneError(f"{where}: reference impedance must be positive")
+    return unit, form, z0
+
+
+def parse_row(line, where):
+    tokens = line.split()
+    if len(tokens) != 9:
+        raise TouchstoneError(f"{where}: {len(tokens)} values in a row, a two-port row has 9")
+    values = []
+    for token in tokens:
+        if NON_FINITE.fullmatch(token):
+            raise TouchstoneError(f"{where}: non-finite value '{token}'")
+        if not NUMBER.fullmatch(token):
+            raise TouchstoneError(f"{where}: '{token}' is not a number")
+        value = float(token)
+        if not np.isfinite(value):
+            raise TouchstoneError(f"{where}: non-finite value '{token}'")
+        values.append(value)
+    return values
+
+
+def check_frequencies(path, freq, fmin, fmax):
+    if np.any(np.diff(freq) <= 0):
+        bad = int(np.argmax(np.diff(freq) <= 0)) + 1
+        raise TouchstoneError(f"{path}: frequency does not increase at data row {bad + 1}")
+    if fmin is not None and freq[0] > fmin * (1 + RELATIVE_TOLERANCE):
+        raise TouchstoneError(f"{path}: starts at {freq[0]:.6g} Hz, above {fmin:.6g} Hz")
+    if fmax is not None and freq[-1] < fmax * (1 - RELATIVE_TOLERANCE):
+        raise TouchstoneError(f"{path}: ends at {freq[-1]:.6g} Hz, below {fmax:.6g} Hz")
+
+
+def to_complex(first, second, form):
+    if form == "ri":
+        return first + 1j * second
+    if form == "ma":
+        magnitude = first
+    else:
+        magnitude = 10 ** (first / 20)
+    return magnitude * np.exp(1j * np.deg2rad(second))
