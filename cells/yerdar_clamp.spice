@@ -1,0 +1,91 @@
+*==============================================================================
+* yerdar_clamp.spice  Collector clamp with replica follower
+*==============================================================================
+
+.subckt yerdar_clamp VDD VC FEED ENB VSS ic=6m
+
+*------------------------------------------------------------------------------
+* Sizes
+*------------------------------------------------------------------------------
+* Follower and replica use the same finger, 100 against 1, so that the replica
+* fed with ic/100 has the follower's current density (20 uA/um at 27 C).
+.param finger = {ic*0.05/100}
+.param wfol   = {100*finger}
+.param wpmos  = {ic*2e-3}
+.param wsink  = {ic*1e-3}
+.param wcas   = {ic*8e-3}
+.param rshunt = {1.05e3/ic}
+
+*------------------------------------------------------------------------------
+* Divider
+*------------------------------------------------------------------------------
+* M at 0.355 VDD, cascode tap T at 0.50 VDD, 5.5 kohm in all.
+XRTOP   VDD   T     VSS   rppd  w=2u  l=21.01u
+XRMID   T     M     VSS   rppd  w=2u  l=5.90u
+XRBOT   M     VSS   VSS   rppd  w=2u  l=14.84u
+
+*------------------------------------------------------------------------------
+* Feed cascode and leak
+*------------------------------------------------------------------------------
+XMCAS   P     T     FEED  VSS   sg13_hv_nmos  w={wcas}  l=0.45u
++       as={wcas*0.3u}  ad={wcas*0.3u}  ps={2*wcas + 0.6u}  pd={2*wcas + 0.6u}
+
+* About 2 uA keeps the cascode conducting when the copy is off, so FEED
+* cannot float above 1.2 V.
+XRLEAK  FEED  VSS   VSS   rppd  w=0.5u  l=984u
+
+*------------------------------------------------------------------------------
+* PMOS mirror
+*------------------------------------------------------------------------------
+XMPDIO  P     P     VDD   VDD   sg13_hv_pmos  w={wpmos}  l=1u
++       as={wpmos*0.3u}  ad={wpmos*0.3u}  ps={2*wpmos + 0.6u}  pd={2*wpmos + 0.6u}
+XMPREP  G     P     VDD   VDD   sg13_hv_pmos  w={wpmos}  l=1u
++       as={wpmos*0.3u}  ad={wpmos*0.3u}  ps={2*wpmos + 0.6u}  pd={2*wpmos + 0.6u}
+XMPSNK  N     P     VDD   VDD   sg13_hv_pmos  w={wpmos}  l=1u
++       as={wpmos*0.3u}  ad={wpmos*0.3u}  ps={2*wpmos + 0.6u}  pd={2*wpmos + 0.6u}
+
+*------------------------------------------------------------------------------
+* Matched sink out of M
+*------------------------------------------------------------------------------
+XMNDIO  N     N     VSS   VSS   sg13_hv_nmos  w={wsink}  l=1u
++       as={wsink*0.3u}  ad={wsink*0.3u}  ps={2*wsink + 0.6u}  pd={2*wsink + 0.6u}
+XMNSNK  M     N     VSS   VSS   sg13_hv_nmos  w={wsink}  l=1u
++       as={wsink*0.3u}  ad={wsink*0.3u}  ps={2*wsink + 0.6u}  pd={2*wsink + 0.6u}
+
+*------------------------------------------------------------------------------
+* Replica and follower
+*------------------------------------------------------------------------------
+XMREP   G     G     M     VSS   sg13_hv_nmos  w={finger}  l=0.45u
++       as={finger*0.3u}  ad={finger*0.3u}  ps={2*finger + 0.6u}  pd={2*finger + 0.6u}
+XMFOL   VDD   G     VC    VSS   sg13_hv_nmos  w={wfol}  l=0.45u  ng=100
++       as={wfol*0.3u}  ad={wfol*0.3u}  ps={2*wfol + 60u}  pd={2*wfol + 60u}
+
+* The leak's 2 uA is mirrored into G as well. Without a path around the
+* replica it would hold G a Vgs above M with the bias absent, and the follower,
+* left with only its bleeder, would lift VC above M. This resistor takes that
+* current with G less than 0.4 V above M, and about a tenth of the feed in
+* operation.
+XRSHUNT G     M     VSS   rppd  w=0.5u  l={(rshunt - 140)*0.512u/260}
+
+*------------------------------------------------------------------------------
+* Enable switch and bleeder
+*------------------------------------------------------------------------------
+XMOFF   G     ENB   M     VSS   sg13_hv_nmos  w=10u  l=0.45u
++       as=3p  ad=3p  ps=20.6u  pd=20.6u
+XRBLEED VC    VSS   VSS   rppd  w=1u  l=30.87u
+
+*------------------------------------------------------------------------------
+* Decoupling
+*------------------------------------------------------------------------------
+XCGATE  G     VSS         cap_cmim  w=36u    l=36u
+
+* Takes the gate MIM's charge when ENB closes the switch. Without it M jumps
+* by 0.5 V and the collector by up to 25 mV for a few ns.
+XCM     M     VSS         cap_cmim  w=36u    l=36u
+XCRF    VC    VSS         cap_cmim  w=25.8u  l=25.8u
+
+* 12 ohm is near sqrt(L/C) for the choke on the 1 pF RF MIM.
+XRDAMP  VC    DAMP  VSS   rsil  w=4u  l=5.6u
+XCBULK  DAMP  VSS         cap_cmim  w=73u    l=73u
+
+.ends yerdar_clamp
