@@ -21,8 +21,9 @@ all: test
 budget:
 	@mkdir -p build/budget
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/yerdar.toml device --corner $$corner > build/budget/$$corner.log || exit 1; \
-	  $(PYTHON) -m yerdar.budget_figures build/budget/$$corner.log > build/budget/$$corner.txt || exit 1; \
+	  signoff sim signoff/yerdar.toml device --corner $$corner || exit 1; \
+	  run=build/signoff/yerdar.sim.device/spec/device/$$corner; \
+	  grep -hE '^[a-z_0-9]+ = ' $$run/run.log $$run/post.log > build/budget/$$corner.txt || exit 1; \
 	done
 	$(PYTHON) -m yerdar.budget $(foreach corner,$(CORNERS),build/budget/$(corner).txt)
 

@@ -1,0 +1,151 @@
+..
+   ============================================================================
+   design_review.rst  Faults found in the Yerdar plan and their cover
+   ============================================================================
+
+Design review
+=============
+
+The plan was reviewed three times before any circuit existed, each time by reviewers who had only the requirements and the plan and who worked concrete cases through it by hand from the kit's model cards. Every case below was fixed in the plan, and no requirement was eased. The last column names the bench or run that shows the fix, and the project's row where there is one. A case whose cover is not built yet says so, and stands in ``signoff/pending`` until it is.
+
+1. First round
+--------------
+
+The first round worked ordinary operation, limits and mode changes, and the budgets. Its cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - A replica inside the divider string gives VC = k (VDD - Vgs). With the high-voltage NMOS Vgs of 1.0 to 1.3 V, a k that keeps Vcb at 0 V at cold and 3.0 V puts VC at 1.41 V at 3.6 V and 125 C.
+     - blocks vce_dc or the cold headroom
+     - The divider holds node M at k VDD with a low impedance, and the replica sits between M and the follower's gate with its own feed, so VC = k VDD + (Vgs_r - Vgs_f).
+     - vce bench at every corner (row vce_dc), which also sweeps VDD from 3.0 to 3.6 V and prints m_error_v and vcb_min_v
+   * - DR2
+     - The window left out the choke's 25 mV drop and Q2's Vbe at cold, which narrows k to 0.346 to 0.353 or empties it.
+     - costs margin
+     - Q2 has eight emitters, and the window counts the choke drop, so k lies between 0.346 and 0.358.
+     - vce bench at cold, vcb_min_v over the VDD sweep
+   * - DR3
+     - With no HBT current (bias absent or late, EN switching) the follower carries only its bleeder and VC rises by 0.12 to 0.17 V, past 1.4 V of Vce at 3.6 V. A ramp with ideal bias from t = 0 never shows it.
+     - blocks vce_ramp
+     - The replica's feed is a copy of the reference current (see DR14), and the ramp bench also runs the bias arriving late and EN toggled.
+     - ramp bench at every corner (row vce_ramp)
+   * - DR4
+     - The linearity budget held stage 1's compression point fixed at -40 C although IB1 is PTAT, and took stage 2's point without the output network's loss, giving -17.0 to -17.4 dBm at fast.
+     - blocks ip1db at fast
+     - Both points scale with the bias, stage 2's is referred through the gain to C2, Ic1 is 6 mA and Ic2 14 mA, and the gain at fast is held at or below 15 dB.
+     - make budget; compression bench at every corner (row ip1db)
+   * - DR5
+     - The slow-corner noise lines scaled F - 1 by temperature alone. The wcs card also lowers fT by about a fifth, which takes the cascade to 6.7 to 7.7 dB.
+     - blocks nf at slow
+     - make budget takes NFmin, associated gain, Zopt and fT from a one-transistor run at each corner, the input network is one line and one stub, and the noise match is centred on the slow corner.
+     - device bench in make budget; noise bench at every corner (row nf)
+   * - DR6
+     - With a grounded emitter, Q1's input (about 6 to 13 - j20 ohm) and its noise optimum (about 68 + j46 ohm) are far apart, so an S11 match gives 5.5 to 6.7 dB for stage 1 at slow.
+     - blocks nf at slow
+     - A lumped emitter coil Le1 of 20 to 25 pH in the match cell, through core port E1, lifts Re(Zin) to Re(Zopt).
+     - noise and sparam benches at every corner with one match (rows nf and s11)
+   * - DR7
+     - The base drop Ib Rb moves the mirror ratio with beta, so Ic moves by -16 to -29 % at slow and +7 to +24 % at fast.
+     - costs margin on s21, nf and stability
+     - The reference carries N Rb between its collector and base, so both base drops are equal.
+     - idle bench at every corner, ic1_ma and ic2_ma against N IB
+   * - DR8
+     - A damping resistor in series with each decoupling MIM returns the choke's RF current through it and cuts the choke's Q from 15 to about 5, costing 1.2 to 2.3 dB of S21 at slow.
+     - blocks s21 at slow
+     - An undamped RF MIM of about 1 pF at each choke's cold end, with a separate damped bulk branch in parallel.
+     - sparam bench at slow (row s21) and at fast from 0.1 GHz (rows k and mu)
+   * - DR9
+     - A clamp fault that shorts the replica puts the gate at the bare divider, so VC falls and vce_dc can never fail.
+     - the fault would not be caught
+     - The planted fault leaves the replica's gate-drain connection open, so its feed pulls the gate up and VC rises by about a volt.
+     - the clamp fault of the sign-off configuration, which must fail vce_dc
+   * - DR10
+     - The model fault sat where no block run sees it, so the model's own S21 did not move.
+     - a required fault is missing
+     - The model fault gives mirror 2's reference four times its emitters, in a block whose runs feed the model.
+     - not built yet: covered when the model lands (pending model_fault)
+
+2. Second round
+---------------
+
+The second round read the plan and the specification and found four cases, three of which changed the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR11
+     - K and mu at the ports cannot see a loop that is decoupled from both ports, such as a follower ringing with its choke at VC2 or the interstage between C1 and B2, so every row passes while the LNA oscillates.
+     - every row passes on an oscillating design
+     - The loops bench measures the real part of each clamp's output impedance from 0.1 to 150 GHz, and kicks VC1, VC2, C1 and B2 in a transient with steps of at most 0.2 ps.
+     - loops bench at every corner (rows zout and kick of the project's configuration)
+   * - DR12
+     - Loss resistors sized at 76.5 GHz and used from 0.1 GHz give a 30 fF stub a Q of 3.9 at 20 GHz, which hides a negative output conductance and flatters mu.
+     - flatters K and mu
+     - The match cell's loss resistors follow the analysis frequency up to 76.5 GHz in the sparam bench, so every Q is 15 below 76.5 GHz and higher above. The noise and compression benches size them at 76.5 GHz in a form that makes noise.
+     - sparam bench at every corner (rows k and mu); tests/test_losslaw.py (Q of 15 at 20 and 76.5 GHz, noise in .noise)
+   * - DR13
+     - All locked rows sat in one configuration of kind models with no way for the extracted core to reach its benches, so a schematic S21 could pass a row that the extracted core misses.
+     - extracted rows judged on the schematic
+     - Once drawn, the core's layout key goes into the models configuration, an analog configuration holds the core's DRC and LVS, and a schematic configuration keeps ip1db on schematic transistors.
+     - not built yet: covered when the layout lands (pending core_layout, core_configuration, schematic_configuration)
+   * - DR14
+     - A budgeted unloaded rise does not fit the window (1.37 to 1.42 V at 3.6 V), and a feed derived from the reference needed a port the clamp did not have.
+     - blocks vce_ramp
+     - The replica's feed is a copy of the reference current, brought from the mirror to the clamp through port FEED, with a high-voltage NMOS cascode that keeps the copying HBT under 1.4 V.
+     - vce bench with bias absent and EN low; ramp bench with bias late and EN toggled
+
+3. Third round
+--------------
+
+One reviewer with no part in the revision read the revised plan and worked it by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR15
+     - With the copy off, FEED floats up until the cascode's subthreshold current meets picoampere leakage, which puts the copy's Vce at 1.6 to 1.8 V.
+     - blocks vce_dc and vce_ramp
+     - An rppd leak of a few microamperes from FEED to VSS keeps the cascode conducting.
+     - vce bench with bias absent, every npn13G2 including the copies
+   * - DR16
+     - A one-emitter copy shares the reference's Vbe and carries a whole emitter's current, which puts IDD at 25 to 39 mA and skews the mirror through its base current.
+     - blocks idd and Q2's bias
+     - The copy has an rppd in its emitter that brings it to about 1/100 of the stage current, and a base resistor of its own.
+     - idle bench at every corner (row idd at tt; ic1_ma and ic2_ma)
+   * - DR17
+     - The replica's feed enters M, and 0.35 mA in a 1.07 kOhm divider lifts M by 0.29 to 0.50 V, which empties the window.
+     - blocks vce_dc or the cold headroom
+     - The PMOS mirror's second output sinks the same current out of M through an NMOS mirror, so the divider carries no net feed current.
+     - vce bench, m_error_v over the VDD sweep at every corner
+   * - DR18
+     - The loops transient with losses sized at 76.5 GHz damps a 20 GHz loop with a Q of 3.9, and the clamp-alone check loses its wire loads once the core is drawn.
+     - stability shown on an oscillating design
+     - The loops transient sizes the losses at 1 GHz, and the clamp-alone run keeps the clamp's estimated wire loads in the bench.
+     - loops bench at every corner
+   * - DR19
+     - On EN low the mirrors stop within 0.2 ns while the follower's gate is held on its MIM, so VC rises by 0.10 to 0.19 V for a few nanoseconds and Vce peaks at 1.37 to 1.43 V.
+     - blocks vce_ramp
+     - ENB closes a high-voltage NMOS switch from the gate to M at once, and the mirrors' EN pull-down acts behind an RC delay.
+     - ramp bench with EN toggled at 3.6 V at every corner
+
+The third round also worked through, and found holding, the biased copy's Vce (about 1.2 V at 3.6 V), the headroom of the PMOS mirror, cascode and copy at cold and 3.0 V, the VDD ramp with bias present, the clamp fault with bias on, and the loss law in .sp and .noise.
