@@ -5,29 +5,15 @@
 import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from yerdar.compression import dbm_available, dbm_delivered, fundamental, p1db
+from yerdar.post import PostError, run_folder
 
 F0_HZ      = 76.5e9
 MIN_FILES  = 4
 HEADER     = ["time", "v(src)", "v(rfout)"]
-
-
-class PostError(Exception):
-    pass
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise PostError(f"{folder} is not a folder")
-    return folder
 
 
 def frequency():

@@ -2,31 +2,16 @@
 # device_post.py  Noise parameters of both stages' transistors
 # =============================================================================
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from yerdar.noiseparams import fit_noise_parameters
+from yerdar.post import PostError, run_folder
 
 HEADER     = ["stage", "zs_re", "zs_im", "nf_db"]
 STAGES     = (1, 2)
 MIN_POINTS = 4
-
-
-class PostError(Exception):
-    pass
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise PostError(f"{folder} is not a folder")
-    return folder
 
 
 def read_points(path):

@@ -2,13 +2,12 @@
 # sparam_post.py  S21, match and stability figures from S-parameter runs
 # =============================================================================
 
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
+from yerdar.post import PostError, run_folder
 from yerdar.stability import mu, mu_prime, rollett_k
 from yerdar.touchstone import read_s2p
 
@@ -19,20 +18,6 @@ BAND_HIGH_HZ  = 77e9
 MID_HZ        = 76.5e9
 BAND_POINTS   = 3
 TOLERANCE     = 1e-6
-
-
-class PostError(Exception):
-    pass
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise PostError("SIGNOFF_DIR is not set")
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise PostError(f"{folder} is not a folder")
-    return folder
 
 
 def band_files(folder):
