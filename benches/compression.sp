@@ -1,0 +1,75 @@
+Yerdar LNA compression
+*==============================================================================
+* compression.sp  Transient power sweep at 76.5 GHz
+*==============================================================================
+
+.include ../cells/yerdar_mirror.spice
+.include ../cells/yerdar_clamp.spice
+.include ../cells/yerdar_match.spice
+.include ../cells/yerdar_core.spice
+.include ../cells/yerdar_lna.spice
+
+.option method=gear reltol=1e-4
+
+*------------------------------------------------------------------------------
+* LNA and bias
+*------------------------------------------------------------------------------
+xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna  fq=76.5e9
+
+vdd    vdd   0      {vdd}
+ven    en    vdd    0
+ib1    0     ib1    {1.5m*ptat}
+ib2    0     ib2    {1.75m*ptat}
+
+*------------------------------------------------------------------------------
+* Source and load
+*------------------------------------------------------------------------------
+vsrc   src   0      dc 0  sin(0 10m 76.5G)
+rsrc   src   rfin   50
+rload  rfout 0      50
+
+* run number, read back to tell a finished run from a failed one
+vmark  mark  0      0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* 400 ps of start-up, then eight whole periods. linearize puts the samples
+* back on the 64-per-period grid, because the solver adds time points where
+* the output clips and an uneven grid skews the harmonic fit.
+let period   = 1/76.5e9
+let settle   = 400e-12
+let step     = period/64
+let stop     = settle + 8*period
+let power    = -35
+let index    = 0
+let mark     = -1
+
+* A failed run leaves the previous plot current, which holds an older mark.
+* Its file then gets a line that the post script refuses.
+while power le 0
+  let amplitude = sqrt(8*50*1e-3*10^(power/10))
+  alter @vsrc[sin] = [ 0 $&amplitude 76.5e9 ]
+  alter vmark = $&index
+  tran $&step $&stop $&settle $&step
+  let mark = v(mark)[0]
+  if index lt 10
+    set name = compression_0{$&index}.dat
+  else
+    set name = compression_{$&index}.dat
+  end
+  if mark eq index
+    linearize v(src) v(rfout)
+    wrdata $name v(src) v(rfout)
+  else
+    echo "run $&index failed" > $name
+  end
+  let power = power + 2.5
+  let index = index + 1
+end
+.endc
+
+.end

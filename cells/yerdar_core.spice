@@ -1,0 +1,61 @@
+*==============================================================================
+* yerdar_core.spice  Two-stage npn13G2 core with bias and clamps
+*==============================================================================
+
+.subckt yerdar_core RFI E1 C1 VC1 I2 C2 RFO VC2 VDD VSS IB1 IB2 EN
+
+*------------------------------------------------------------------------------
+* RF transistors
+*------------------------------------------------------------------------------
+xq1      c1    b1    e1    vss   npn13G2  Nx=4
+xq2      c2    b2    vss   vss   npn13G2  Nx=8
+
+*------------------------------------------------------------------------------
+* Bias and collector clamps
+*------------------------------------------------------------------------------
+* re follows Le1's loss resistor (0.801 ohm at 25 pH), which also acts in DC
+xmirror1 ib1   b1    feed1 enb   vss   yerdar_mirror  n=4  rb=2k  ie=1.5m   re=0.801
+xmirror2 ib2   b2    feed2 enb   vss   yerdar_mirror  n=8  rb=2k  ie=1.75m  re=0
+xclamp1  vdd   vc1   feed1 enb   vss   yerdar_clamp   ic=6m
+xclamp2  vdd   vc2   feed2 enb   vss   yerdar_clamp   ic=14m
+
+*------------------------------------------------------------------------------
+* Coupling and decoupling MIMs
+*------------------------------------------------------------------------------
+* Cin and Cout are 400 fF (5.2 ohm at 76.5 GHz). Cis is 550 fF and is part of
+* the interstage match, with choke 1 as the shunt element.
+xcin     rfi   b1    cap_cmim  w=16.33u  l=16.33u
+xcis     i2    b2    cap_cmim  w=19.15u  l=19.15u
+xcout    c2    rfo   cap_cmim  w=16.33u  l=16.33u
+xcdd     vdd   vss   cap_cmim  w=40u     l=40u
+
+*------------------------------------------------------------------------------
+* Loading resistors
+*------------------------------------------------------------------------------
+* 1.27 kOhm across choke 1 lowers the interstage Q. It holds K above 1.2 at
+* the fast corner near 55 GHz, where the gain peaks. Both ends sit at the
+* clamp's level, so it carries only the choke's drop.
+xrload1  c1    vc1   vss   rppd  w=1u  l=4.67u
+
+* 2 kOhm from RFO to ground costs 0.03 dB in band. Below 1 GHz the output
+* port otherwise sees only reactances, and mu falls to 1.0006.
+xrret    rfo   vss   vss   rppd  w=1u  l=7.51u
+
+*------------------------------------------------------------------------------
+* Enable inverter
+*------------------------------------------------------------------------------
+xpen     enb   en    vdd   vdd   sg13_hv_pmos  w=1u    l=0.45u
++        as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+xnen     enb   en    vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u
++        as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+cwire_b1 b1    vss   5f
+cwire_e1 e1    vss   3f
+cwire_c1 c1    vss   5f
+cwire_b2 b2    vss   5f
+cwire_c2 c2    vss   5f
+
+.ends yerdar_core

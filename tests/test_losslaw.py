@@ -1,0 +1,146 @@
+# =============================================================================
+# test_losslaw.py  Q of the match cell's lumped elements in ngspice
+# =============================================================================
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MATCH = ROOT / "cells" / "yerdar_match.spice"
+
+BOLTZMANN = 1.380649e-23
+TEMP_K = 300.15
+Q_TARGET = 15
+F_CAP = 76.5e9
+FREQUENCIES = {"20g": 20e9, "76g": 76.5e9, "120g": 120e9}
+
+# Port order: RFIN RFI E1 C1 VC1 I2 C2 VC2 RFO RFOUT VSS. A port named "0" is
+# grounded and a port named "open" is left unconnected. Each probed node then
+# sees one element alone.
+TERMINATIONS = {
+    "shunt": ["open", "rfi", "e1", "c1", "0", "open", "c2", "0", "open", "rfout", "0"],
+    "series": ["rfin", "0", "e1", "0", "vc1", "i2", "c2", "0", "rfo", "0", "0"],
+}
+ELEMENTS = {
+    "input_stub": ("shunt", "rfi", "c"),
+    "emitter_coil": ("shunt", "e1", "l"),
+    "choke1": ("shunt", "c1", "l"),
+    "choke2": ("shunt", "c2", "l"),
+    "output_stub": ("shunt", "rfout", "c"),
+    "input_line": ("series", "rfin", "l"),
+    "interstage_coil": ("series", "i2", "l"),
+    "output_line": ("series", "rfo", "l"),
+}
+SIZINGS = {"hz": 0, "fixed": 76.5e9}
+
+LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
+
+
+def deck():
+    lines = ["Yerdar match cell loss law", f".include {MATCH}", ""]
+    for sizing, fq in SIZINGS.items():
+        for termination, ports in TERMINATIONS.items():
+            instance = f"{termination}_{sizing}"
+            nodes = []
+            for index, port in enumerate(ports):
+                if port == "open":
+                    nodes.append(f"open{index}_{instance}")
+                elif port == "0":
+                    nodes.append("0")
+                else:
+                    nodes.append(f"{port}_{instance}")
+            lines.append(f"x{instance} {' '.join(nodes)} yerdar_match fq={fq:g}")
+
+    # one 1 A probe into every isolated element
+    for sizing in SIZINGS:
+        for element, (termination, port, _) in ELEMENTS.items():
+            probe = f"{port}_{termination}_{sizing}"
+            lines.append(f"i{element}_{sizing} 0 {probe} dc 0 ac 1")
+
+    # impedance of each element at each frequency
+    controls = [".control", "set num_threads=1"]
+    for label, frequency in FREQUENCIES.items():
+        controls.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for sizing in SIZINGS:
+            for element, (termination, port, _) in ELEMENTS.items():
+                probe = f"{port}_{termination}_{sizing}"
+                name = f"{element}_{sizing}_{label}"
+                controls += [f"let re_{name} = real(v({probe}))",
+                             f"let im_{name} = imag(v({probe}))",
+                             f'echo "re_{name} = $&re_{name}"',
+                             f'echo "im_{name} = $&im_{name}"']
+
+    # output noise at each probe with the losses sized at 76.5 GHz
+    for element, (termination, port, _) in ELEMENTS.items():
+        probe = f"{port}_{termination}_fixed"
+        name = f"noise_{element}"
+        controls += [f"noise v({probe}) i{element}_fixed lin 1 76.5e9 76.5e9",
+                     f"let {name} = onoise_spectrum",
+                     f'echo "{name} = $&{name}"']
+    controls += [".endc", ".end"]
+    return "\n".join(lines + [""] + controls) + "\n"
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    assert MATCH.is_file(), f"{MATCH} is missing"
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    folder = tmp_path_factory.mktemp("losslaw")
+    (folder / "losslaw.sp").write_text(deck())
+    result = subprocess.run(["ngspice", "-b", "losslaw.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "Error" not in result.stdout + result.stderr, result.stdout + result.stderr
+
+    values = {}
+    for line in result.stdout.splitlines():
+        match = LINE.fullmatch(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def quality(figures, element, sizing, label):
+    name = f"{element}_{sizing}_{label}"
+    assert f"re_{name}" in figures and f"im_{name}" in figures, f"{name} was not printed"
+    resistance, reactance = figures[f"re_{name}"], figures[f"im_{name}"]
+    kind = ELEMENTS[element][2]
+    assert resistance > 0
+    assert reactance > 0 if kind == "l" else reactance < 0, f"{name} has the wrong sign"
+    # the shunt C's loss gives Z = 1 / (j w C + G), so |X| / R = w C / G again
+    return abs(reactance) / resistance
+
+
+# fq = 0, loss follows the analysis frequency up to 76.5 GHz
+@pytest.mark.parametrize("element", ELEMENTS)
+@pytest.mark.parametrize("label", ["20g", "76g"])
+def test_q_follows_frequency(figures, element, label):
+    assert quality(figures, element, "hz", label) == pytest.approx(Q_TARGET, rel=0.01)
+
+
+@pytest.mark.parametrize("element", ELEMENTS)
+def test_q_rises_above_cap(figures, element):
+    q = quality(figures, element, "hz", "120g")
+    assert q > Q_TARGET * 1.2
+    assert q == pytest.approx(Q_TARGET * 120e9 / F_CAP, rel=0.01)
+
+
+# fq = 76.5 GHz, fixed loss resistors
+@pytest.mark.parametrize("element", ELEMENTS)
+def test_q_fixed_at_76g(figures, element):
+    assert quality(figures, element, "fixed", "76g") == pytest.approx(Q_TARGET, rel=0.01)
+    assert quality(figures, element, "fixed", "20g") != pytest.approx(Q_TARGET, rel=0.2)
+
+
+@pytest.mark.parametrize("element", ELEMENTS)
+def test_fixed_loss_is_noisy(figures, element):
+    # Nyquist: an open probe node of a passive one-port shows 4 k T Re(Z)
+    resistance = figures[f"re_{element}_fixed_76g"]
+    expected = math.sqrt(4 * BOLTZMANN * TEMP_K * resistance)
+    assert figures[f"noise_{element}"] > 0
+    assert figures[f"noise_{element}"] == pytest.approx(expected, rel=0.02)

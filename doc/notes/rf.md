@@ -1,0 +1,45 @@
+<!--
+==============================================================================
+rf.md  Failures met in the RF path and its benches
+==============================================================================
+-->
+
+# RF design notes
+
+Q1 (four emitters, 6 mA) is matched to 50 ohm by a 78 pH series line alone, because its 25 pH emitter coil brings Re(Zin) up to about 45 ohm, between 50 ohm and Re(Zopt) (about 75 ohm at the slow corner). Choke 1 (85 pH) and a 550 fF Cis couple it to Q2 (eight emitters, 14 mA), and choke 2 (25 pH) with a 15 pH line and a 130 fF stub match Q2 to the load. The input stub (3 fF) and the interstage coil (5 pH) came out of the sizing as near-zero trims. The failures below were met while sizing the match on the sparam, noise and compression benches, and each is fixed in the cells and benches as they stand.
+
+## 1. Gain peak below the band
+
+The first cut had 12.6 dB in band but 39 dB at 31 GHz, with K below zero near 26 GHz. Its chokes and interstage coil (120 to 150 pH) resonated with the transistor capacitances near 40 GHz, where each stage has about 5 dB more gain than at 76.5 GHz. The match was then sized on S21, noise figure, S11, K and mu at the tt, slow and fast corners together, which moved the peak to 55 to 60 GHz and left K at least 1.3 there.
+
+## 2. Gain spread between slow and fast
+
+Each stage's fT falls from about 470 GHz at the fast corner to 265 GHz at the slow corner, and the amplifier's S21 moves by 8.4 dB between them, twice what the budget assumed. A sizing that held the fast corner near 15.5 dB left the slow corner at 7.3 dB. The match is therefore centred on the slow corner and the fast corner is left at 18.2 dB. Its input compression point is still -14.3 dBm at the fast corner, so the 15 dB cap is not needed for the compression row.
+
+## 3. Stability with the drawn clamps
+
+With stand-in clamps (an ideal level behind 5 ohm and the same MIMs), K at the fast corner was 1.18. The drawn clamps lowered it to about 1.05 near 55 GHz. A 1.27 kohm rppd across choke 1 lowers the interstage Q and brings K to 1.34, for 0.1 dB of gain at the slow corner.
+
+## 4. mu at 0.1 GHz
+
+mu was 1.0006 at 0.1 GHz, because below 1 GHz the output port sees only the stub, Cout and the choke, so |S22| is within 0.1 % of 1. A 2 kohm rppd from RFO to ground costs 0.03 dB in band and raises mu there to 1.007, where the input port now sets it. A shunt resistor at the input would raise it further, at a cost in noise figure.
+
+## 5. Source temperature in .noise
+
+A 50 ohm source with temp=16.85 gave a noise density of a 317 K resistor. ngspice's .noise runs a resistor with an instance temperature 27 C hotter than given. The source and the load are now noiseless, and the 290 K share enters as the 1 in F = 1 + N_added / (4 k 290 K 50 ohm). A 3 dB pad checked this way gives 3.086 dB at 27 C and 3.753 dB at 125 C, its exact noise figures.
+
+## 6. Touchstone output
+
+wrs2p wrote no file and printed "No Rbase vector given". It takes the reference impedance from a vector Rbase in the current plot, so the bench sets `let Rbase = 50` after each sp analysis.
+
+## 7. Uneven compression samples
+
+At the top of the power sweep the solver adds time points where the output clips, and wrdata wrote 738 rows for 8 periods against 513 at low power. An uneven grid weights the harmonic fit towards the clipped parts. `linearize` now puts every waveform back on 64 points a period before it is written.
+
+## 8. Emitter coil in the bias
+
+The Q = 15 resistor of the emitter coil (0.801 ohm, sized at 76.5 GHz) also sits in Q1's emitter in DC, and without a matching drop in the mirror Ic1 comes out 4.5 % low. Mirror 1 is given re=0.801 so that its reference sees the same drop. Mirror 2 is given ie=1.75m, its own reference current, so that its copy sinks 1/100 of Q2's current.
+
+## 9. Operating point at every frequency
+
+When an element's value contains hertz, ngspice solves the operating point again at every frequency point, starting from the last AC solution. The npn13G2 needs gmin stepping above about 100 C, and at the slow corner the sweep stopped at one of its 1850 points that did not converge from such a start, again when the deck was rerun. The bench sets `noopiter`, which goes straight to gmin stepping, and the sweep then completes in about 1.5 minutes at the typical corner and 4.5 minutes at the slow corner.
