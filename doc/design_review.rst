@@ -40,7 +40,7 @@ The first round worked ordinary operation, limits and mode changes, and the budg
    * - DR4
      - The linearity budget held stage 1's compression point fixed at -40 C although IB1 is PTAT, and took stage 2's point without the output network's loss, giving -17.0 to -17.4 dBm at fast.
      - blocks ip1db at fast
-     - Both points scale with the bias, stage 2's is referred through the gain to C2, Ic1 is 6 mA and Ic2 14 mA, and the gain at fast is held at or below 15 dB.
+     - Both points scale with the bias, stage 2's is referred through the gain to C2, and Ic1 is 6 mA and Ic2 14 mA. The gain at fast was to be held at or below 15 dB, but S21 moves by 8.4 dB from slow to fast on the schematic, so the match is centred on slow and fast reaches 18.2 dB. The compression row still holds at fast with 2.8 dB of margin, and the excess gain is listed as pending.
      - make budget; compression bench at every corner (row ip1db)
    * - DR5
      - The slow-corner noise lines scaled F - 1 by temperature alone. The wcs card also lowers fT by about a fifth, which takes the cascade to 6.7 to 7.7 dB.
@@ -71,7 +71,7 @@ The first round worked ordinary operation, limits and mode changes, and the budg
      - The model fault sat where no block run sees it, so the model's own S21 did not move.
      - a required fault is missing
      - The model fault gives mirror 2's reference four times its emitters, in a block whose runs feed the model.
-     - not built yet: covered when the model lands (pending model_fault)
+     - Not built yet. It is covered when the model lands, and stands as model_fault in the pending list.
 
 2. Second round
 ---------------
@@ -101,7 +101,7 @@ The second round read the plan and the specification and found four cases, three
      - All locked rows sat in one configuration of kind models with no way for the extracted core to reach its benches, so a schematic S21 could pass a row that the extracted core misses.
      - extracted rows judged on the schematic
      - Once drawn, the core's layout key goes into the models configuration, an analog configuration holds the core's DRC and LVS, and a schematic configuration keeps ip1db on schematic transistors.
-     - not built yet: covered when the layout lands (pending core_layout, core_configuration, schematic_configuration)
+     - Not built yet. It is covered when the layout lands, and stands as core_layout, core_configuration and schematic_configuration in the pending list.
    * - DR14
      - A budgeted unloaded rise does not fit the window (1.37 to 1.42 V at 3.6 V), and a feed derived from the reference needed a port the clamp did not have.
      - blocks vce_ramp
