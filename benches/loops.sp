@@ -39,7 +39,7 @@ cwire_gate1a xclamp1.g    0  5f
 *------------------------------------------------------------------------------
 ib2a     0        ib2a     {1.75m*ptat}
 venb2a   enb2a    0        0
-xmirror2 ib2a     base2a   feed2a   enb2a    0        yerdar_mirror  n=8  rb=2k
+xmirror2 ib2a     base2a   feed2a   enb2a    0        yerdar_mirror  n=8  rb=2k  ie=1.75m
 xq2a     vcol     base2a   0        0        npn13G2  Nx=8
 xclamp2  vdd      vc2a     feed2a   enb2a    0        yerdar_clamp   ic=14m
 isink2a  vc2a     0        {14m*ptat}
