@@ -40,7 +40,7 @@ The first round worked ordinary operation, limits and mode changes, and the budg
    * - DR4
      - The linearity budget held stage 1's compression point fixed at -40 C although IB1 is PTAT, and took stage 2's point without the output network's loss, giving -17.0 to -17.4 dBm at fast.
      - blocks ip1db at fast
-     - Both points scale with the bias, stage 2's is referred through the gain to C2, and Ic1 is 6 mA and Ic2 14 mA. The gain at fast was to be held at or below 15 dB, but S21 moves by 8.4 dB from slow to fast on the schematic, so the match is centred on slow and fast reaches 18.2 dB. The compression row still holds at fast with 2.8 dB of margin, and the excess gain is listed as pending.
+     - Both points scale with the bias, stage 2's is referred through the gain to C2, and Ic1 is 6 mA and Ic2 14 mA. The gain at fast was to be held at or below 15 dB, but S21 moves by 8.4 dB from slow to fast on the schematic, so the match is centred on slow and fast reaches 18.2 dB (`signoff run` of 2026-12-22, schematic). The compression row still holds at fast with 2.8 dB of margin in the same run, and the excess gain is listed as pending.
      - make budget; compression bench at every corner (row ip1db)
    * - DR5
      - The slow-corner noise lines scaled F - 1 by temperature alone. The wcs card also lowers fT by about a fifth, which takes the cascade to 6.7 to 7.7 dB.

@@ -6,7 +6,7 @@ bias.md  Failures met in the mirror, clamp and DC benches
 
 # Bias design notes
 
-Each mirror copies IB into its RF device through a one-emitter reference with n Rb in its base, and a one-emitter copy sinks about 1/100 of the stage current at FEED. Each clamp holds node M at 0.355 VDD and stands a replica, fed from FEED, between M and the follower's gate (Yerdar architecture, section 6.3). The failures below were met while sizing both cells on a one-stage DC harness and in the vce, ramp and idle benches, and each is fixed in the cells as they stand.
+Each mirror copies IB into its RF device through a one-emitter reference with n Rb in its base, and a one-emitter copy sinks about 1/100 of the stage current at FEED. Each clamp holds node M at 0.355 VDD and stands a replica, fed from FEED, between M and the follower's gate (Yerdar architecture, section 6.3). The failures below were met while sizing both cells on a one-stage DC harness and in the vce, ramp and idle benches, and each is fixed in the cells as they stand. Every figure in this note is from ngspice on schematic transistors, either a run of the one-stage harness or `signoff sim` of the bench it names, made while the cells were changing. The final figures of the current cells are those of the README's results table, from `signoff run`.
 
 ## 1. Mirror ratio at 125 C
 

@@ -6,7 +6,7 @@ loops.md  Failures met in the inner-loop and device benches
 
 # Inner loop notes
 
-The loops bench shows the two inner-stability checks of the Yerdar architecture, section 6.5. Each clamp stands alone, fed by its own mirror, with its estimated wire loads at VC and at the gate and an ideal sink for its stage's collector current, and a 1 A AC probe at VC gives the real part of its output impedance from 0.1 to 150 GHz. The whole LNA, with its losses sized at 1 GHz, then takes a 5 mA, 1 ps current kick at VC1, VC2, C1 and B2 in turn. Each kick's ratio is the largest deviation from the pre-kick value 1 to 2 ns after the kick, divided by the largest deviation within the first ns. The failures below were met while writing the bench and on the cells as they stood at the time.
+The loops bench shows the two inner-stability checks of the Yerdar architecture, section 6.5. Each clamp stands alone, fed by its own mirror, with its estimated wire loads at VC and at the gate and an ideal sink for its stage's collector current, and a 1 A AC probe at VC gives the real part of its output impedance from 0.1 to 150 GHz. The whole LNA, with its losses sized at 1 GHz, then takes a 5 mA, 1 ps current kick at VC1, VC2, C1 and B2 in turn. Each kick's ratio is the largest deviation from the pre-kick value 1 to 2 ns after the kick, divided by the largest deviation within the first ns. The failures below were met while writing the bench and on the cells as they stood at the time. Every figure in this note is from ngspice on schematic transistors, from `signoff sim` of the loops or device bench or from scratch decks that the note names.
 
 ## 1. Results
 

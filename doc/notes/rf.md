@@ -6,7 +6,7 @@ rf.md  Failures met in the RF path and its benches
 
 # RF design notes
 
-Q1 (four emitters, 6 mA) is matched to 50 ohm by a 78 pH series line alone, because its 25 pH emitter coil brings Re(Zin) up to about 45 ohm, between 50 ohm and Re(Zopt) (about 75 ohm at the slow corner). Choke 1 (85 pH) and a 550 fF Cis couple it to Q2 (eight emitters, 14 mA), and choke 2 (25 pH) with a 15 pH line and a 130 fF stub match Q2 to the load. The input stub (3 fF) and the interstage coil (5 pH) came out of the sizing as near-zero trims. The failures below were met while sizing the match on the sparam, noise and compression benches, and each is fixed in the cells and benches as they stand.
+Q1 (four emitters, 6 mA) is matched to 50 ohm by a 78 pH series line alone, because its 25 pH emitter coil brings Re(Zin) up to about 45 ohm, between 50 ohm and Re(Zopt) (about 75 ohm at the slow corner). Choke 1 (85 pH) and a 550 fF Cis couple it to Q2 (eight emitters, 14 mA), and choke 2 (25 pH) with a 15 pH line and a 130 fF stub match Q2 to the load. The input stub (3 fF) and the interstage coil (5 pH) came out of the sizing as near-zero trims. The failures below were met while sizing the match on the sparam, noise and compression benches, and each is fixed in the cells and benches as they stand. Every figure in this note is from ngspice on schematic transistors, either a sizing run of scratch decks or `signoff sim` of the bench it names, made while the cells were changing. Sections 2 and 3 quote those sizing runs, so some of their figures differ slightly from the final ones. The final figures of the current cells are those of the README's results table, from `signoff run`.
 
 ## 1. Gain peak below the band
 
@@ -14,7 +14,7 @@ The first cut had 12.6 dB in band but 39 dB at 31 GHz, with K below zero near 26
 
 ## 2. Gain spread between slow and fast
 
-Each stage's fT falls from about 470 GHz at the fast corner to 265 GHz at the slow corner, and the amplifier's S21 moves by 8.4 dB between them, twice what the budget assumed. A sizing that held the fast corner near 15.5 dB left the slow corner at 7.3 dB. The match is therefore centred on the slow corner and the fast corner is left at 18.2 dB. Its input compression point is still -14.3 dBm at the fast corner, so the 15 dB cap is not needed for the compression row.
+Each stage's fT falls from about 470 GHz at the fast corner to 265 GHz at the slow corner, and the amplifier's S21 moves by 8.4 dB between them, twice what the budget assumed. A sizing that held the fast corner near 15.5 dB left the slow corner at 7.3 dB. The match is therefore centred on the slow corner and the fast corner is left at 18.2 dB. Its input compression point is still -14.2 dBm at the fast corner in the final `signoff run`, so the 15 dB cap is not needed for the compression row.
 
 ## 3. Stability with the drawn clamps
 
