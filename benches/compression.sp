@@ -18,8 +18,8 @@ xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna  fq=76.5e9
 
 vdd    vdd   0      {vdd}
 ven    en    vdd    0
-ib1    0     ib1    {1.5m*ptat}
-ib2    0     ib2    {1.75m*ptat}
+ib1    0     ib1    {stage1_ie*ptat}
+ib2    0     ib2    {stage2_ie*ptat}
 
 *------------------------------------------------------------------------------
 * Source and load

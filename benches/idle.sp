@@ -15,8 +15,8 @@ Yerdar LNA idle currents
 xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna
 
 vdd    vdd   0      dc {vdd}          pwl(0 0 0.2u {vdd})
-ib1    0     ib1    {1.5m*ptat}
-ib2    0     ib2    {1.75m*ptat}
+ib1    0     ib1    {stage1_ie*ptat}
+ib2    0     ib2    {stage2_ie*ptat}
 ven    en    vdd    dc 0              pwl(0 0 2u 0 2.002u {-vdd})
 
 rsrc   rfin  0      50

@@ -22,12 +22,13 @@ vcol     vcol     0        1.15
 * Each clamp is fed by its own mirror, whose base drives a stage transistor
 * with its collector on a bench source. The stage current is drawn from VC
 * by an ideal sink, so the 1 A probe sees the clamp alone.
-ib1a     0        ib1a     {1.5m*ptat}
+ib1a     0        ib1a     {stage1_ie*ptat}
 venb1a   enb1a    0        0
-xmirror1 ib1a     base1a   feed1a   enb1a    0        yerdar_mirror  n=4  rb=2k
-xq1a     vcol     base1a   0        0        npn13G2  Nx=4
-xclamp1  vdd      vc1a     feed1a   enb1a    0        yerdar_clamp   ic=6m
-isink1a  vc1a     0        {6m*ptat}
+xmirror1 ib1a     base1a   feed1a   enb1a    0        yerdar_mirror
++        n={stage1_n}  rb={base_rb}  ie={stage1_ie}  re={stage1_re}
+xq1a     vcol     base1a   0        0        npn13G2  Nx={stage1_n}
+xclamp1  vdd      vc1a     feed1a   enb1a    0        yerdar_clamp   ic={stage1_ic}
+isink1a  vc1a     0        {stage1_ic*ptat}
 iprobe1  0        vc1a     dc 0  ac 1
 
 * estimated wire loads
@@ -37,12 +38,13 @@ cwire_gate1a xclamp1.g    0  5f
 *------------------------------------------------------------------------------
 * Clamp 2 alone
 *------------------------------------------------------------------------------
-ib2a     0        ib2a     {1.75m*ptat}
+ib2a     0        ib2a     {stage2_ie*ptat}
 venb2a   enb2a    0        0
-xmirror2 ib2a     base2a   feed2a   enb2a    0        yerdar_mirror  n=8  rb=2k  ie=1.75m
-xq2a     vcol     base2a   0        0        npn13G2  Nx=8
-xclamp2  vdd      vc2a     feed2a   enb2a    0        yerdar_clamp   ic=14m
-isink2a  vc2a     0        {14m*ptat}
+xmirror2 ib2a     base2a   feed2a   enb2a    0        yerdar_mirror
++        n={stage2_n}  rb={base_rb}  ie={stage2_ie}  re={stage2_re}
+xq2a     vcol     base2a   0        0        npn13G2  Nx={stage2_n}
+xclamp2  vdd      vc2a     feed2a   enb2a    0        yerdar_clamp   ic={stage2_ic}
+isink2a  vc2a     0        {stage2_ic*ptat}
 iprobe2  0        vc2a     dc 0  ac 1
 
 * estimated wire loads
@@ -54,8 +56,8 @@ cwire_gate2a xclamp2.g    0  5f
 *------------------------------------------------------------------------------
 * fq = 1 GHz keeps every Q at 15 or more down to 1 GHz in the transient.
 xlna     rfin     rfout    vdd      0        ib1      ib2      en  yerdar_lna  fq=1e9
-ib1      0        ib1      {1.5m*ptat}
-ib2      0        ib2      {1.75m*ptat}
+ib1      0        ib1      {stage1_ie*ptat}
+ib2      0        ib2      {stage2_ie*ptat}
 rsource  rfin     0        50
 rload    rfout    0        50
 

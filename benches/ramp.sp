@@ -16,8 +16,8 @@ xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna
 
 * The DC values only carry vdd and ptat into the control block.
 vdd    vdd   0      dc {vdd}          pwl(0 0 1u {vdd})
-ib1    0     ib1    dc {1.5m*ptat}    pwl(0 {1.5m*ptat} 1u {1.5m*ptat})
-ib2    0     ib2    dc {1.75m*ptat}   pwl(0 {1.75m*ptat} 1u {1.75m*ptat})
+ib1    0     ib1    dc {stage1_ie*ptat}    pwl(0 {stage1_ie*ptat} 1u {stage1_ie*ptat})
+ib2    0     ib2    dc {stage2_ie*ptat}   pwl(0 {stage2_ie*ptat} 1u {stage2_ie*ptat})
 ven    en    vdd    dc 0              pwl(0 0 2u 0 2.002u {-vdd} 3u {-vdd} 3.002u 0)
 
 rsrc   rfin  0      50

@@ -16,18 +16,18 @@ xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna
 
 vdd    vdd   0      {vdd}
 een    en    0      vdd  0  1
-ib1    0     ib1    {1.5m*ptat}
-ib2    0     ib2    {1.75m*ptat}
+ib1    0     ib1    {stage1_ie*ptat}
+ib2    0     ib2    {stage2_ie*ptat}
 
 rsrc   rfin  0      50
 rload  rfout 0      50
 
+* carries the clamps' divider ratio into the control block
+vratio ratio 0      {divider_k}
+
 .control
 set num_threads=1
 option reltol=1e-4
-
-* Divider ratio of both clamps
-let k = 0.355
 
 *------------------------------------------------------------------------------
 * Collector levels at the run's VDD
@@ -80,8 +80,8 @@ foreach case 1 2 3
   let checked = top + 0*vecmax(probes) + 0*sweep[12]
   set top_$case = "$&checked"
 
-  let error1 = vecmax(abs(v(xlna.xcore.xclamp1.m) - k*sweep))
-  let error2 = vecmax(abs(v(xlna.xcore.xclamp2.m) - k*sweep))
+  let error1 = vecmax(abs(v(xlna.xcore.xclamp1.m) - v(ratio)*sweep))
+  let error2 = vecmax(abs(v(xlna.xcore.xclamp2.m) - v(ratio)*sweep))
   let error  = (error1 + error2 + abs(error1 - error2))/2
   set error_$case = "$&error"
 

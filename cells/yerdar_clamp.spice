@@ -19,10 +19,15 @@
 *------------------------------------------------------------------------------
 * Divider
 *------------------------------------------------------------------------------
-* M at 0.355 VDD, cascode tap T at 0.50 VDD, 5.5 kohm in all.
-XRTOP   VDD   T     VSS   rppd  w=2u  l=21.01u
-XRMID   T     M     VSS   rppd  w=2u  l=5.90u
-XRBOT   M     VSS   VSS   rppd  w=2u  l=14.84u
+* M at divider_k VDD, cascode tap T at 0.50 VDD, 5.5 kohm in all. rppd is
+* 260 ohm/sq on w + 12 nm, with 35 ohm in each head at w = 2 um. The kit's
+* rppd has parameters of its own (lhead among them) that shadow a caller's
+* of the same name, hence the long names.
+.param divider_length = {5.5e3*2.012u/260}
+.param divider_head   = {35*2.012u/260}
+XRTOP   VDD   T     VSS   rppd  w=2u  l={0.5*divider_length - divider_head}
+XRMID   T     M     VSS   rppd  w=2u  l={(0.5 - divider_k)*divider_length - divider_head}
+XRBOT   M     VSS   VSS   rppd  w=2u  l={divider_k*divider_length - divider_head}
 
 *------------------------------------------------------------------------------
 * Feed cascode and leak

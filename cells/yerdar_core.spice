@@ -2,22 +2,27 @@
 * yerdar_core.spice  Two-stage npn13G2 core with bias and clamps
 *==============================================================================
 
+.include yerdar_params.spice
+.include yerdar_mirror.spice
+.include yerdar_clamp.spice
+
 .subckt yerdar_core RFI E1 C1 VC1 I2 C2 RFO VC2 VDD VSS IB1 IB2 EN
 
 *------------------------------------------------------------------------------
 * RF transistors
 *------------------------------------------------------------------------------
-xq1      c1    b1    e1    vss   npn13G2  Nx=4
-xq2      c2    b2    vss   vss   npn13G2  Nx=8
+xq1      c1    b1    e1    vss   npn13G2  Nx={stage1_n}
+xq2      c2    b2    vss   vss   npn13G2  Nx={stage2_n}
 
 *------------------------------------------------------------------------------
 * Bias and collector clamps
 *------------------------------------------------------------------------------
-* re follows Le1's loss resistor (0.801 ohm at 25 pH), which also acts in DC
-xmirror1 ib1   b1    feed1 enb   vss   yerdar_mirror  n=4  rb=2k  ie=1.5m   re=0.801
-xmirror2 ib2   b2    feed2 enb   vss   yerdar_mirror  n=8  rb=2k  ie=1.75m  re=0
-xclamp1  vdd   vc1   feed1 enb   vss   yerdar_clamp   ic=6m
-xclamp2  vdd   vc2   feed2 enb   vss   yerdar_clamp   ic=14m
+xmirror1 ib1   b1    feed1 enb   vss   yerdar_mirror
++        n={stage1_n}  rb={base_rb}  ie={stage1_ie}  re={stage1_re}
+xmirror2 ib2   b2    feed2 enb   vss   yerdar_mirror
++        n={stage2_n}  rb={base_rb}  ie={stage2_ie}  re={stage2_re}
+xclamp1  vdd   vc1   feed1 enb   vss   yerdar_clamp   ic={stage1_ic}
+xclamp2  vdd   vc2   feed2 enb   vss   yerdar_clamp   ic={stage2_ic}
 
 *------------------------------------------------------------------------------
 * Coupling and decoupling MIMs

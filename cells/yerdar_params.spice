@@ -1,0 +1,30 @@
+*==============================================================================
+* yerdar_params.spice  Bias settings shared by the core and benches
+*==============================================================================
+* The core's mirror and clamp instances, the clamp's divider and the benches'
+* reference currents all read these, so that a change reaches every one.
+
+*------------------------------------------------------------------------------
+* Stage 1
+*------------------------------------------------------------------------------
+.param stage1_n   = 4
+.param stage1_ie  = 1.5m
+.param stage1_ic  = 6m
+
+* The emitter coil's Q = 15 loss resistor also sits in Q1's emitter in DC,
+* so the mirror's reference is given the same drop.
+.param stage1_re  = 0.801
+
+*------------------------------------------------------------------------------
+* Stage 2
+*------------------------------------------------------------------------------
+.param stage2_n   = 8
+.param stage2_ie  = 1.75m
+.param stage2_ic  = 14m
+.param stage2_re  = 0
+
+*------------------------------------------------------------------------------
+* Mirror and clamp
+*------------------------------------------------------------------------------
+.param base_rb    = 2k
+.param divider_k  = 0.355
