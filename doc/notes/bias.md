@@ -51,3 +51,7 @@ At the fast corner, ENB rises in about 2 ns, and the gate MIM's charge lifted M 
 ## 11. Missing probes in the benches
 
 A failed `let` in an ngspice control block keeps the vector's earlier value, so a renamed node dropped one transistor from the largest Vce without a message. Inside an expression, `<` and `>` are read as file redirection. Every figure is now built from expressions that fail as a whole when any probe is missing or a sweep stops short, and comparisons use `lt`, `gt` and `ge`.
+
+## 12. Divider lengths shadowed by the kit's rppd
+
+When the divider's lengths were first written as expressions of the shared ratio, with a head length named lhead, the vce bench at tt moved from 1.2723 V to 1.2755 V and VC with the bias absent by 21 mV (`signoff sim signoff/yerdar.toml vce --corner tt --samples 0`). The kit's rppd subcircuit has a parameter lhead of its own, and ngspice evaluated the instance's length with the kit's value. The clamp's parameters now have names that no kit subcircuit uses (divider_length, divider_head), and the same run gives 1.2722 V again.
