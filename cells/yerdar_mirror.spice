@@ -2,7 +2,7 @@
 * yerdar_mirror.spice  Base bias mirror with feed copy
 *==============================================================================
 
-.subckt yerdar_mirror IB BASE FEED ENB VSS n=4 rb=2k ie=1.5m re=0
+.subckt yerdar_mirror IB BASE FEED ENB VSS n=4 rb=2k ie=1.5m re=0 step=125.37m
 
 *------------------------------------------------------------------------------
 * Resistor values
@@ -16,9 +16,9 @@
 * currents that the reference node loses at 125 C, where beta is near 150.
 .param rref   = {n*rb/(1 + n/100) + 300*(n + 1)}
 
-* Sets the copy to n ie / 100 at 27 C. About 42 mV of the drop comes from the
-* reference running hotter than the copy.
-.param remit  = {100*(0.0259*ln(100/n) + 0.042)/(n*ie)}
+* Sets the copy to n ie / 100 at 27 C, with step the Vbe drop from the
+* reference to the copy.
+.param remit  = {100*step/(n*ie)}
 
 .param rx     = {4.5 - n*re}
 

@@ -15,6 +15,11 @@
 * so the mirror's reference is given the same drop.
 .param stage1_re  = 0.801
 
+* Vbe step from the reference to its copy at 1/100 of the stage current:
+* Vt ln(100/n) at 27 C, plus 42 mV because the reference runs hotter.
+* Written as numbers, because the LVS size check reads no ln().
+.param stage1_step = 125.37m
+
 *------------------------------------------------------------------------------
 * Stage 2
 *------------------------------------------------------------------------------
@@ -22,6 +27,7 @@
 .param stage2_ie  = 1.75m
 .param stage2_ic  = 14m
 .param stage2_re  = 0
+.param stage2_step = 107.42m
 
 *------------------------------------------------------------------------------
 * Mirror and clamp
