@@ -50,6 +50,14 @@ def test_sparam_worst_case(case, k_ghz):
     assert values["mu_min"] == pytest.approx(1.25, rel=1e-5)
     assert values["k_min_ghz"] == k_ghz
     assert values["mu_min_ghz"] == k_ghz
+    assert values["s21_peak_ghz"] == pytest.approx(76.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, peak_ghz", [("sparam_peak_fixed", 31.1),
+                                            ("sparam_peak_band", 78.35)])
+def test_sparam_peak(case, peak_ghz):
+    values = figures(run("sparam_post", case))
+    assert values["s21_peak_ghz"] == pytest.approx(peak_ghz, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, message", [

@@ -70,6 +70,13 @@ def worst_case(networks, measure):
     return values[index], freq[index]
 
 
+def peak_frequency(networks):
+    """Frequency of the largest |S21| over every point of every network."""
+    magnitude = np.concatenate([np.abs(network.s[:, 1, 0]) for network in networks])
+    freq = np.concatenate([network.freq for network in networks])
+    return freq[int(np.argmax(magnitude))]
+
+
 def least_mu(s):
     return np.minimum(mu(s), mu_prime(s))
 
@@ -87,6 +94,7 @@ def measure(folder):
     k_min, k_freq = worst_case(networks, rollett_k)
     mu_min, mu_freq = worst_case(networks, least_mu)
     figures.update(k_min=k_min, k_min_ghz=k_freq / 1e9, mu_min=mu_min, mu_min_ghz=mu_freq / 1e9)
+    figures["s21_peak_ghz"] = peak_frequency(networks) / 1e9
 
     for name, value in figures.items():
         if not np.isfinite(value):

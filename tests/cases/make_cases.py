@@ -121,6 +121,40 @@ def make_sparam_cases():
     write_s2p(sparse / "sp_band_1.s2p", *sparam_set(BAND_GHZ, 60, 0.6))
 
 # -----------------------------------------------------------------------------
+# S21 peak
+# -----------------------------------------------------------------------------
+# Each parameter is a resonance G / (1 + jQ (f/f0 - f0/f)), so |S| is largest
+# exactly at f0. S21 peaks at 31.1 GHz, a point of sp_fixed below the band
+# file, or at 78.35 GHz, a point of the band file between two of sp_fixed.
+# S11, S12 and S22 peak elsewhere, so reading the wrong parameter shows.
+
+PEAK_FIXED_GHZ = np.round(np.concatenate([np.arange(0.1, 150.2, 1.0), [76.0, 76.5, 77.0]]), 2)
+PEAK_BAND_GHZ = np.round(np.arange(70.05, 90.0, 0.1), 2)
+
+
+def resonance(freq_ghz, gain, center_ghz, quality=3.0):
+    ratio = freq_ghz / center_ghz
+    return gain / (1 + 1j * quality * (ratio - 1 / ratio))
+
+
+def peaked_set(freq_ghz, s21_ghz):
+    freq_ghz = np.sort(freq_ghz)
+    phase = np.exp(-1j * np.deg2rad(2.0 * freq_ghz))
+    s = np.zeros((len(freq_ghz), 2, 2), dtype=complex)
+    s[:, 0, 0] = resonance(freq_ghz, 0.5, 10.1)
+    s[:, 1, 0] = resonance(freq_ghz, 5.0, s21_ghz) * phase
+    s[:, 0, 1] = resonance(freq_ghz, 0.02, 120.1) * phase
+    s[:, 1, 1] = resonance(freq_ghz, 0.4, 140.1)
+    return freq_ghz * 1e9, s
+
+
+def make_peak_cases():
+    for name, s21_ghz in [("sparam_peak_fixed", 31.1), ("sparam_peak_band", 78.35)]:
+        folder = fresh(name)
+        write_s2p(folder / "sp_fixed.s2p", *peaked_set(PEAK_FIXED_GHZ, s21_ghz))
+        write_s2p(folder / "sp_band_1.s2p", *peaked_set(PEAK_BAND_GHZ, s21_ghz))
+
+# -----------------------------------------------------------------------------
 # Compression runs
 # -----------------------------------------------------------------------------
 # Gain is 12 dB up to -20 dBm and then falls 0.5 dB per dB, so the gain is
@@ -244,6 +278,7 @@ def make_touchstone_cases():
 
 if __name__ == "__main__":
     make_sparam_cases()
+    make_peak_cases()
     make_compression_cases()
     make_device_cases()
     make_budget_cases()
