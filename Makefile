@@ -3,13 +3,17 @@
 #==============================================================================
 
 PYTHON  ?= python3
+KLAYOUT ?= klayout
 CORNER  ?= tt
 CORNERS := tt slow cold fast
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparam noise compression vce ramp idle loops
 
-.PHONY: all budget sim test pytest signoff clean
+PDK_ROOT    ?= /opt/pdk
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all budget sim layout lvs pex crossings test pytest signoff clean
 
 all: test
 
@@ -37,10 +41,42 @@ sim:
 	done
 
 #------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+
+layout: build/layout/yerdar_core.gds
+
+build/layout/yerdar_core.gds: layout/yerdar_core.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/yerdar_core.py -rd out=$@
+
+lvs: layout
+	signoff run signoff/yerdar_core.toml --only drc,lvs
+
+pex: layout
+	signoff extract signoff/yerdar_core.toml
+
+#------------------------------------------------------------------------------
+# Crossings
+#------------------------------------------------------------------------------
+# Outside CI. Each bench at each crossing, in a run folder of its own.
+
+CROSSINGS := fast_hot_low fast_hot_high slow_cold_high slow_fast_passives fast_slow_passives
+CROSSING_BENCHES ?= vce ramp idle sparam noise loops
+
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner || exit 1; \
+	  done; \
+	done
+
+#------------------------------------------------------------------------------
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q

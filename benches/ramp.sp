@@ -49,10 +49,10 @@ foreach run 1 2
 
   let vce_q1    = v(xlna.c1) - v(xlna.e1)
   let vce_q2    = v(xlna.c2)
-  let vce_ref1  = v(xlna.xcore.xmirror1.c)
-  let vce_ref2  = v(xlna.xcore.xmirror2.c)
-  let vce_copy1 = v(xlna.xcore.feed1) - v(xlna.xcore.xmirror1.ecopy)
-  let vce_copy2 = v(xlna.xcore.feed2) - v(xlna.xcore.xmirror2.ecopy)
+  let vce_ref1  = v(xlna.xcore.xmirror1_c)
+  let vce_ref2  = v(xlna.xcore.xmirror2_c)
+  let vce_copy1 = v(xlna.xcore.feed1) - v(xlna.xcore.xmirror1_ecopy)
+  let vce_copy2 = v(xlna.xcore.feed2) - v(xlna.xcore.xmirror2_ecopy)
 
   let probes    = vce_q1 + vce_q2 + vce_ref1 + vce_ref2 + vce_copy1 + vce_copy2
 

@@ -34,23 +34,25 @@ v2    rfout 0      dc 0  ac 0  portnum=2  z0=50
 .control
 set num_threads=1
 
-* Whole span in 0.1 GHz steps, then 60 to 95 GHz on the points halfway
-* between, so K and mu are seen every 0.05 GHz around the band. wrs2p takes
-* the reference impedance from a vector Rbase in the current plot and writes
-* nothing without it. A sweep that stops short leaves the plot of the one
-* before it current, so each file is written only at its full length.
+* Whole span in 0.4 GHz steps, which puts three points in 76 to 77 GHz, then
+* 60 to 95 GHz on 0.5 GHz steps between them. The loss law's hertz makes
+* ngspice solve the operating point of the extracted core again at every
+* point (about 0.6 s), so the points are kept few. wrs2p takes the reference
+* impedance from a vector Rbase in the current plot and writes nothing
+* without it. A sweep that stops short leaves the plot of the one before it
+* current, so each file is written only at its full length.
 let points = 0
-sp lin 1500 0.1G 150G
+sp lin 376 0.1G 150G
 let points = length(frequency)
 let Rbase  = 50
-if points eq 1500
+if points eq 376
   wrs2p sp_fixed.s2p
 end
 
-sp lin 350 60.05G 94.95G
+sp lin 70 60.25G 94.75G
 let points = length(frequency)
 let Rbase  = 50
-if points eq 350
+if points eq 70
   wrs2p sp_band_1.s2p
 end
 .endc

@@ -54,13 +54,4 @@ xpen     enb   en    vdd   vdd   sg13_hv_pmos  w=1u    l=0.45u
 xnen     enb   en    vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u
 +        as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-cwire_b1 b1    vss   5f
-cwire_e1 e1    vss   3f
-cwire_c1 c1    vss   5f
-cwire_b2 b2    vss   5f
-cwire_c2 c2    vss   5f
-
 .ends yerdar_core

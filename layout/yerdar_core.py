@@ -1,0 +1,977 @@
+#==============================================================================
+# yerdar_core.py  Layout of the Yerdar LNA core
+#==============================================================================
+# Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+#         klayout -zz -r layout/yerdar_core.py -rd out=build/layout/yerdar_core.gds
+# Coordinates are in um. Every device is a PCell of SG13_dev, created one at a
+# time, and every wire is drawn below by hand.
+
+import math
+
+import pya
+
+#------------------------------------------------------------------------------
+# Layers
+#------------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":     (1, 0),
+    "GatPoly":   (5, 0),
+    "Cont":      (6, 0),
+    "Metal1":    (8, 0),
+    "Via1":      (19, 0),
+    "Metal2":    (10, 0),
+    "Via2":      (29, 0),
+    "Metal3":    (30, 0),
+    "Via3":      (49, 0),
+    "Metal4":    (50, 0),
+    "Via4":      (66, 0),
+    "Metal5":    (67, 0),
+    "TopVia1":   (125, 0),
+    "TopMetal1": (126, 0),
+    "TopVia2":   (133, 0),
+    "TopMetal2": (134, 0),
+}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25),
+        "Metal4": (50, 25), "Metal5": (67, 25), "TopMetal1": (126, 25),
+        "TopMetal2": (134, 25)}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
+         "TopMetal2"]
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("yerdar_core")
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+#------------------------------------------------------------------------------
+# Primitives
+#------------------------------------------------------------------------------
+
+def device(pcell, x, y, rotation=0, mirror=False, **params):
+    """Place one SG13_dev PCell with its origin at (x, y); returns the instance."""
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {pcell}")
+    trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+    return top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(name, x1, y1, x2, y2):
+    box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(layer(name)).insert(box)
+    return box
+
+
+def wire(name, points, width):
+    path = pya.DPath([pya.DPoint(x, y) for x, y in points], width)
+    top.shapes(layer(name)).insert(path)
+
+
+def vias(bottom, upper, x1, y1, x2, y2):
+    """Fill a box with the kit's via stack from one metal to another."""
+    low = STACK.index(bottom)
+    high = STACK.index(upper)
+    width, height = abs(x2 - x1), abs(y2 - y1)
+    pitch = 0.84 if upper == "TopMetal1" and low == high - 1 else 0.41
+    columns = max(1, int((width - 0.29) / pitch) + 1)
+    rows = max(1, int((height - 0.29) / pitch) + 1)
+    params = {"b_layer": bottom, "t_layer": upper,
+              "vn_columns": columns, "vn_rows": rows,
+              "vt1_columns": max(1, int((width - 1.26) / 0.84) + 1),
+              "vt1_rows": max(1, int((height - 1.26) / 0.84) + 1),
+              "vt2_columns": max(1, int((width - 1.9) / 1.96) + 1),
+              "vt2_rows": max(1, int((height - 1.9) / 1.96) + 1)}
+    cell = layout.create_cell("via_stack", "SG13_dev", params)
+
+    # The stack is symmetric about its origin, so a centre on the 5 nm grid
+    # keeps every edge on it.
+    centre = pya.DTrans(pya.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
+    top.insert(pya.DCellInstArray(cell.cell_index(), centre))
+
+
+def stack(bottom, upper, x1, y1, x2, y2):
+    """Via stack that stays inside its box on every layer."""
+    # The via_stack PCell widens the column pitch from 0.41 to 0.48 um once an
+    # array has at least four rows and four columns, while vias() counts on
+    # 0.41 um, so a wide box would overflow. The width handed to vias() is
+    # the one that gives the column count that really fits.
+    width, height = abs(x2 - x1), abs(y2 - y1)
+    rows = max(1, int((height - 0.29) / 0.41 + 1e-6) + 1)
+    columns = max(1, int((width - 0.29) / 0.41 + 1e-6) + 1)
+    if rows >= 4 and columns >= 4:
+        columns = max(3, int((width - 0.29) / 0.48 + 1e-6) + 1)
+    fitted = 0.29 + (columns - 1) * 0.41 + 0.001
+    centre = (x1 + x2) / 2
+    vias(bottom, upper, centre - fitted / 2, y1, centre + fitted / 2, y2)
+
+
+def poly_contact(x, y):
+    """One gate contact from GatPoly to Metal1 centred at (x, y)."""
+    params = {"b_layer": "GatPoly", "t_layer": "Metal1",
+              "vn_columns": 1, "vn_rows": 1}
+    cell = layout.create_cell("via_stack", "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+
+
+def label(name, text, x, y):
+    top.shapes(layout.layer(*TEXT[name])).insert(pya.DText(text, x, y))
+
+
+def pin(instance, name="Metal1"):
+    """Boxes of a placed PCell's pin shapes on one layer, in top coordinates."""
+    index = layout.layer(LAYERS[name][0], 2)
+    shapes = instance.cell.begin_shapes_rec(index)
+    boxes = []
+    while not shapes.at_end():
+        box = shapes.shape().dbbox().transformed(shapes.dtrans())
+        boxes.append(box.transformed(instance.dcplx_trans))
+        shapes.next()
+    return boxes
+
+
+#------------------------------------------------------------------------------
+# Bias mirror
+#------------------------------------------------------------------------------
+
+def mirror(x0, y0, n, ie, re, rb=2e3):
+    """One yerdar_mirror with XQREF's origin at (x0, y0)."""
+
+    def box(name, x1, y1, x2, y2):
+        return rect(name, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+
+    def via(bottom, upper, x1, y1, x2, y2):
+        stack(bottom, upper, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+        for name in STACK[STACK.index(bottom) + 1:STACK.index(upper)]:
+            box(name, x1, y1, x2, y2)
+
+    def place(pcell, x, y, flip=False, rotation=0, **params):
+        return device(pcell, x0 + x, y0 + y, rotation, flip, **params)
+
+    def um(value):
+        return f"{value:.2f}u"
+
+    # Resistor lengths, same formulas as cells/yerdar_mirror.spice
+    wide = 1e-6
+    rref = n * rb / (1 + n / 100) + 300 * (n + 1)
+    remit = 100 * (0.0259 * math.log(100 / n) + 0.042) / (n * ie)
+    rx = 4.5 - n * re
+    lbase = (rb - 70e-6 / wide) * (wide + 12e-9) / 260
+    lref = (rref - 70e-6 / wide) * (wide + 12e-9) / 260
+    lemit = (remit - 70e-6 / wide) * (wide + 12e-9) / 260
+    lx = (rx - 70e-6 / 200e-6) * (200e-6 + 12e-9) / 260
+
+    # Lengths in um, per segment, on a 10 nm grid. Off-grid PCells came out
+    # of Magic 5 nm longer than their parallel twins, which then did not merge.
+    def microns(length):
+        return round(length * 1e8) / 100
+
+    segments = 3 if lref < 40e-6 else 5
+    lbase = microns(lbase)
+    lref = microns(lref / segments)
+    lemit = microns(lemit)
+    lx = microns(lx)
+    lcopy = microns(77.57e-6 / 4)
+    ldelay = microns(196.6e-6 / 11)
+
+    # Floor plan
+    pitch = 6.3                      # QCOPY beside QREF, rings abutted
+    ytop = -6.6                      # top of the resistor row
+    head = (0.13, 0.43)              # rppd head above the body end
+    ybus = (-27.3, -26.5)            # VSS bus on Metal2
+    left = -3.35                     # left edge of the port column
+    xdelay = 28.0
+    xoff = 45.0
+
+    # RX stripes between an IB bus above and a C bus below
+    columns = 16 if lx < 2 else 14
+    height = microns(200e-6 / columns)
+    rxpitch = lx + 0.86 + 0.3
+    xa = [3.5 + k * rxpitch for k in range(columns)]
+    ibbus = (-31.3, -28.3)
+    yb = ibbus[0] - 0.6 - height
+    cbus = (yb - 3.6, yb - 0.6)
+
+    ports = {}
+
+    def port(name, x1, y1, x2, y2):
+        box("Metal3", x1, y1, x2, y2)
+        ports.setdefault(name, []).append(
+            ("Metal3", pya.DBox(x0 + x1, y0 + y1, x0 + x2, y0 + y2)))
+
+    #--------------------------------------------------------------------------
+    # Matched pair
+    #--------------------------------------------------------------------------
+
+    place("npn13G2", 0, 0, Nx=1)
+    place("npn13G2", pitch, 0, Nx=1)
+
+    # reference collector down to the C bus
+    box("Metal1", 0.9, 1.01, 1.7, 1.25)
+    box("Metal1", 1.2, cbus[0], 1.7, 1.25)
+
+    # reference base to the BREF track
+    box("Metal1", 0.4, -4.3, 0.9, -1.02)
+    via("Metal1", "Metal3", 0.4, -4.3, 0.9, -3.8)
+
+    # reference emitter down to the VSS bus
+    box("Metal2", -0.9, ybus[0], -0.1, -0.7)
+
+    # copy collector to FEED
+    box("Metal1", pitch, 1.01, 11.9, 1.35)
+    via("Metal1", "Metal3", 9.9, 0.0, 11.9, 2.0)
+    port("FEED", 9.9, 0.0, 11.9, 2.0)
+
+    # copy base to the BCOPY track
+    box("Metal1", pitch - 0.9, -5.3, pitch - 0.4, -1.02)
+    via("Metal1", "Metal3", pitch - 0.9, -5.3, pitch - 0.4, -4.8)
+
+    # copy emitter straight down to REMIT
+    box("Metal2", pitch + 0.3, ytop + head[0], pitch + 1.1, -0.7)
+
+    #--------------------------------------------------------------------------
+    # Resistor row
+    #--------------------------------------------------------------------------
+
+    # RB, BASE at the top
+    place("rppd", -3.0, ytop - lbase, w="1u", l=um(lbase))
+    box("Metal1", -3.3, ytop + head[0], -1.4, -4.65)
+    via("Metal1", "Metal3", -3.3, -6.55, -1.4, -4.65)
+    port("BASE", left, -6.6, left + 2.0, -4.6)
+
+    # RB's far end to CREF's top plate, and on its own line to the C bus
+    yrb = ytop - lbase
+    ycap = (yrb - 2.6, yrb - 0.6)
+    box("Metal1", -3.3, ycap[0], -1.4, yrb - head[0])
+    vias("Metal1", "TopMetal1", x0 - 3.3, y0 + ycap[0], x0 - 1.4, y0 + ycap[1])
+
+    # REMIT under the copy emitter
+    xemit = pitch + 0.2
+    place("rppd", xemit, ytop - lemit, w="1u", l=um(lemit))
+    via("Metal1", "Metal2", xemit + 0.02, ytop + head[0], xemit + 0.98, ytop + head[1])
+    yemit = ytop - lemit - head[1]
+    box("Metal1", xemit + 0.02, ybus[0], xemit + 0.98, yemit + 0.3)
+    via("Metal1", "Metal2", xemit + 0.02, ybus[0], xemit + 0.98, ybus[1])
+
+    # RCOPY, both ends on top
+    xcopy = 9.0
+    place("rppd", xcopy, ytop, True, w="1u", l=um(lcopy),
+          NumberOfSegments=4, SegmentConnection="Serial", SegmentSpacing="2u")
+    box("Metal1", xcopy + 0.2, ytop + head[0], xcopy + 0.8, -4.8)
+    via("Metal1", "Metal3", xcopy + 0.2, -5.3, xcopy + 0.8, -4.8)
+    box("Metal3", pitch - 0.9, -5.3, xcopy + 0.8, -4.8)
+
+    # RREF, BREF on top and IB at the bottom
+    xref = xcopy + 8.0
+    place("rppd", xref, ytop, True, w="1u", l=um(lref),
+          NumberOfSegments=segments, SegmentConnection="Serial",
+          SegmentSpacing="2u")
+
+    # BREF track
+    box("Metal1", xcopy + 6.02, ytop + head[0], xref + 0.98, ytop + head[1])
+    box("Metal1", xref - 0.8, ytop + head[0], xref - 0.2, -3.8)
+    via("Metal1", "Metal3", xref - 0.8, -4.3, xref - 0.2, -3.8)
+    box("Metal3", 0.4, -4.3, xref - 0.2, -3.8)
+
+    # RREF's IB end
+    xib = xref + 2.0 * (segments - 1)
+    yib = ytop - lref - head[1]
+
+    #--------------------------------------------------------------------------
+    # Enable delay
+    #--------------------------------------------------------------------------
+
+    # RDLY, ENB on top and DLY at the bottom
+    place("rppd", xdelay, ytop, True, w="0.5u", l=um(ldelay),
+          NumberOfSegments=11, SegmentConnection="Serial",
+          SegmentSpacing="1.5u")
+    box("Metal1", xdelay + 0.02, ytop + head[0], xdelay + 0.48, -2.3)
+    via("Metal1", "Metal3", xdelay - 0.65, -4.1, xdelay + 1.15, -2.3)
+    port("ENB", xdelay - 0.75, -4.2, xdelay + 1.25, -2.2)
+    xdly = xdelay + 15.0
+    ydly = ytop - ldelay - head[1]
+
+    # XMOFF with its gate bar below
+    yoff = ydly + 0.6
+    place("nmosHV", xoff, yoff, w="40u", l="0.45u", ng=8)
+    box("GatPoly", -1.0 + xoff, yoff - 0.6, 6.6 + xoff, yoff - 0.18)
+    poly_contact(x0 + xoff - 0.6, y0 + yoff - 0.39)
+
+    # DLY from RDLY to the gate and up to CDLY
+    box("Metal1", xdly + 0.02, ydly, xoff - 0.4, ydly + 0.3)
+    box("Metal1", xoff - 0.8, yoff - 0.55, xoff - 0.4, ydly + 0.3)
+    via("Metal1", "Metal3", xdly + 0.02, ydly - 0.5, xdly + 0.98, ydly + 0.3)
+    box("Metal3", xdly + 0.02, ydly - 0.5, xdly + 0.98, -3.0)
+    vias("Metal3", "TopMetal1", x0 + xdly - 0.5, y0 - 4.1, x0 + xdly + 1.5, y0 - 2.1)
+
+    # XMOFF sources to VSS, drains to IB
+    strips = [xoff + 0.07 + 0.83 * k for k in range(9)]
+    for k, x in enumerate(strips):
+        if k % 2 == 0:
+            box("Metal1", x, yoff - 1.3, x + 0.16, yoff)
+        else:
+            box("Metal1", x, yoff + 5.0, x + 0.16, yoff + 5.8)
+    box("Metal1", strips[0], yoff - 1.3, strips[8] + 0.16, yoff - 1.0)
+    box("Metal1", strips[1], yoff + 5.5, xoff + 7.9, yoff + 5.8)
+    box("Metal1", xoff + 3.0, ybus[0], xoff + 4.0, yoff - 1.0)
+    via("Metal1", "Metal2", xoff + 3.0, ybus[0], xoff + 4.0, ybus[1])
+    via("Metal1", "Metal3", xoff + 7.1, yoff + 5.3, xoff + 7.9, yoff + 6.1)
+
+    #--------------------------------------------------------------------------
+    # Substrate ties and VSS bus
+    #--------------------------------------------------------------------------
+
+    box("Metal2", left, ybus[0], xoff + 4.0, ybus[1])
+    via("Metal2", "Metal3", left + 0.1, ybus[0], left + 1.9, ybus[1])
+    port("VSS", left, -27.7, left + 2.0, -25.7)
+
+    place("ptap1", 2.4, -24.0, w="2u", l="15u")
+    box("Metal1", 2.6, ybus[0], 4.2, -23.0)
+    via("Metal1", "Metal5", 2.6, ybus[0] - 0.2, 4.2, ybus[1] + 0.2)
+
+    place("ptap1", xoff + 8.6, yoff, w="1u", l="5u")
+    box("Metal1", xoff + 8.6, ybus[0], xoff + 9.6, yoff + 1.0)
+    box("Metal2", xoff + 4.0, ybus[0], xoff + 9.6, ybus[1])
+    via("Metal1", "Metal5", xoff + 8.6, ybus[0] - 0.2, xoff + 9.6, ybus[1] + 0.2)
+
+    #--------------------------------------------------------------------------
+    # RX
+    #--------------------------------------------------------------------------
+
+    # RX is only 1.3 to 4.5 ohm, so a long thin head strap would add a large
+    # share of it. It is drawn as short vertical stripes in parallel (200 um
+    # in all) between bands that alternate C and IB, each band strapped on
+    # Metal1 to Metal3 into a 3 um bus. RB senses the C bus on its own line,
+    # because the collector line drops several mV at 1.5 mA.
+    for x in xa:
+        place("rppd", x + lx, yb, rotation=90, w=um(height), l=um(lx))
+    for j in range(columns + 1):
+        x1 = xa[0] - 1.03 if j == 0 else xa[j - 1] + lx + head[0]
+        x2 = xa[-1] + lx + 1.03 if j == columns else xa[j] - head[0]
+        if j % 2:
+            y1, y2 = yb + 0.02, ibbus[0]
+        else:
+            y1, y2 = cbus[1], yb + height - 0.02
+        for name in ("Metal1", "Metal2", "Metal3"):
+            box(name, x1, y1, x2, y2)
+        via("Metal1", "Metal3", x1, yb + 0.02, x2, yb + height - 0.02)
+
+    # IB bus, Metal2 and Metal3 only where the collector line passes under it
+    xend = xa[-1] + lx + 1.03
+    box("Metal1", xa[0] - 1.03, ibbus[0], xend, ibbus[1])
+    via("Metal1", "Metal3", xa[0] - 1.03, ibbus[0], xend, ibbus[1])
+    for name in ("Metal2", "Metal3"):
+        box(name, left, ibbus[0], max(xend, xoff + 7.9), ibbus[1])
+    port("IB", left, ibbus[1] - 2.0, left + 2.0, ibbus[1])
+
+    # C bus, with the collector line and RB's sense line landing on it
+    for name in ("Metal1", "Metal2", "Metal3"):
+        box(name, -3.3, cbus[0], xend, cbus[1])
+    via("Metal1", "Metal3", -3.3, cbus[0], xend, cbus[1])
+    box("Metal1", -2.98, cbus[0], -2.5, yrb - head[0])
+
+    # RREF and XMOFF drains down to the IB bus
+    box("Metal1", xib + 0.02, yib - 1.0, xib + 0.98, yib + 0.3)
+    via("Metal1", "Metal3", xib + 0.02, yib - 1.0, xib + 0.98, yib)
+    box("Metal3", xib + 0.02, ibbus[1], xib + 0.98, yib)
+    box("Metal3", xoff + 7.1, ibbus[1], xoff + 7.9, yoff + 6.1)
+
+    #--------------------------------------------------------------------------
+    # MIMs
+    #--------------------------------------------------------------------------
+
+    # CREF's top plate reaches the stack beside RB, and CDLY's the stack
+    # above RDLY's far end.
+    place("cmim", -0.3, -45.0, w="40u", l="40u")
+    box("TopMetal1", -3.3, ycap[0] + 0.1, 1.5, ycap[1] - 0.1)
+    place("cmim", 41.5, -31.0, w="26u", l="26u")
+    box("TopMetal1", xdly - 0.5, -6.0, xdly + 1.5, -2.1)
+
+    return ports
+
+
+#------------------------------------------------------------------------------
+# Collector clamp
+#------------------------------------------------------------------------------
+
+def clamp(x0, y0, ic):
+    """Draw one yerdar_clamp for feed current ic (A) with its lower left at (x0, y0)."""
+
+    #--------------------------------------------------------------------------
+    # Sizes
+    #--------------------------------------------------------------------------
+
+    finger = ic * 0.05 / 100 * 1e6
+    wpmos  = ic * 2e-3 * 1e6
+    wsink  = ic * 1e-3 * 1e6
+    wcas   = ic * 8e-3 * 1e6
+    lshunt = (1.05e3 / ic - 140) * 0.512 / 260
+
+    divider_k      = 0.355
+    divider_length = 5.5e3 * 2.012 / 260
+    divider_head   = 35 * 2.012 / 260
+    ltop = round((0.5 * divider_length - divider_head) / 0.005) * 0.005
+    lmid = round(((0.5 - divider_k) * divider_length - divider_head) / 0.005) * 0.005
+    lbot = round((divider_k * divider_length - divider_head) / 0.005) * 0.005
+
+    def um(value):
+        return f"{round(value / 0.005) * 0.005:.3f}u"
+
+    #--------------------------------------------------------------------------
+    # Frame and tracks
+    #--------------------------------------------------------------------------
+
+    width, height = 145.0, 78.0
+    base = 16.0
+    active = 73.6 - finger
+    vdd_bar = (active - 4.5, active - 1.5)
+    tracks = {"VSS":  (0.0, 2.0),  "FEED": (2.4, 4.4),  "ENB": (4.8, 6.8),
+              "T":    (7.2, 8.0),  "P":    (8.4, 9.2),  "N":   (9.6, 10.4),
+              "M":    (10.8, 11.6), "G":   (12.0, 12.8)}
+
+    def box(name, x1, y1, x2, y2):
+        return rect(name, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+
+    # NWell is not in the primitives' layer table.
+    def well(x1, y1, x2, y2):
+        top.shapes(layout.layer(31, 0)).insert(pya.DBox(x0 + x1, y0 + y1, x0 + x2, y0 + y2))
+
+    def via_box(bottom, upper, x1, y1, x2, y2):
+        vias(bottom, upper, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
+
+    def place(pcell, x, y, rotation=0, **params):
+        return device(pcell, x0 + x, y0 + y, rotation, False, **params)
+
+    def via(bottom, upper, x, y):
+        via_box(bottom, upper, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+    def riser(x, y, net):
+        """M1 point at (x, y) down or up to a channel track on Metal2."""
+        low, high = tracks[net]
+        centre = (low + high) / 2
+        via("Metal1", "Metal2", x, y)
+        box("Metal2", x - 0.15, min(y, centre) - 0.15, x + 0.15, max(y, centre) + 0.15)
+        via("Metal2", "Metal3", x, centre)
+
+    def riser_vdd(x, y):
+        centre = sum(vdd_bar) / 2
+        via("Metal1", "Metal2", x, y)
+        box("Metal2", x - 0.15, y - 0.15, x + 0.15, centre + 0.15)
+        via("Metal2", "Metal3", x, centre)
+
+    def gate_pad(x, length, bar_right=None, bar_left=None):
+        """Poly pad and contact below a one-finger gate starting at x."""
+        centre = x + 0.34 + length / 2
+        box("GatPoly", x + 0.34, base - 0.9, x + 0.34 + length, base - 0.18)
+        box("Cont", centre - 0.08, base - 0.62, centre + 0.08, base - 0.46)
+        left = centre - 0.3 if bar_left is None else bar_left
+        right = centre + 0.3 if bar_right is None else bar_right
+        box("Metal1", left, base - 0.9, right, base - 0.35)
+        return centre
+
+    def strip(x, length):
+        """Widen a one-finger source or drain strip so that it takes a Via1."""
+        box("Metal1", x, base, x + 0.3, base + length)
+
+    #--------------------------------------------------------------------------
+    # Channel
+    #--------------------------------------------------------------------------
+
+    for low, high in tracks.values():
+        box("Metal3", 0.0, low, width, high)
+
+    #--------------------------------------------------------------------------
+    # Follower and replica
+    #--------------------------------------------------------------------------
+
+    place("nmosHV", 46.0, active, w=um(100 * finger), l="0.45u", ng=100)
+    replica_x = 46.0 + 100 * 0.83 + 0.3 + 0.54
+    place("nmosHV", replica_x, active, w=um(finger), l="0.45u", ng=1)
+
+    for index in range(101):
+        x = 46.15 + 0.83 * index
+        if index % 2 == 0:
+            via_box("Metal1", "Metal2", x - 0.15, active, x + 0.15, active + finger)
+            box("Metal2", x - 0.2, active, x + 0.2, 75.0)
+            via_box("Metal2", "Metal3", x - 0.15, 75.2, x + 0.15, 77.8)
+        else:
+            via_box("Metal1", "Metal3", x - 0.15, active, x + 0.15, active + finger)
+            box("Metal3", x - 0.2, vdd_bar[1] - 0.1, x + 0.2, active + finger - 0.3)
+
+    # gate bar
+    box("GatPoly", 46.34, active - 0.9, replica_x + 0.79, active - 0.18)
+    for index in range(101):
+        x = 46.565 + 0.83 * index if index < 100 else replica_x + 0.565
+        box("Cont", x - 0.08, active - 0.62, x + 0.08, active - 0.46)
+    box("Metal1", 46.3, active - 0.9, replica_x + 2.4, active - 0.35)
+
+    # replica diode and source
+    box("Metal1", replica_x + 0.83, active - 0.5, replica_x + 1.13, active + finger)
+    box("Metal1", replica_x, active, replica_x + 0.3, active + finger)
+    riser(replica_x + 0.15, active + 0.3, "M")
+    riser(replica_x + 2.1, active - 0.62, "G")
+
+    # VC and VDD bars
+    box("Metal2", 45.9, 75.0, 129.4, 78.0)
+    box("Metal3", 45.6, 75.0, width, 78.0)
+    box("Metal3", 42.3, vdd_bar[0], 129.5, vdd_bar[1])
+    box("Metal3", 42.3, vdd_bar[0], 44.8, height)
+
+    #--------------------------------------------------------------------------
+    # PMOS mirror
+    #--------------------------------------------------------------------------
+
+    pmos_x = [45.0, 47.92, 50.84]
+    for x in pmos_x:
+        place("pmosHV", x, base, w=um(wpmos), l="1u", ng=1)
+        strip(x, wpmos)
+        strip(x + 1.38, wpmos)
+        riser_vdd(x + 0.15, base + wpmos - 0.3)
+    gate_pad(pmos_x[0], 1.0, bar_right=pmos_x[2] + 1.2)
+    gate_pad(pmos_x[1], 1.0)
+    gate_pad(pmos_x[2], 1.0)
+    box("Metal1", pmos_x[0] + 1.38, base - 0.5, pmos_x[0] + 1.68, base)
+    riser(pmos_x[0] + 1.53, base - 0.62, "P")
+    riser(pmos_x[1] + 1.53, base + 0.3, "G")
+    riser(pmos_x[2] + 1.53, base + 0.3, "N")
+
+    # well tie
+    # The tap runs the full height beside the row to keep every P+ within
+    # 20 um of it (LU.a).
+    place("ntap1", pmos_x[0] - 1.95, base, w="1u", l=um(wpmos))
+    well(pmos_x[0] - 2.25, base - 0.62, pmos_x[2] + 2.3, base + wpmos + 0.62)
+    riser_vdd(pmos_x[0] - 1.45, base + wpmos - 0.5)
+
+    #--------------------------------------------------------------------------
+    # Sink mirror
+    #--------------------------------------------------------------------------
+
+    nmos_x = [55.5, 57.72]
+    for x in nmos_x:
+        place("nmosHV", x, base, w=um(wsink), l="1u", ng=1)
+        strip(x, wsink)
+        strip(x + 1.38, wsink)
+        riser(x + 0.15, base + 0.3, "VSS")
+    gate_pad(nmos_x[0], 1.0, bar_right=nmos_x[1] + 1.2)
+    gate_pad(nmos_x[1], 1.0)
+    box("Metal1", nmos_x[0] + 1.38, base - 0.5, nmos_x[0] + 1.68, base)
+    riser(nmos_x[0] + 1.53, base - 0.62, "N")
+    riser(nmos_x[1] + 1.53, base + 0.3, "M")
+    place("ptap1", 60.0, base + wsink / 2 - 0.5, w="1u", l="1u")
+    riser(60.5, base + wsink / 2, "VSS")
+
+    #--------------------------------------------------------------------------
+    # Enable switch
+    #--------------------------------------------------------------------------
+
+    off_x = 62.0
+    place("nmosHV", off_x, base, w="10u", l="0.45u", ng=1)
+    strip(off_x, 10.0)
+    strip(off_x + 0.83, 10.0)
+    gate_pad(off_x, 0.45, bar_left=off_x - 1.0)
+    riser(off_x - 0.8, base - 0.62, "ENB")
+    riser(off_x + 0.15, base + 0.3, "M")
+    riser(off_x + 0.98, base + 0.3, "G")
+
+    #--------------------------------------------------------------------------
+    # Resistors
+    #--------------------------------------------------------------------------
+
+    # Long rppd are folded into even segment counts, so both ends come out at
+    # the bottom. A 1.35 um pitch keeps the SalBlock gaps at 0.45 um (Sal.b).
+    def folded(x, total, count, first, last):
+        place("rppd", x, base, w="0.5u", l=um(total / count), b=0,
+              NumberOfSegments=count, SegmentConnection="Serial",
+              SegmentSpacing="1.35u")
+        riser(x + 0.25, base - 0.28, first)
+        riser(x + 1.35 * (count - 1) + 0.25, base - 0.28, last)
+
+    folded(0.8, 984.0, 24, "FEED", "VSS")
+    shunt_count = 2 * (int(lshunt / 76.0) + 1)
+    folded(65.0, lshunt, shunt_count, "G", "M")
+
+    # divider
+    place("rppd", 81.0, base, w="2u", l=um(ltop), b=0)
+    riser(81.5, base - 0.28, "T")
+    riser_vdd(82.5, base + ltop + 0.28)
+    place("rppd", 84.5, base, w="2u", l=um(lmid), b=0)
+    riser(85.0, base - 0.28, "T")
+    riser(86.0, base + lmid + 0.28, "M")
+    place("rppd", 88.0, base, w="2u", l=um(lbot), b=0)
+    riser(88.5, base - 0.28, "VSS")
+    riser(89.5, base + lbot + 0.28, "M")
+
+    # bleeder and damping resistor
+    place("rppd", 134.5, base, w="1u", l="30.87u", b=0)
+    riser(135.0, base - 0.28, "VSS")
+    via("Metal1", "Metal3", 135.0, base + 30.87 + 0.28)
+    box("Metal2", 134.85, base + 30.87 - 0.02, 135.15, base + 30.87 + 0.58)
+    place("rsil", 137.5, 40.0, w="4u", l="5.6u")
+    via("Metal1", "Metal3", 139.5, 45.8)
+    box("Metal2", 139.35, 45.5, 139.65, 46.1)
+    box("Metal3", 134.6, 45.4, width, 47.6)
+    box("Metal3", 142.5, 45.4, 144.5, 75.0)
+    box("Metal1", 139.0, 37.5, 140.0, 39.8)
+
+    #--------------------------------------------------------------------------
+    # Cascode
+    #--------------------------------------------------------------------------
+
+    # Laid on its side along the bottom, under the FEED track.
+    cas_right, cas_low = 128.0, 2.0
+    place("nmosHV", cas_right, cas_low, rotation=90, w=um(wcas), l="0.45u", ng=1)
+    box("Metal1", cas_right - wcas, cas_low, cas_right, cas_low + 0.3)
+    box("Metal1", cas_right - wcas, cas_low + 0.83, cas_right, cas_low + 1.13)
+    box("GatPoly", cas_right + 0.18, cas_low + 0.34, cas_right + 0.95, cas_low + 0.79)
+    box("Cont", cas_right + 0.6, cas_low + 0.485, cas_right + 0.76, cas_low + 0.645)
+    box("Metal1", cas_right + 0.55, cas_low + 0.41, cas_right + 1.5, cas_low + 0.72)
+    riser(cas_right - 6.0, cas_low + 0.15, "FEED")
+    riser(cas_right - 3.0, cas_low + 0.98, "P")
+    riser(cas_right + 1.2, cas_low + 0.565, "T")
+
+    #--------------------------------------------------------------------------
+    # Substrate ties
+    #--------------------------------------------------------------------------
+
+    place("ptap1", 1.0, 0.3, w="127u", l="1u")
+    for x in [10.0, 25.0, 45.0, 70.0, 80.0, 110.0, 120.0]:
+        via_box("Metal1", "Metal3", x - 1.0, 0.45, x + 1.0, 1.15)
+    place("ptap1", 46.0, active - 2.9, w="85u", l="1u")
+    riser(92.0, active - 2.4, "VSS")
+
+    #--------------------------------------------------------------------------
+    # MIMs
+    #--------------------------------------------------------------------------
+
+    def plate(instance):
+        return instance.cell.dbbox_per_layer(layer("TopMetal1")).transformed(instance.dcplx_trans)
+
+    cm = place("cmim", 1.0, 1.0, w="36u", l="36u")
+    cgate = place("cmim", 1.0, 41.0, w="36u", l="36u")
+    cbulk = place("cmim", 41.0, 4.0, w="73u", l="73u")
+    crf = place("cmim", 118.0, 51.2, w="25.8u", l="25.8u")
+
+    # one VSS plate under all four
+    box("Metal5", 0.4, 0.2, 114.6, 4.2)
+    box("Metal5", 2.0, 37.0, 36.0, 41.0)
+    box("Metal5", 114.0, 52.0, 118.0, 70.0)
+    for x in [6.0, 20.0, 50.0, 70.0, 90.0, 108.0]:
+        via_box("Metal3", "Metal5", x - 1.0, 0.2, x + 1.0, 1.8)
+
+    # top plates
+    # The islands sit in the 4 um gaps between MIMs, 1.64 um clear of the
+    # bulk MIM's plate, which the PCell draws 0.04 um outside its MIM (TM1.b).
+    edge = plate(cgate).right - x0
+    box("TopMetal1", edge - 0.6, 59.1, 39.22, 60.9)
+    via_box("Metal3", "TopMetal1", 37.9, 59.5, 38.9, 60.5)
+    box("Metal3", 38.0, 59.6, 42.1, 60.4)
+    via("Metal2", "Metal3", 41.8, 60.0)
+    box("Metal2", 41.65, sum(tracks["G"]) / 2, 41.95, 60.15)
+    via("Metal2", "Metal3", 41.8, sum(tracks["G"]) / 2)
+
+    edge = plate(cm).right - x0
+    box("TopMetal1", edge - 0.6, 24.1, 39.22, 25.9)
+    via_box("Metal2", "TopMetal1", 37.9, 24.5, 38.9, 25.5)
+    box("Metal2", 38.25, sum(tracks["M"]) / 2, 38.55, 25.0)
+    via("Metal2", "Metal3", 38.4, sum(tracks["M"]) / 2)
+
+    edge = plate(cbulk).right - x0
+    box("TopMetal1", edge - 1.0, 36.1, 140.5, 37.9)
+    via_box("Metal1", "TopMetal1", 138.5, 36.0, 140.5, 38.0)
+
+    edge = plate(crf)
+    box("TopMetal1", 115.7, edge.top - y0 - 1.8, edge.left - x0 + 1.0, edge.top - y0)
+    via_box("Metal3", "TopMetal1", 116.1, edge.top - y0 - 1.4, 117.1, edge.top - y0 - 0.4)
+
+    #--------------------------------------------------------------------------
+    # Ports
+    #--------------------------------------------------------------------------
+
+    def port(x1, y1, x2, y2):
+        return ("Metal3", pya.DBox(x0 + x1, y0 + y1, x0 + x2, y0 + y2))
+
+    return {
+        "VDD":  [port(42.3, 75.5, 44.8, height),
+                 port(42.3, vdd_bar[0], 129.5, vdd_bar[1])],
+        "VC":   [port(45.6, 75.0, 115.5, height), port(118.0, 75.0, width, height)],
+        "FEED": [port(0.0, 2.4, 2.0, 4.4), port(width - 2.0, 2.4, width, 4.4)],
+        "ENB":  [port(0.0, 4.8, 2.0, 6.8), port(width - 2.0, 4.8, width, 6.8)],
+        "VSS":  [port(0.0, 0.0, 2.0, 2.0), port(width - 2.0, 0.0, width, 2.0)],
+    }
+
+
+#------------------------------------------------------------------------------
+# RF stage
+#------------------------------------------------------------------------------
+# The npn13G2 PCell has its collector bar on top, its base bar below and its
+# emitters on a Metal2 strip between them. The collector leaves upwards on a
+# stack to TopMetal1, the base downwards to Metal5 for the coupling MIM's
+# bottom plate, and the emitter strip is strapped on Metal3.
+
+def stage(x, y, emitters):
+    transistor = device("npn13G2", x, y, Nx=emitters)
+    bars = sorted(pin(transistor), key=lambda box: box.bottom)
+    base, collector = bars[0], bars[-1]
+    emitter = pin(transistor, "Metal2")[0]
+
+    rect("Metal1", collector.left, collector.bottom, collector.right, y + 6.5)
+    vias("Metal1", "TopMetal1", collector.left, y + 4.4, collector.right, y + 6.5)
+    rect("Metal1", base.left, y - 6.5, base.right, base.top)
+    vias("Metal1", "Metal5", base.left, y - 6.5, base.right, y - 4.4)
+    vias("Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
+
+    return {
+        "C": ("TopMetal1", pya.DBox(collector.left, y + 4.4, collector.right, y + 6.5)),
+        "B": ("Metal5", pya.DBox(base.left, y - 6.5, base.right, y - 4.4)),
+        "E": ("Metal3", pya.DBox(emitter.left, emitter.bottom, emitter.right, emitter.top)),
+        "ring": transistor.dbbox(),
+    }
+
+
+def mim(x, y, side):
+    """cap_cmim of side x side um with its lower left corner at (x, y)."""
+    device("cmim", x, y, w=f"{side}u", l=f"{side}u")
+    return {"top": ("TopMetal1", pya.DBox(x, y, x + side, y + side)),
+            "bottom": ("Metal5", pya.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6))}
+
+
+#------------------------------------------------------------------------------
+# Enable inverter
+#------------------------------------------------------------------------------
+# PMOS above NMOS with one gate bar between them, contacted on the left.
+
+def inverter(x0, y0):
+    nmos = device("nmosHV", x0, y0, w="0.5u", l="0.45u", ng=1)
+    pmos = device("pmosHV", x0, y0 + 4.0, w="1u", l="0.45u", ng=1)
+    rect("GatPoly", x0 + 0.34, y0 + 0.5, x0 + 0.79, y0 + 4.0)
+    rect("GatPoly", x0 - 1.2, y0 + 1.9, x0 + 0.79, y0 + 2.35)
+    poly_contact(x0 - 0.9, y0 + 2.125)
+
+    # drains joined, sources to the rails
+    rect("Metal1", x0 + 0.9, y0, x0 + 1.2, y0 + 5.0)
+    rect("Metal1", x0 + 0.07, y0 - 1.6, x0 + 0.3, y0 + 0.5)
+    rect("Metal1", x0 + 0.07, y0 + 4.0, x0 + 0.3, y0 + 6.6)
+
+    # well tie beside the PMOS, substrate tie below the NMOS
+    device("ntap1", x0 - 1.95, y0 + 4.0, w="1u", l="1u")
+    top.shapes(layout.layer(31, 0)).insert(
+        pya.DBox(x0 - 2.25, y0 + 3.38, x0 + 1.75, y0 + 5.62))
+    rect("Metal1", x0 - 1.87, y0 + 4.0, x0 + 0.3, y0 + 4.3)
+    device("ptap1", x0 - 1.6, y0 - 2.6, w="1u", l="1u")
+    rect("Metal1", x0 - 1.5, y0 - 1.6, x0 + 0.3, y0 - 1.3)
+
+    return {"EN": pya.DBox(x0 - 1.2, y0 + 1.9, x0 - 0.6, y0 + 2.35),
+            "ENB": pya.DBox(x0 + 0.9, y0 + 2.0, x0 + 1.2, y0 + 3.0),
+            "VDD": pya.DBox(x0 + 0.07, y0 + 6.0, x0 + 0.3, y0 + 6.6),
+            "VSS": pya.DBox(x0 - 1.5, y0 - 1.6, x0 + 0.3, y0 - 1.3)}
+
+
+#------------------------------------------------------------------------------
+# Floor plan
+#------------------------------------------------------------------------------
+# The RF row runs along the top edge, where the RF ports leave towards the
+# match cell: RFI on the left, E1, C1, VC1, I2, C2 and VC2 on top, RFO on the
+# right. Each mirror hangs below its stage with its reference abutting the RF
+# transistor, and the clamps sit at the bottom. Vertical links run on Metal4,
+# the channel between mirrors and clamps on Metal3, and the bias ports leave
+# on the left edge.
+
+LEFT   = -14.0
+RIGHT  = 304.0
+ROW    = 150.0                       # y of the RF transistors
+TOP    = ROW + 12.0
+MIRROR = [36.2, 190.0]               # x of each mirror's reference
+CLAMP  = [0.0, 157.0]                # x of each clamp's lower left corner
+IB2    = (79.5, 81.5)                # channel tracks
+VSS    = (83.0, 86.0)
+VDD    = (88.0, 92.0)
+
+
+def link(net, x1, y_from, y_to, width=2.0):
+    """Metal4 riser from a Metal3 box at y_from to one at y_to."""
+    low, high = min(y_from, y_to), max(y_from, y_to)
+    rect("Metal4", x1, low, x1 + width, high)
+    return net
+
+
+def drop(x1, y1, x2, y2):
+    vias("Metal3", "Metal4", x1, y1, x2, y2)
+
+
+stage1 = stage(MIRROR[0] - 11.85, ROW, 4)
+stage2 = stage(MIRROR[1] - 19.25, ROW, 8)
+mirror1 = mirror(MIRROR[0], ROW, 4, 1.5e-3, 0.801)
+mirror2 = mirror(MIRROR[1], ROW, 8, 1.75e-3, 0.0)
+clamp1 = clamp(CLAMP[0], 0.0, 6e-3)
+clamp2 = clamp(CLAMP[1], 0.0, 14e-3)
+
+#------------------------------------------------------------------------------
+# Stage 1
+#------------------------------------------------------------------------------
+
+cin = mim(1.0, ROW - 20.0, 16.33)
+rect("TopMetal1", LEFT, ROW - 12.0, 2.0, ROW - 8.0)
+label("TopMetal1", "RFI", LEFT + 1.0, ROW - 10.0)
+
+# B1 from Cin's bottom plate and from RB
+base = stage1["B"][1]
+rect("Metal5", cin["bottom"][1].right - 1.0, base.bottom, base.right, base.top)
+rect("Metal3", base.right - 1.0, base.bottom, MIRROR[0] - 1.35, base.top)
+
+# E1 on Metal3 to the left of Q1, then up to the top edge
+emitter = stage1["E"][1]
+rect("Metal3", 18.5, emitter.bottom, emitter.right, emitter.top)
+rect("Metal3", 18.5, emitter.bottom, 20.5, TOP)
+label("Metal3", "E1", 19.5, TOP - 1.0)
+
+# C1 up to the top edge
+collector = stage1["C"][1]
+rect("TopMetal1", collector.left, collector.bottom, collector.right, TOP)
+label("TopMetal1", "C1", collector.center().x, TOP - 1.0)
+
+# Rload1 from C1 to VC1, standing above the reference's ring
+load = device("rppd", 31.5, ROW + 5.0, w="1u", l="4.67u")
+heads = sorted(pin(load), key=lambda box: box.bottom)
+rect("Metal1", collector.right - 1.0, heads[0].bottom, heads[0].right, ROW + 6.5)
+rect("Metal1", heads[1].left, heads[1].bottom, heads[1].right, ROW + 11.0)
+vias("Metal1", "Metal4", heads[1].left, ROW + 9.5, heads[1].right, ROW + 11.0)
+rect("Metal4", heads[1].left, ROW + 9.5, 58.0, ROW + 11.0)
+
+#------------------------------------------------------------------------------
+# Stage 2
+#------------------------------------------------------------------------------
+
+cis = mim(146.0, ROW - 23.0, 19.15)
+rect("TopMetal1", 152.0, ROW - 4.0, 158.0, TOP)
+label("TopMetal1", "I2", 155.0, TOP - 1.0)
+
+base = stage2["B"][1]
+rect("Metal5", cis["bottom"][1].right - 1.0, base.bottom, base.right, base.top)
+rect("Metal3", base.right - 1.0, base.bottom, MIRROR[1] - 1.35, base.top)
+
+# Q2's emitter to the channel's VSS track on a wide Metal4 strap
+emitter = stage2["E"][1]
+drop(emitter.left, emitter.bottom, emitter.right, emitter.top)
+rect("Metal4", 164.5, emitter.bottom, emitter.right, emitter.top)
+rect("Metal4", 164.5, VSS[0], 167.5, emitter.top)
+drop(164.5, VSS[0], 167.5, VSS[1])
+
+# C2 up to the top edge and across to Cout
+collector = stage2["C"][1]
+rect("TopMetal1", collector.left, collector.bottom, collector.right, TOP)
+label("TopMetal1", "C2", collector.center().x, TOP - 1.0)
+cout = mim(262.0, ROW - 6.5, 16.33)
+rect("TopMetal1", collector.left, ROW + 7.0, 270.0, ROW + 10.0)
+
+# RFO from Cout's bottom plate to the right edge, with Rret to VSS
+rect("Metal5", cout["bottom"][1].right - 1.0, ROW + 2.0, RIGHT, ROW + 4.0)
+label("Metal5", "RFO", RIGHT - 1.0, ROW + 3.0)
+ret = device("rppd", 290.0, ROW - 6.0, w="1u", l="7.51u")
+heads = sorted(pin(ret), key=lambda box: box.bottom)
+rect("Metal1", heads[1].left, heads[1].bottom, heads[1].right, ROW + 4.0)
+vias("Metal1", "Metal5", heads[1].left, ROW + 2.0, heads[1].right, ROW + 4.0)
+rect("Metal1", heads[0].left, ROW - 11.0, heads[0].right, heads[0].top)
+
+#------------------------------------------------------------------------------
+# Supply decoupling
+#------------------------------------------------------------------------------
+
+cdd = mim(262.0, ROW - 51.0, 40.0)
+vias("Metal1", "Metal5", heads[0].left, ROW - 11.0, heads[0].right, ROW - 9.5)
+rect("TopMetal1", 290.0, VDD[0], 296.0, ROW - 50.0)
+vias("Metal3", "TopMetal1", 290.0, VDD[0], 296.0, VDD[1])
+rect("Metal5", 265.0, VSS[0], 270.0, ROW - 50.0)
+vias("Metal3", "Metal5", 265.0, VSS[0], 270.0, VSS[1])
+
+#------------------------------------------------------------------------------
+# Channel
+#------------------------------------------------------------------------------
+
+rect("Metal3", LEFT, VDD[0], 296.0, VDD[1])
+rect("Metal3", LEFT, VSS[0], 270.0, VSS[1])
+label("Metal3", "VDD", LEFT + 1.0, sum(VDD) / 2)
+label("Metal3", "VSS", LEFT + 1.0, sum(VSS) / 2)
+
+# clamp tracks that both clamps share
+for net in ("VSS", "ENB"):
+    box = clamp1[net][1][1]
+    rect("Metal3", box.left, box.bottom, CLAMP[1] + 2.0, box.top)
+
+#------------------------------------------------------------------------------
+# Bias links
+#------------------------------------------------------------------------------
+
+for index, (block, clamped, stage_x) in enumerate([(mirror1, clamp1, CLAMP[0]),
+                                                    (mirror2, clamp2, CLAMP[1])]):
+    for net in ("FEED", "ENB", "VSS"):
+        upper = block[net][0][1]
+        lower = clamped[net][0][1]
+        rect("Metal4", upper.left, lower.bottom, upper.left + 2.0, upper.top)
+        drop(upper.left, upper.bottom, upper.left + 2.0, upper.top)
+        drop(upper.left, lower.bottom, upper.left + 2.0, lower.top)
+    vss = mirror1["VSS"][0][1] if index == 0 else mirror2["VSS"][0][1]
+    drop(vss.left, VSS[0], vss.left + 2.0, VSS[1])
+
+    # follower drains fed along their bar from the channel's VDD bus
+    bar = clamped["VDD"][1][1]
+    rect("Metal4", stage_x + 120.0, bar.bottom, stage_x + 128.0, VDD[1])
+    drop(stage_x + 120.0, bar.bottom, stage_x + 128.0, bar.top)
+    drop(stage_x + 120.0, VDD[0], stage_x + 128.0, VDD[1])
+
+# VC straps from each clamp's VC bar up to the top edge
+for name, x, clamped in (("VC1", 50.0, clamp1), ("VC2", 205.0, clamp2)):
+    bar = clamped["VC"][0][1]
+    rect("Metal4", x, bar.bottom, x + 8.0, TOP)
+    drop(x, bar.bottom, x + 8.0, bar.top)
+    label("Metal4", name, x + 4.0, TOP - 1.0)
+
+# IB1 straight out to the left edge, IB2 down to its channel track
+ib = mirror1["IB"][0][1]
+rect("Metal3", LEFT, ib.bottom, ib.right, ib.top)
+label("Metal3", "IB1", LEFT + 1.0, ib.center().y)
+ib = mirror2["IB"][0][1]
+rect("Metal3", 140.0, ib.bottom, ib.right, ib.top)
+rect("Metal4", 140.0, IB2[0], 142.0, ib.top)
+drop(140.0, ib.bottom, 142.0, ib.top)
+drop(140.0, IB2[0], 142.0, IB2[1])
+rect("Metal3", LEFT, IB2[0], 142.0, IB2[1])
+label("Metal3", "IB2", LEFT + 1.0, sum(IB2) / 2)
+
+#------------------------------------------------------------------------------
+# Enable
+#------------------------------------------------------------------------------
+
+enable = inverter(-8.0, 50.0)
+rect("Metal4", -10.0, enable["VDD"].bottom, -8.5, VDD[1])
+vias("Metal1", "Metal4", -10.0, enable["VDD"].bottom, -7.7, enable["VDD"].top + 0.6)
+rect("Metal1", -10.0, enable["VDD"].bottom, -7.7, enable["VDD"].top + 0.6)
+drop(-10.0, VDD[0], -8.5, VDD[1])
+
+rect("Metal4", -6.5, VSS[1], -5.0, enable["VSS"].bottom - 1.0)
+rect("Metal1", -9.6, enable["VSS"].bottom - 1.6, -5.0, enable["VSS"].top)
+vias("Metal1", "Metal4", -6.5, enable["VSS"].bottom - 1.6, -5.0, enable["VSS"].bottom)
+drop(-6.5, VSS[0], -5.0, VSS[1])
+
+rect("Metal1", enable["ENB"].left, enable["ENB"].bottom, -3.0, enable["ENB"].top)
+vias("Metal1", "Metal4", -4.5, enable["ENB"].bottom, -3.0, enable["ENB"].top)
+box = clamp1["ENB"][0][1]
+rect("Metal4", -4.5, box.bottom, -3.0, enable["ENB"].top)
+rect("Metal3", -4.5, box.bottom, box.right, box.top)
+drop(-4.5, box.bottom, -3.0, box.top)
+
+rect("Metal1", LEFT, enable["EN"].bottom - 0.2, enable["EN"].right, enable["EN"].top + 0.2)
+label("Metal1", "EN", LEFT + 0.5, enable["EN"].center().y)
+
+#------------------------------------------------------------------------------
+# Output
+#------------------------------------------------------------------------------
+
+out = globals().get("out", "build/layout/yerdar_core.gds")
+layout.write(out)
