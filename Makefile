@@ -8,7 +8,7 @@ CORNER  ?= tt
 CORNERS := tt slow cold fast
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := sparam noise compression vce ramp idle loops
+BENCHES := sparam noise compression vce ramp idle zout loops
 
 PDK_ROOT    ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -62,7 +62,7 @@ pex: layout
 # Outside CI. Each bench at each crossing, in a run folder of its own.
 
 CROSSINGS := fast_hot_low fast_hot_high slow_cold_high slow_fast_passives fast_slow_passives
-CROSSING_BENCHES ?= vce ramp idle sparam noise loops
+CROSSING_BENCHES ?= vce ramp idle sparam noise zout loops
 
 crossings: layout
 	@for corner in $(CROSSINGS); do \

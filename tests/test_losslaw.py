@@ -36,14 +36,17 @@ ELEMENTS = {
     "interstage_coil": ("series", "i2", "l"),
     "output_line": ("series", "rfo", "l"),
 }
-SIZINGS = {"hz": 0, "fixed": 76.5e9}
+# fq sizes the loss in AC, fdc in DC (0 takes fq)
+SIZINGS = {"at20g": (20e9, 0), "fixed": (76.5e9, 0), "at120g": (120e9, 0),
+           "split": (20e9, 76.5e9)}
+DC_PROBE_A = 1e-3
 
 LINE = re.compile(r"([a-z0-9_]+) = (\S+)")
 
 
 def deck():
     lines = ["Yerdar match cell loss law", f".include {MATCH}", ""]
-    for sizing, fq in SIZINGS.items():
+    for sizing, (fq, fdc) in SIZINGS.items():
         for termination, ports in TERMINATIONS.items():
             instance = f"{termination}_{sizing}"
             nodes = []
@@ -54,16 +57,22 @@ def deck():
                     nodes.append("0")
                 else:
                     nodes.append(f"{port}_{instance}")
-            lines.append(f"x{instance} {' '.join(nodes)} yerdar_match fq={fq:g}")
+            lines.append(f"x{instance} {' '.join(nodes)} yerdar_match fq={fq:g} fdc={fdc:g}")
 
     # one 1 A probe into every isolated element
     for sizing in SIZINGS:
         for element, (termination, port, _) in ELEMENTS.items():
             probe = f"{port}_{termination}_{sizing}"
-            lines.append(f"i{element}_{sizing} 0 {probe} dc 0 ac 1")
+            lines.append(f"i{element}_{sizing} 0 {probe} dc {DC_PROBE_A:g} ac 1")
 
-    # impedance of each element at each frequency
-    controls = [".control", "set num_threads=1"]
+    # DC resistance of each coil, then impedance of each element at each frequency
+    controls = [".control", "set num_threads=1", "op"]
+    for sizing in SIZINGS:
+        for element, (termination, port, kind) in ELEMENTS.items():
+            if kind == "l":
+                probe = f"{port}_{termination}_{sizing}"
+                name = f"dc_{element}_{sizing}"
+                controls += [f"let {name} = v({probe})", f'echo "{name} = $&{name}"']
     for label, frequency in FREQUENCIES.items():
         controls.append(f"ac lin 1 {frequency:g} {frequency:g}")
         for sizing in SIZINGS:
@@ -116,25 +125,35 @@ def quality(figures, element, sizing, label):
     return abs(reactance) / resistance
 
 
-# fq = 0, loss follows the analysis frequency up to 76.5 GHz
+# loss sized at fq, capped at 76.5 GHz
 @pytest.mark.parametrize("element", ELEMENTS)
-@pytest.mark.parametrize("label", ["20g", "76g"])
-def test_q_follows_frequency(figures, element, label):
-    assert quality(figures, element, "hz", label) == pytest.approx(Q_TARGET, rel=0.01)
+@pytest.mark.parametrize("sizing, label", [("at20g", "20g"), ("fixed", "76g"), ("split", "20g")])
+def test_q_is_15_at_fq(figures, element, sizing, label):
+    assert quality(figures, element, sizing, label) == pytest.approx(Q_TARGET, rel=0.01)
 
 
 @pytest.mark.parametrize("element", ELEMENTS)
-def test_q_rises_above_cap(figures, element):
-    q = quality(figures, element, "hz", "120g")
+def test_q_rises_above_fq(figures, element):
+    q = quality(figures, element, "at20g", "76g")
     assert q > Q_TARGET * 1.2
-    assert q == pytest.approx(Q_TARGET * 120e9 / F_CAP, rel=0.01)
+    assert q == pytest.approx(Q_TARGET * 76.5e9 / 20e9, rel=0.01)
 
 
-# fq = 76.5 GHz, fixed loss resistors
 @pytest.mark.parametrize("element", ELEMENTS)
-def test_q_fixed_at_76g(figures, element):
-    assert quality(figures, element, "fixed", "76g") == pytest.approx(Q_TARGET, rel=0.01)
-    assert quality(figures, element, "fixed", "20g") != pytest.approx(Q_TARGET, rel=0.2)
+def test_q_capped_at_76g(figures, element):
+    assert quality(figures, element, "at120g", "76g") == pytest.approx(Q_TARGET, rel=0.01)
+    assert quality(figures, element, "at120g", "120g") == pytest.approx(
+        Q_TARGET * 120e9 / F_CAP, rel=0.01)
+
+
+# DC resistance of each coil follows fdc, and fq when fdc is 0
+@pytest.mark.parametrize("element", [name for name, entry in ELEMENTS.items() if entry[2] == "l"])
+@pytest.mark.parametrize("sizing, frequency", [("split", 76.5e9), ("at20g", 20e9), ("fixed", 76.5e9)])
+def test_dc_resistance(figures, element, sizing, frequency):
+    resistance = figures[f"dc_{element}_{sizing}"] / DC_PROBE_A
+    # the coil's AC impedance at fq gives its inductance: X = 15 R_ac
+    inductance = figures[f"im_{element}_fixed_76g"] / (2 * math.pi * 76.5e9)
+    assert resistance == pytest.approx(2 * math.pi * frequency * inductance / Q_TARGET, rel=0.01)
 
 
 @pytest.mark.parametrize("element", ELEMENTS)

@@ -43,3 +43,7 @@ The Q = 15 resistor of the emitter coil (0.801 ohm, sized at 76.5 GHz) also sits
 ## 9. Operating point at every frequency
 
 When an element's value contains hertz, ngspice solves the operating point again at every frequency point, starting from the last AC solution. The npn13G2 needs gmin stepping above about 100 C, and at the slow corner the sweep stopped at one of its 1850 points that did not converge from such a start, again when the deck was rerun. The bench sets `noopiter`, which goes straight to gmin stepping, and the sweep then completes in about 1.5 minutes at the typical corner and 4.5 minutes at the slow corner.
+
+## 10. Operating point at every frequency on the extracted core
+
+With the drawn core, the sparam bench ran for about 19 minutes at the typical corner and 5 s a frequency point at the slow corner, because the loss law's hertz made ngspice solve the operating point of about 400 extracted devices again at each of the 1850 points, each time by gmin stepping (counted in the run logs of `signoff sim signoff/yerdar.toml sparam --corner tt --samples 0`). Thirty mismatch samples and four corners of that would not fit CI. Fewer points and dropping noopiter did not help, because each point still started from a cold operating point. The match cell now writes no value with hertz. Each loss resistor takes its DC value at fdc (76.5 GHz in the sparam bench) and its AC value, through ngspice's `ac=`, at fq. The sparam bench writes the whole span once with the losses at 76.5 GHz, exact in the band, for S21, S11 and S22, and then 25 segments, each with its losses sized at the segment's first frequency, for K, mu and the peak. Within a segment Q rises from 15 by the segment's span, which is at most 10 % above 40 GHz and up to a factor of 2.25 below 4 GHz, so every Q is 15 or more and no loss flatters K or mu. The same run now takes 69 s on the extracted core at the typical corner. Against the hertz law on the same extracted core, S21 in the band moved from 12.94 to 12.90 dB, mu at 0.1 GHz stayed at 1.008, and K fell from 1.74 to 1.61 near 48 GHz, where the segment's Q is up to 16.4.
