@@ -27,20 +27,23 @@ xclamp2  vdd   vc2   feed2 enb   vss   yerdar_clamp   ic={stage2_ic}
 *------------------------------------------------------------------------------
 * Coupling and decoupling MIMs
 *------------------------------------------------------------------------------
-* Cin and Cout are 400 fF (5.2 ohm at 76.5 GHz). Cis is 550 fF and is part of
-* the interstage match, with choke 1 as the shunt element.
+* Cin and Cout are 400 fF (5.2 ohm at 76.5 GHz). Cis is 96 fF and is part of
+* the interstage match, in series with Q2's input and with choke 1 as the
+* shunt element. It is small on purpose, so that choke 1 can stay near 60 pH
+* with the gain peak inside 70 to 85 GHz.
 xcin     rfi   b1    cap_cmim  w=16.33u  l=16.33u
-xcis     i2    b2    cap_cmim  w=19.15u  l=19.15u
+xcis     i2    b2    cap_cmim  w=8u      l=8u
 xcout    c2    rfo   cap_cmim  w=16.33u  l=16.33u
 xcdd     vdd   vss   cap_cmim  w=40u     l=40u
 
 *------------------------------------------------------------------------------
 * Loading resistors
 *------------------------------------------------------------------------------
-* 1.27 kOhm across choke 1 lowers the interstage Q. It holds K above 1.2 at
-* the fast corner near 55 GHz, where the gain peaks. Both ends sit at the
-* clamp's level, so it carries only the choke's drop.
-xrload1  c1    vc1   vss   rppd  w=1u  l=4.67u
+* 200 ohm across choke 1 lowers the interstage Q and Q1's load. It holds the
+* gain at the fast corner near 17.8 dB, which keeps the input compression
+* point there above -17 dBm. Both ends sit at the clamp's level, so it
+* carries only the choke's drop.
+xrload1  c1    vc1   vss   rppd  w=2u  l=1.28u
 
 * 2 kOhm from RFO to ground costs 0.03 dB in band. Below 1 GHz the output
 * port otherwise sees only reactances, and mu falls to 1.0006.

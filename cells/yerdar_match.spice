@@ -18,25 +18,28 @@
 *------------------------------------------------------------------------------
 * Element values
 *------------------------------------------------------------------------------
-.param l_input     = 78p
-.param c_stub_in   = 3f
+.param c_stub_in   = 20f
+.param l_input     = 120p
 .param l_emitter   = 25p
-.param l_choke1    = 85p
+.param l_choke1    = 54p
 .param l_inter     = 5p
 .param l_choke2    = 25p
 .param l_output    = 15p
 .param c_stub_out  = 130f
 
 *------------------------------------------------------------------------------
-* Input line and open stub
+* Input open stub and line
 *------------------------------------------------------------------------------
+* The stub sits at RFIN, ahead of the line. With the interstage tuned into the
+* band, Q1's input resistance falls through Cbc, and the stub and line then
+* step 50 ohm down to it.
+cstub_in      rfin      vss       {c_stub_in}
+rstub_in      rfin      vss       {15/(twopi*fbias*c_stub_in)}
++                                 ac={15/(twopi*floss*c_stub_in)}
+
 linput        rfin      input_x   {l_input}
 rinput        input_x   rfi       {twopi*fbias*l_input/15}
 +                                 ac={twopi*floss*l_input/15}
-
-cstub_in      rfi       vss       {c_stub_in}
-rstub_in      rfi       vss       {15/(twopi*fbias*c_stub_in)}
-+                                 ac={15/(twopi*floss*c_stub_in)}
 
 *------------------------------------------------------------------------------
 * Emitter coil of Q1

@@ -95,13 +95,13 @@ The second round read the plan and the specification and found four cases, three
    * - DR12
      - Loss resistors sized at 76.5 GHz and used from 0.1 GHz give a 30 fF stub a Q of 3.9 at 20 GHz, which hides a negative output conductance and flatters mu.
      - flatters K and mu
-     - The match cell's loss resistors follow the analysis frequency up to 76.5 GHz in the sparam bench, so every Q is 15 below 76.5 GHz and higher above. The noise and compression benches size them at 76.5 GHz in a form that makes noise.
-     - sparam bench at every corner (rows k and mu); tests/test_losslaw.py (Q of 15 at 20 and 76.5 GHz, noise in .noise)
+     - The match cell's loss resistors follow the analysis frequency up to 76.5 GHz in the sparam bench, in 25 segments each sized at its first frequency, so every Q is 15 or more below 76.5 GHz and higher above (the first cut used ngspice's hertz, which the extracted core made too slow, see the RF design notes, section 10). The noise and compression benches size them at 76.5 GHz, and DC always takes the 76.5 GHz values.
+     - sparam bench at every corner (rows k and mu); tests/test_losslaw.py (Q of 15 at fq for 20 and 76.5 GHz, higher above, capped at 76.5 GHz, DC value at fdc, noise in .noise)
    * - DR13
      - All locked rows sat in one configuration of kind models with no way for the extracted core to reach its benches, so a schematic S21 could pass a row that the extracted core misses.
      - extracted rows judged on the schematic
      - Once drawn, the core's layout key goes into the models configuration, an analog configuration holds the core's DRC and LVS, and a schematic configuration keeps ip1db on schematic transistors.
-     - Not built yet. It is covered when the layout lands, and stands as core_layout, core_configuration and schematic_configuration in the pending list.
+     - signoff/yerdar.toml with the core's layout key (every locked row on the extracted core), signoff/yerdar_core.toml (DRC, LVS, extraction and the vce_core row on the core alone) and signoff/yerdar_schematic.toml (ip1db at every corner on the schematic core)
    * - DR14
      - A budgeted unloaded rise does not fit the window (1.37 to 1.42 V at 3.6 V), and a feed derived from the reference needed a port the clamp did not have.
      - blocks vce_ramp

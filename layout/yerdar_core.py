@@ -837,9 +837,9 @@ rect("TopMetal1", collector.left, collector.bottom, collector.right, TOP)
 label("TopMetal1", "C1", collector.center().x, TOP - 1.0)
 
 # Rload1 from C1 to VC1, standing above the reference's ring
-load = device("rppd", 31.5, ROW + 5.0, w="1u", l="4.67u")
+load = device("rppd", 32.0, ROW + 5.0, w="2u", l="1.28u")
 heads = sorted(pin(load), key=lambda box: box.bottom)
-rect("Metal1", collector.right - 1.0, heads[0].bottom, heads[0].right, ROW + 6.5)
+rect("Metal1", collector.right - 1.0, heads[0].bottom, heads[0].right, heads[0].top)
 rect("Metal1", heads[1].left, heads[1].bottom, heads[1].right, ROW + 11.0)
 vias("Metal1", "Metal4", heads[1].left, ROW + 9.5, heads[1].right, ROW + 11.0)
 rect("Metal4", heads[1].left, ROW + 9.5, 58.0, ROW + 11.0)
@@ -848,8 +848,8 @@ rect("Metal4", heads[1].left, ROW + 9.5, 58.0, ROW + 11.0)
 # Stage 2
 #------------------------------------------------------------------------------
 
-cis = mim(146.0, ROW - 23.0, 19.15)
-rect("TopMetal1", 152.0, ROW - 4.0, 158.0, TOP)
+cis = mim(151.0, ROW - 11.85, 8.0)
+rect("TopMetal1", 152.0, ROW - 10.0, 158.0, TOP)
 label("TopMetal1", "I2", 155.0, TOP - 1.0)
 
 base = stage2["B"][1]
