@@ -81,13 +81,18 @@ test: pytest layout signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-# Every configuration runs whole, and each one's verdict is kept.
+# Every configuration runs whole, and each one's verdict is kept. The drawn
+# core's own run goes first, then the two LNA configurations side by side,
+# because the schematic one fills the workers that the long extracted runs
+# leave idle.
 signoff:
 	@status=0; \
-	for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	done; \
+	signoff run signoff/yerdar_core.toml || status=1; \
+	$(MAKE) --no-print-directory -k -j 2 $(filter-out signoff-yerdar_core,$(CONFIGS:signoff/%.toml=signoff-%)) || status=1; \
 	exit $$status
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 clean:
 	rm -rf build spec

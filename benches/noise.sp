@@ -12,8 +12,7 @@ Yerdar LNA noise figure
 *------------------------------------------------------------------------------
 * LNA and bias
 *------------------------------------------------------------------------------
-* The match cell's losses are sized at 76.5 GHz in constant form, because a
-* loss written with hertz is silent in .noise.
+* The match cell's losses are sized at 76.5 GHz.
 xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna  fq=76.5e9
 
 vdd    vdd   0      {vdd}

@@ -40,7 +40,7 @@ The first round worked ordinary operation, limits and mode changes, and the budg
    * - DR4
      - The linearity budget held stage 1's compression point fixed at -40 C although IB1 is PTAT, and took stage 2's point without the output network's loss, giving -17.0 to -17.4 dBm at fast.
      - blocks ip1db at fast
-     - Both points scale with the bias, stage 2's is referred through the gain to C2, and Ic1 is 6 mA and Ic2 14 mA. The gain at fast was to be held at or below 15 dB, but S21 moves by 8.4 dB from slow to fast on the schematic, so the match is centred on slow and fast reaches 18.2 dB (`signoff run` of 2026-12-22, schematic). The compression row still holds at fast with 2.8 dB of margin in the same run, and the excess gain is listed as pending.
+     - Both points scale with the bias, stage 2's is referred through the gain to C2, and Ic1 is 6 mA and Ic2 14 mA. The gain at fast was to be held at or below 15 dB, but S21 moves by 7.6 dB from slow to fast on the extracted core (10.11 to 17.73 dB, `signoff run signoff/yerdar.toml` of 2026-12-22). The match with the gain centred on the band holds the input P1dB at fast at -16.81 dBm on the schematic core and -14.48 dBm on the extracted core (`signoff run` of signoff/yerdar_schematic.toml and signoff/yerdar.toml, same day), so no row of the specification fails there, with 0.19 dB of margin on the schematic.
      - make budget; compression bench at every corner (row ip1db)
    * - DR5
      - The slow-corner noise lines scaled F - 1 by temperature alone. The wcs card also lowers fT by about a fifth, which takes the cascade to 6.7 to 7.7 dB.
@@ -149,3 +149,38 @@ One reviewer with no part in the revision read the revised plan and worked it by
      - ramp bench with EN toggled at 3.6 V at every corner
 
 The third round also worked through, and found holding, the biased copy's Vce (about 1.2 V at 3.6 V), the headroom of the PMOS mirror, cascode and copy at cold and 3.0 V, the VDD ramp with bias present, the clamp fault with bias on, and the loss law in .sp and .noise.
+
+4. Review of the first cut
+--------------------------
+
+The first cut was read as netlists and waveforms (the ramp and the kicks at the fast corner, the S-parameters from 0.1 to 150 GHz at every corner), and three of its figures were rerun with longer settling or finer steps and held. Its cases are listed in the following table, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR20
+     - S21 peaked at 57 to 59 GHz on the schematic and at 52 to 55 GHz on the extracted core, so 76 to 77 GHz lay on the falling skirt, the slow corner kept 0.5 dB of S21 margin after extraction, and K at the fast corner fell to 0.90 near 48 GHz.
+     - costs the slow corner's margin and stability at fast
+     - Choke 1 at 54 pH, Cis at 96 fF, 200 ohm across choke 1, and a 20 fF input stub ahead of a 120 pH line, tuned on the extracted core (RF design notes, section 11, three recorded attempts).
+     - sparam bench at every corner on the extracted core (row s21_peak of the project's configuration, at least 70 and at most 85 GHz)
+   * - DR21
+     - The pending list carried the fast corner's gain against the linearity budget's 15 dB, which no row of the specification fails.
+     - a release blocked by a non-row
+     - Removed from the pending list. The gain range from slow to fast is recorded under DR4 and in the README.
+     - compression bench at fast on the schematic core (signoff/yerdar_schematic.toml) and on the extracted core (row ip1db)
+   * - DR22
+     - The loops bench repeated the core's mirror and clamp settings and the vce bench the divider ratio, so a change in the core would have left the benches checking another circuit.
+     - stability and window evidence on a stale circuit
+     - The stage settings, the copy's Vbe step and the divider ratio live in cells/yerdar_params.spice, which the core, the clamp and the benches read. The clamp-alone impedance moved to a bench of its own (zout), because the match cell's per-point operating point made it too slow beside the whole LNA.
+     - zout and vce benches at every corner
+   * - DR23
+     - The kick ratio at B2 (0.047 at fast) is set by the base's slow recovery through Rb and Cis, and extraction adds capacitance there.
+     - a row that can drift without instability
+     - The measure is kept. On the extracted core with the centred match (Cis now 96 fF), the largest ratio at any corner is 0.015, at cold (`signoff run signoff/yerdar.toml` of 2026-12-22).
+     - loops bench at every corner on the extracted core (row kick)

@@ -22,41 +22,54 @@ RFIN--[line, stub]--Cin--B1--Q1--C1--[interstage coil]--Cis--B2--Q2--C2--Cout--[
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/yerdar.toml` on 2026-12-22, on schematic transistors with estimated wire loads (the core is not drawn yet, so no figure comes from an extracted layout or from the model). Each row is judged at every corner, and both collector-emitter rows run at 3.6 V. The results are listed in the following table.
+The figures below are from `signoff run` on 2026-12-22, on the commit that adds this table. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression row is also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states it. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout; its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). No figure comes from the model, which is not built yet. Each row is judged at every corner, and both collector-emitter rows run at 3.6 V. The results are listed in the following table.
 
-| row | limit | tt | slow | cold | fast | bench |
+| row | limit | tt | slow | cold | fast | source, bench |
 |---|---|---|---|---|---|---|
-| S21, least in 76 to 77 GHz | at least 8 dB | 14.45 | 9.78 | 13.19 | 18.16 | sparam |
-| noise figure at 76.5 GHz | at most 7 dB | 3.50 | 5.72 | 3.26 | 2.23 | noise |
-| S11, largest in 76 to 77 GHz | at most -10 dB | -20.3 | -23.7 | -19.3 | -15.7 | sparam |
-| input P1dB at 76.5 GHz | at least -17 dBm | -10.9 | -8.9 | -11.5 | -14.2 | compression |
-| Rollett K, 0.1 to 150 GHz | above 1 | 2.20 | 4.47 | 1.76 | 1.34 | sparam |
-| mu, 0.1 to 150 GHz | above 1 | 1.008 | 1.007 | 1.010 | 1.007 | sparam |
-| largest DC Vce at 3.6 V | at most 1.4 V | 1.272 | 1.248 | 1.279 | 1.280 | vce |
-| largest Vce through the ramp to 3.6 V | at most 1.4 V | 1.299 | 1.251 | 1.293 | 1.306 | ramp |
-| supply current | at most 24 mA | 22.19 | | | | idle |
-| clamp output resistance, least | at least 0 ohm | 0.148 | 0.119 | 0.142 | 0.196 | loops |
-| kick ringing ratio, largest | at most 0.1 | 0.030 | 0.008 | 0.039 | 0.047 | loops |
-| S21 over 30 mismatch samples, least | at least 8 dB | 13.57 | | | | sparam |
+| S21, least in 76 to 77 GHz | at least 8 dB | 14.49 | 10.11 | 13.03 | 17.73 | extracted, sparam |
+| S21 peak frequency | 70 to 85 GHz | 71.9 | 71.1 | 71.8 | 74.3 | extracted, sparam |
+| noise figure at 76.5 GHz | at most 7 dB | 4.35 | 6.68 | 4.10 | 2.91 | extracted, noise |
+| S11, largest in 76 to 77 GHz | at most -10 dB | -13.4 | -15.7 | -13.1 | -11.5 | extracted, sparam |
+| S22, largest in 76 to 77 GHz | not a row | -9.8 | -9.8 | -8.6 | -10.3 | extracted, sparam |
+| input P1dB at 76.5 GHz | at least -17 dBm | -13.18 | -9.94 | -13.48 | -16.81 | schematic, compression |
+| input P1dB at 76.5 GHz | at least -17 dBm | -11.31 | -9.03 | -11.55 | -14.48 | extracted, compression |
+| Rollett K, 0.1 to 150 GHz | above 1 | 4.71 | 7.73 | 4.10 | 3.52 | extracted, sparam |
+| mu, 0.1 to 150 GHz | above 1 | 1.0081 | 1.0068 | 1.0106 | 1.0075 | extracted, sparam |
+| largest DC Vce at 3.6 V | at most 1.4 V | 1.272 | 1.247 | 1.279 | 1.284 | extracted, vce |
+| largest Vce through the ramp to 3.6 V | at most 1.4 V | 1.272 | 1.253 | 1.279 | 1.285 | extracted, ramp |
+| supply current | at most 24 mA | 22.30 | | | | extracted, idle |
+| clamp output resistance, least | at least 0 ohm | 0.148 | 0.119 | 0.142 | 0.196 | schematic clamp, zout |
+| kick ringing ratio, largest | at most 0.1 | 0.005 | 0.008 | 0.015 | 0.013 | extracted, loops |
+| S21 over 30 mismatch samples, least | at least 8 dB | 13.94 | | | | extracted, sparam |
 | model S21 error | at most 1 dB | not built | | | | model |
 
-The stretch rows at tt are met on the schematic (S21 of 14.45 dB against 12 dB and a noise figure of 3.50 dB against 5.5 dB), and the sigma of S21 at 76.5 GHz over the 30 mismatch samples is 0.46 dB. The planted clamp fault (the replica's drain cut from its gate) raises the largest DC Vce to 2.04 to 2.19 V and fails the vce_dc row at every corner. Open items are listed in `signoff/pending`. In particular the gain at the fast corner is 18.2 dB, above the 15 dB that the linearity budget assumed, although the compression row still holds there with 2.8 dB of margin.
+The gain moves by 7.6 dB from the slow to the fast corner. The stretch rows at tt are met on the extracted core (S21 of 14.49 dB against 12 dB and a noise figure of 4.35 dB against 5.5 dB), and the sigma of S21 at 76.5 GHz over the 30 mismatch samples is 0.22 dB. Three rows have thin margins: the input P1dB at fast on the schematic core (0.19 dB), the noise figure at slow (0.32 dB) and S11 at fast (1.5 dB). The planted clamp fault (the replica's drain cut from its gate in the schematic and the layout) raises VC and fails the vce_dc row, and the planted layout fault (the wire from mirror 1's base resistor to Q1 left out) fails lvs. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS, and signoff/yerdar.toml in SIGNOFF OPEN, with only the model row open. Open items are listed in `signoff/pending`. The crossings of the corners are recorded in doc/notes/crossings.md.
+
+### 2.1 Layout
+
+The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 318 by 162 um (51,516 um2, the area_um2 figure of `signoff run signoff/yerdar_core.toml`), under the plan's 0.06 mm2. The RF row runs along the top edge, where the RF ports leave towards the match cell, each mirror hangs below its stage with its reference abutting the RF transistor, and the clamps sit at the bottom with the replica beside the follower. The picture below is made by layout/plot.py from the drawn GDS.
+
+![Drawn core](doc/layout.png)
 
 ## 3. Setting up and running
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is a tool of the machine and not part of this project. Only a run whose last line reads `SIGNOFF PASS` is signed off. On a fresh machine of that kind, the following two commands install the Python packages and run the main job and the tests.
+The project needs ngspice 45, KLayout with the kit's PCells, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is a tool of the machine and not part of this project. Only a run whose last line reads `SIGNOFF PASS` is signed off. On a fresh machine of that kind, the following two commands install the Python packages and run the main job and the tests.
 
 ```
 python3 -m pip install numpy scipy scikit-rf matplotlib pytest
 make test
 ```
 
-`make test` runs the package's tests and then `signoff run` on every configuration in `signoff/`. CI runs `.ci/run`, which installs the same packages and calls `make test`. Other targets are listed in the following table.
+`make test` runs the package's tests, draws the core and then runs `signoff run` on every configuration in `signoff/`. CI runs `.ci/run`, which installs the same packages and calls `make test`. Other targets are listed in the following table.
 
 | target | what it does |
 |---|---|
 | `make sim CORNER=slow` | every bench of the LNA at one corner through `signoff sim` |
 | `make budget` | one-transistor runs at each corner, then the gain, noise and compression budget |
+| `make layout` | draws the core into build/layout/yerdar_core.gds |
+| `make lvs` | DRC and LVS of the drawn core through `signoff run --only drc,lvs` |
+| `make pex` | the extracted netlist build/extracted/yerdar_core.spice through `signoff extract` |
+| `make crossings` | the crossings of the corners in benches/crossings.toml, outside CI |
 | `make pytest` | the package's tests alone |
 
 Rows that are not met yet, and parts of the design that are not built yet, stand in `signoff/pending`, which CI prints.
@@ -67,8 +80,10 @@ The design files are listed in the following table.
 
 | path | contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: yerdar_mirror, yerdar_clamp, yerdar_core, yerdar_match, yerdar_lna |
+| `cells/` | one hand-written SPICE subcircuit a block: yerdar_mirror, yerdar_clamp, yerdar_core, yerdar_match, yerdar_lna, and yerdar_params, the bias settings that the core and benches share |
+| `layout/` | yerdar_core.py, the core's layout, and plot.py, the picture of it |
 | `benches/` | plain ngspice testbenches, one a figure group |
 | `yerdar/` | measurement code: Touchstone reader, Rollett K and mu, P1dB fit, budget |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | the three sign-off configurations (yerdar, yerdar_core, yerdar_schematic), the locked limits and the pending list |
+| `doc/` | design review table, design notes (bias, RF, loops, crossings) and the layout picture |
+| `tests/faults/` | the planted faults, each a patch that the fault check applies to a copy |

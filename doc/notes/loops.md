@@ -35,7 +35,7 @@ The first bench switched each kick on with `alter @$kick[pulse]`. ngspice reads 
 
 ## 4. Slow AC sweep
 
-The output impedance sweep took 48 s at 100 points a decade, against 0.25 s for the same sweep with the LNA left out of the deck. The difference is the match cell, whose loss resistors depend on hertz even with fq > 0. The sweep now has 50 points a decade, because the real part of each clamp's output impedance has no narrow feature. A whole run takes 60 to 80 s (about 25 s for the sweep and 7 to 8 s for each kick).
+The output impedance sweep took 48 s at 100 points a decade, against 0.25 s for the same sweep with the LNA left out of the deck. The difference is the match cell, whose loss resistors depend on hertz even with fq > 0. The sweep now has 50 points a decade, because the real part of each clamp's output impedance has no narrow feature. With the drawn core the same deck took several seconds a point, so the clamp-alone sweep now runs in a bench of its own (benches/zout.sp), without the LNA, and the match cell writes no value with hertz (RF design notes, section 10). On the extracted core the kicks take about ten minutes a corner.
 
 ## 5. Device bench at the slow and cold corners
 

@@ -47,3 +47,13 @@ When an element's value contains hertz, ngspice solves the operating point again
 ## 10. Operating point at every frequency on the extracted core
 
 With the drawn core, the sparam bench ran for about 19 minutes at the typical corner and 5 s a frequency point at the slow corner, because the loss law's hertz made ngspice solve the operating point of about 400 extracted devices again at each of the 1850 points, each time by gmin stepping (counted in the run logs of `signoff sim signoff/yerdar.toml sparam --corner tt --samples 0`). Thirty mismatch samples and four corners of that would not fit CI. Fewer points and dropping noopiter did not help, because each point still started from a cold operating point. The match cell now writes no value with hertz. Each loss resistor takes its DC value at fdc (76.5 GHz in the sparam bench) and its AC value, through ngspice's `ac=`, at fq. The sparam bench writes the whole span once with the losses at 76.5 GHz, exact in the band, for S21, S11 and S22, and then 25 segments, each with its losses sized at the segment's first frequency, for K, mu and the peak. Within a segment Q rises from 15 by the segment's span, which is at most 10 % above 40 GHz and up to a factor of 2.25 below 4 GHz, so every Q is 15 or more and no loss flatters K or mu. The same run now takes 69 s on the extracted core at the typical corner. Against the hertz law on the same extracted core, S21 in the band moved from 12.94 to 12.90 dB, mu at 0.1 GHz stayed at 1.008, and K fell from 1.74 to 1.61 near 48 GHz, where the segment's Q is up to 16.4.
+
+## 11. Re-centring the gain on the band
+
+The first cut's S21 peaked at 57 to 59 GHz on the schematic and at 52 to 55 GHz on the extracted core, and on the extracted core at the fast corner K fell to 0.90 and mu to 0.94 near 48 GHz (`signoff sim signoff/yerdar.toml sparam --corner fast --samples 0`, segmented loss law). Choke 1 with the C1 node set the peak. Three attempts were recorded.
+
+1. On the schematic core, choke 1 at 65 pH, Cis at 90 fF, 300 ohm across choke 1 and the input stub moved ahead of a 100 pH line put the peak at 72 to 75 GHz, but the input P1dB at the fast corner came to -16.99 dBm and the noise figure at the slow corner to 6.23 dB (scratch decks of the schematic cells). With the interstage tuned into the band, Q1's input resistance falls through its base-collector capacitance, so S11 needs a step-down match that costs noise figure.
+2. On the extracted core, choke 1 at 60 pH, Cis at 96 fF, 327 ohm across choke 1, a 30 fF input stub ahead of a 120 pH line, and a new output line and stub (40 pH, 40 fF) put the peak at 73 to 77 GHz with K at least 2.98, but the input P1dB at the fast corner was -19.6 dBm, because the new output network lowered the output compression point.
+3. The output network of the first cut (15 pH line, 130 fF stub) was kept, and the load across choke 1 was swept (327, 200 and 150 ohm) with choke 1 at 54 pH. The input P1dB at the fast corner on the schematic core rose from -18.36 to -16.76 and -15.95 dBm, and the noise figure at the slow corner on the extracted core rose from 6.49 to 6.83 and 6.99 dB. 200 ohm holds both. A 20 fF input stub instead of 30 fF then brought the noise figure at slow to 6.68 dB, for an S11 at fast of -11.5 dB.
+
+The third attempt is the design. Its figures at every corner are those of the README's results table. Its margins are thin on three rows (the input P1dB at fast, the noise figure at slow and S11 at fast), because raising the band gain at the slow corner, lowering the gain at the fast corner and the step-down input match pull against each other.
