@@ -70,11 +70,6 @@ def rect(name, x1, y1, x2, y2):
     return box
 
 
-def wire(name, points, width):
-    path = pya.DPath([pya.DPoint(x, y) for x, y in points], width)
-    top.shapes(layer(name)).insert(path)
-
-
 def vias(bottom, upper, x1, y1, x2, y2):
     """Fill a box with the kit's via stack from one metal to another."""
     low = STACK.index(bottom)
@@ -792,13 +787,6 @@ CLAMP  = [0.0, 157.0]                # x of each clamp's lower left corner
 IB2    = (79.5, 81.5)                # channel tracks
 VSS    = (83.0, 86.0)
 VDD    = (88.0, 92.0)
-
-
-def link(net, x1, y_from, y_to, width=2.0):
-    """Metal4 riser from a Metal3 box at y_from to one at y_to."""
-    low, high = min(y_from, y_to), max(y_from, y_to)
-    rect("Metal4", x1, low, x1 + width, high)
-    return net
 
 
 def drop(x1, y1, x2, y2):
