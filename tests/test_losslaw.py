@@ -23,16 +23,16 @@ FREQUENCIES = {"20g": 20e9, "76g": 76.5e9, "120g": 120e9}
 # grounded and a port named "open" is left unconnected. Each probed node then
 # sees one element alone.
 TERMINATIONS = {
-    "shunt": ["open", "rfi", "e1", "c1", "0", "open", "c2", "0", "open", "rfout", "0"],
-    "series": ["rfin", "0", "e1", "0", "vc1", "i2", "c2", "0", "rfo", "0", "0"],
+    "shunt": ["rfin", "open", "e1", "c1", "0", "open", "c2", "0", "open", "rfout", "0"],
+    "series": ["0", "rfi", "e1", "0", "vc1", "i2", "c2", "0", "rfo", "0", "0"],
 }
 ELEMENTS = {
-    "input_stub": ("shunt", "rfi", "c"),
+    "input_stub": ("shunt", "rfin", "c"),
     "emitter_coil": ("shunt", "e1", "l"),
     "choke1": ("shunt", "c1", "l"),
     "choke2": ("shunt", "c2", "l"),
     "output_stub": ("shunt", "rfout", "c"),
-    "input_line": ("series", "rfin", "l"),
+    "input_line": ("series", "rfi", "l"),
     "interstage_coil": ("series", "i2", "l"),
     "output_line": ("series", "rfo", "l"),
 }
