@@ -22,7 +22,7 @@ RFIN--[line, stub]--Cin--B1--Q1--C1--[interstage coil]--Cis--B2--Q2--C2--Cout--[
 
 ## 2. Results
 
-The figures below are from `signoff run` on 2026-12-22, on the commit that adds this table. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression row is also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states it. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout; its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). No figure comes from the model, which is not built yet. Each row is judged at every corner, and both collector-emitter rows run at 3.6 V. The results are listed in the following table.
+The figures below are from `signoff run` on 2026-12-22 of the three configurations, on the cells, benches and layout of the commit that centres the gain on the band (later commits change no circuit or drawn shape, and in the benches only a comment and the order in which they run). Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression row is also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states it. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout; its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). No figure comes from the model, which is not built yet. Each row is judged at every corner, and both collector-emitter rows run at 3.6 V. The results are listed in the following table.
 
 | row | limit | tt | slow | cold | fast | source, bench |
 |---|---|---|---|---|---|---|

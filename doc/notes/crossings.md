@@ -36,7 +36,7 @@ Every crossing holds both collector-emitter rows, with 88 mV of margin at the wo
 
 ## 3. RF path
 
-The sparam, noise and zout benches were run on the extracted core after the match was centred on the band (run folders build/crossings/BENCH.NAME, the commit that adds this note). The results are given in the following table, against the specification's limits of at least 8 dB for S21, at most -10 dB for S11, at most 7 dB for the noise figure, and K and mu above 1.
+The sparam, noise and zout benches were run on the extracted core after the match was centred on the band (run folders build/crossings/BENCH.NAME, on the cells of the commit that centres the gain on the band). The results are given in the following table, against the specification's limits of at least 8 dB for S21, at most -10 dB for S11, at most 7 dB for the noise figure, and K and mu above 1.
 
 | crossing | S21 min (dB) | S11 max (dB) | NF (dB) | K min | mu min | S21 peak (GHz) | zout min (ohm) |
 |---|---|---|---|---|---|---|---|

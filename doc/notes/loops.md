@@ -35,7 +35,7 @@ The first bench switched each kick on with `alter @$kick[pulse]`. ngspice reads 
 
 ## 4. Slow AC sweep
 
-The output impedance sweep took 48 s at 100 points a decade, against 0.25 s for the same sweep with the LNA left out of the deck. The difference is the match cell, whose loss resistors depend on hertz even with fq > 0. The sweep now has 50 points a decade, because the real part of each clamp's output impedance has no narrow feature. With the drawn core the same deck took several seconds a point, so the clamp-alone sweep now runs in a bench of its own (benches/zout.sp), without the LNA, and the match cell writes no value with hertz (RF design notes, section 10). On the extracted core the kicks take about ten minutes a corner.
+The output impedance sweep took 48 s at 100 points a decade, against 0.25 s for the same sweep with the LNA left out of the deck. The difference is the match cell, whose loss resistors depend on hertz even with fq > 0. The sweep now has 50 points a decade, because the real part of each clamp's output impedance has no narrow feature. With the drawn core the same deck took several seconds a point, so the clamp-alone sweep now runs in a bench of its own (benches/zout.sp), without the LNA, and the match cell writes no value with hertz (RF design notes, section 10). On the extracted core the kicks take about seven minutes a corner at slow, cold and fast and more than 25 minutes at tt, where the kick at B2 runs longest. In the clean-clone CI run of 2026-12-22 that one run set the length of the whole CI run (40 minutes, against an aim of 30). Its cause is not found yet.
 
 ## 5. Device bench at the slow and cold corners
 
