@@ -53,7 +53,9 @@ With the drawn core, the sparam bench ran for about 19 minutes at the typical co
 The first cut's S21 peaked at 57 to 59 GHz on the schematic and at 52 to 55 GHz on the extracted core, and on the extracted core at the fast corner K fell to 0.90 and mu to 0.94 near 48 GHz (`signoff sim signoff/yerdar.toml sparam --corner fast --samples 0`, segmented loss law). Choke 1 with the C1 node set the peak. Three attempts were recorded.
 
 1. On the schematic core, choke 1 at 65 pH, Cis at 90 fF, 300 ohm across choke 1 and the input stub moved ahead of a 100 pH line put the peak at 72 to 75 GHz, but the input P1dB at the fast corner came to -16.99 dBm and the noise figure at the slow corner to 6.23 dB (scratch decks of the schematic cells). With the interstage tuned into the band, Q1's input resistance falls through its base-collector capacitance, so S11 needs a step-down match that costs noise figure.
-2. On the extracted core, choke 1 at 60 pH, Cis at 96 fF, 327 ohm across choke 1, a 30 fF input stub ahead of a 120 pH line, and a new output line and stub (40 pH, 40 fF) put the peak at 73 to 77 GHz with K at least 2.98, but the input P1dB at the fast corner was -19.6 dBm, because the new output network lowered the output compression point.
-3. The output network of the first cut (15 pH line, 130 fF stub) was kept, and the load across choke 1 was swept (327, 200 and 150 ohm) with choke 1 at 54 pH. The input P1dB at the fast corner on the schematic core rose from -18.36 to -16.76 and -15.95 dBm, and the noise figure at the slow corner on the extracted core rose from 6.49 to 6.83 and 6.99 dB. 200 ohm holds both. A 20 fF input stub instead of 30 fF then brought the noise figure at slow to 6.68 dB, for an S11 at fast of -11.5 dB.
+2. On the extracted core, choke 1 at 60 pH, Cis at 96 fF, 327 ohm across choke 1, a 30 fF input stub ahead of a 120 pH line, and a new output line and stub (40 pH, 40 fF) put the peak at 73 to 77 GHz with K at least 2.98 (`signoff sim signoff/yerdar.toml sparam --corner C --samples 0`), but the input P1dB at the fast corner was -19.6 dBm (compression bench), with an output P1dB of -2.3 dBm. Whether the output network or the new interstage lowered the output compression point was not separated.
+3. The output network of the first cut (15 pH line, 130 fF stub) was kept, and the load across choke 1 was swept. With 327 ohm and choke 1 at 60 pH the input P1dB at the fast corner on the schematic core was -18.36 dBm and the noise figure at the slow corner on the extracted core 6.49 dB. With choke 1 at 54 pH, 200 ohm gave -16.76 dBm and 6.83 dB, and 150 ohm gave -15.95 dBm and 6.99 dB. The output P1dB stayed near 0 dBm in all three. 200 ohm holds both rows. A 20 fF input stub instead of 30 fF then brought the noise figure at slow to 6.68 dB, for an S11 at fast of -11.5 dB. Each figure comes from `signoff sim signoff/yerdar_schematic.toml compression --corner fast --samples 0` and `signoff sim signoff/yerdar.toml BENCH --corner C --samples 0` in a copy of the tree with that variant.
+
+The stub's move ahead of the line left tests/test_losslaw.py probing the stub through the line, and 13 of its cases failed on the first clean-clone CI run. The test now probes the stub at RFIN with RFI open and the line from RFI with RFIN grounded.
 
 The third attempt is the design. Its figures at every corner are those of the README's results table. Its margins are thin on three rows (the input P1dB at fast, the noise figure at slow and S11 at fast), because raising the band gain at the slow corner, lowering the gain at the fast corner and the step-down input match pull against each other.
