@@ -31,3 +31,7 @@ The cmim PCell draws its TopMetal1 plate 0.36 um inside the MIM at 36 um and 0.0
 ## 6. Layout not drawn again
 
 `make layout | tail` ended KLayout through the closed pipe before it wrote the GDS, so the next extraction read the old layout and LVS reported the old resistor size. The target is now run without a pipe.
+
+## 7. Sizes written twice
+
+The script restates the schematic's sizes: the mirror's resistor formulas (with the copy's Vbe step from ln(100/n)), the clamp's widths from ic and its divider ratio 0.355, and the core's MIM and resistor sizes. LVS compares every MOS, MIM and npn13G2 size, but not resistor bodies, and the benches simulate the extracted core, whose resistors take the drawn lengths. A change to a resistor in the cells or to divider_k in cells/yerdar_params.spice therefore reaches the simulated core only when the script is changed with it, and no check catches the omission. This is not mended yet.
