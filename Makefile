@@ -13,7 +13,7 @@ BENCHES := sparam noise compression vce ramp idle zout loops
 PDK_ROOT    ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all budget sim layout lvs pex crossings test pytest signoff clean
+.PHONY: all budget sim layout lvs pex crossings model sweeps datasheet test pytest signoff clean
 
 all: test
 
@@ -71,6 +71,41 @@ crossings: layout
 	      --out build/crossings/$$bench.$$corner || exit 1; \
 	  done; \
 	done
+
+#------------------------------------------------------------------------------
+# Model
+#------------------------------------------------------------------------------
+# The model bench runs the block runs at one corner, writes the model card
+# and compiles the model. Card and OSDI file are kept in build/model/CORNER.
+
+MODEL_RUN = build/model/run.$(CORNER)/spec/model/$(CORNER)
+
+model: layout
+	@mkdir -p build/model/$(CORNER)
+	signoff sim signoff/yerdar.toml model --corner $(CORNER) --samples 0 \
+	  --out build/model/run.$(CORNER)
+	cp $(MODEL_RUN)/yerdar_lna_fit.model $(MODEL_RUN)/yerdar_lna.osdi build/model/$(CORNER)/
+
+# Outside CI. The long compression and two-tone sweeps on the model at every
+# corner, recorded in doc/sweeps.
+sweeps:
+	@for corner in $(CORNERS); do \
+	  $(MAKE) --no-print-directory model CORNER=$$corner || exit 1; \
+	done
+	$(PYTHON) -m yerdar.sweeps --models build/model --out doc/sweeps $(CORNERS)
+
+#------------------------------------------------------------------------------
+# Datasheet
+#------------------------------------------------------------------------------
+# From the sign-off runs and the model sweep summary. RUNS, SWEEPS and DOCS
+# can point at a scratch tree while working.
+
+RUNS   ?= build/signoff
+SWEEPS ?= doc/sweeps/model_sweeps.csv
+DOCS   ?= doc
+
+datasheet:
+	$(PYTHON) -m yerdar.datasheet --runs $(RUNS) --sweeps $(SWEEPS) --out $(DOCS)
 
 #------------------------------------------------------------------------------
 # Tests and sign-off

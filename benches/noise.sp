@@ -12,8 +12,10 @@ Yerdar LNA noise figure
 *------------------------------------------------------------------------------
 * LNA and bias
 *------------------------------------------------------------------------------
-* The match cell's losses are sized at 76.5 GHz.
-xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna  fq=76.5e9
+* The match cell's losses are sized at fnoise, 76.5 GHz for nf_db, and in DC
+* at 76.5 GHz, so every point of the sweep below has the same operating point.
+.param fnoise = 76.5e9
+xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna  fq={fnoise}  fdc=76.5e9
 
 vdd    vdd   0      {vdd}
 ven    en    vdd    0
@@ -41,6 +43,38 @@ let boltzmann = 1.380649e-23
 let density   = inoise_spectrum
 let nf        = 10*log10(1 + density^2/(4*boltzmann*290*50))
 echo "nf_db = $&nf"
+
+*------------------------------------------------------------------------------
+* Noise figure from 72 to 81 GHz
+*------------------------------------------------------------------------------
+* Each point runs again with the losses sized at its own frequency, for the
+* datasheet's plot. A point whose analysis did not run writes a line that the
+* reader refuses.
+set freqs = ( 72G 73G 74G 75G 76G 76.5G 77G 78G 79G 80G 81G )
+set ghz   = ( 72 73 74 75 76 76.5 77 78 79 80 81 )
+echo "frequency_ghz nf_db" > nf_sweep.dat
+
+* The loop's counter lives in the const plot, which outlives every analysis.
+setplot const
+let kt4r  = 4*1.380649e-23*290*50
+let point = 1
+while point le 11
+  set freq   = $freqs[$&point]
+  set target = $ghz[$&point]
+  alterparam fnoise = $freq
+  reset
+  let found = 0
+  noise v(rfout) vsrc lin 1 $freq $freq
+  let found = frequency/1e9
+  if abs(found - $target) lt 1e-6
+    let nf_point = 10*log10(1 + inoise_spectrum^2/kt4r)
+    echo "$&found $&nf_point" >> nf_sweep.dat
+  else
+    echo "point $target failed" >> nf_sweep.dat
+  end
+  setplot const
+  let point = point + 1
+end
 .endc
 
 .end

@@ -25,6 +25,8 @@ rload  rfout 0      50
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option method=gear reltol=1e-4
 
 let bias1  = @ib1[dc]
@@ -43,8 +45,12 @@ foreach run 1 2
     alter @ib2[pwl] = [ 0 0 1.5u 0 1.51u $bias2 2.5u $bias2 ]
     alter @ven[pwl] = [ 0 0 2.5u 0 ]
     tran 1n 2.5u 0 2n
+    set stop    = 2.5u
+    set samples = 251
   else
     tran 1n 4u 0 2n
+    set stop    = 4u
+    set samples = 401
   end
 
   let vce_q1    = v(xlna.c1) - v(xlna.e1)
@@ -70,6 +76,25 @@ foreach run 1 2
   else
     meas tran late   max checked from=0     to=2.5u
     set late   = "$&late"
+  end
+
+  * Traces for the datasheet, on a 10 ns grid in a plot of their own. The
+  * figures above come from the solver's own time points. A run that stopped
+  * short leaves an older plot current, so the traces are written only when
+  * the plot ends at this run's stop time.
+  set source  = $curplot
+  let reached = time[length(time) - 1]
+  if abs(reached - $stop) lt 1p
+    setplot new
+    let time = 10n*vector($samples)
+    setscale time
+    foreach vector vce_q1 vce_q2 vce_ref1 vce_ref2 vce_copy1 vce_copy2
+      let $vector = interpolate({$source}.$vector)
+    end
+    wrdata vce_run{$run}.dat vce_q1 vce_q2 vce_ref1 vce_ref2 vce_copy1 vce_copy2
+    setplot $source
+  else
+    echo "run $run failed" > vce_run{$run}.dat
   end
 end
 
