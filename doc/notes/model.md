@@ -1,0 +1,45 @@
+# Behavioural model
+
+## 1. Equations
+
+model/yerdar_lna.va holds the whole LNA in one module with the pins of yerdar_lna (RFIN, RFOUT, VDD, VSS, IB1, IB2, EN). It contains the match cell's elements with the same loss law (series resistance wL/Q in each coil and line, R = Q/wC across each stub, Q = 15, sized at the parameter fq and capped at 76.5 GHz) and two stage blocks between them. Every RF node sits at 0 V, since the model holds no DC operating point.
+
+Each stage block is the measured Y-matrix at f0 = 76.5 GHz over the four pins that the match cell meets, stage 1 over (RFI, E1, C1, VC1) and stage 2 over (I2, C2, VC2, RFO). It is written as I = G V + C dV/dt with G = Re Y and C = Im Y / (2 pi f0). The transconductance is taken out of that matrix as the part of Y(out, in) that Y(in, out) lacks, and is written as a current source from C1 to E1 (stage 1) or from C2 to ground (stage 2) of
+
+    i = gm0 x,   taum dx/dt + x = vsat tanh(v / vsat)
+
+where v is V(RFI, E1) or V(I2). The pole makes gm0 / (1 + j w taum) equal to the removed transconductance at f0, and vsat sets the stage's compression. The remainder of each matrix is nearly reciprocal and has positive real parts, apart from -1.8 mS at C1.
+
+The bias pins carry the block runs' currents. VDD draws idd_on with EN above half of VDD and idd_off below it, and IB1 and IB2 are resistors that take the reference currents at the mirrors' input voltages. EN also scales both transconductances, so the model has no gain with EN low.
+
+## 2. Parameters
+
+The model bench (`python3 -m yerdar.model_bench`, bench model of signoff/yerdar.toml) takes every parameter from runs at the corner, on the cells that signoff hands it. These are the extracted core and the match cell's SPICE.
+
+| parameter | source |
+|---|---|
+| match elements | the `.param` lines of yerdar_match in the netlist |
+| stage Y-matrices | benches/model_blocks.sp: the core biased as in the LNA, its eight RF pins each behind 1 F to a source, one driven at a time by AC at 76.5 GHz |
+| vsat | benches/model_compression.sp: each stage from 50 ohm into 50 ohm, a tone rising 50 dB over 64 periods, the input peak at 1 dB of gain compression divided by 0.7127 (the peak, in units of vsat, at which tanh's fundamental is 1 dB down) |
+| idd_on, idd_off, r_ib1, r_ib2 | the operating point of benches/model_blocks.sp with EN high and low |
+
+The coils' DC resistances at 76.5 GHz feed the collectors and E1 through 1 H chokes in the block runs, so each stage runs at the current that it has in the LNA. The bench then compiles the model with OpenVAF, runs it and the transistor LNA (benches/model_sp.sp, benches/model_lna.sp) by .sp at 76.5 GHz, and prints s21_model_db, s21_lna_db and s21_error_db. `make model CORNER=...` runs this bench through `signoff sim` and keeps the card and the OSDI file in build/model/CORNER.
+
+The block runs take about 15 s (Y-matrices) and 95 s (compression) at tt on the extracted core, and the whole bench about 2.5 minutes.
+
+## 3. Agreement
+
+The model meets the transistor LNA's S21 at 76.5 GHz within 0.013 dB at every corner (`signoff sim signoff/yerdar.toml model` at each corner, 2026-12-23), because the Y-matrices are exact at that frequency and the largest admittance between one stage's pins and the other's in the core is about 40 uS (VC1 to VC2 at fast). S11 agrees within 0.11 dB. The model is fitted at one frequency, so away from 76.5 GHz its stages follow G + jwC and one pole, and its figures at 71 and 82 GHz in the sweeps are estimates.
+
+The compression is a memoryless tanh on each stage's drive. It leaves out the input's own nonlinearity, the stage's output swing at other loads and any shift of the bias under drive, so the model's input P1dB is an estimate as well. At fast it gives -16.4 dBm against -14.48 dBm on the extracted core and -16.81 dBm on the schematic core (compression bench).
+
+## 4. Failures met while building it
+
+1. The first compression run of the blocks used 1 F couplings and shorts, as the AC run does. Stage 1 then showed -6.2 dB of gain in transient against 7.0 dB in AC at the same operating point. ngspice's tolerance on a node's voltage, across 1 F in a 0.2 ps step, is amperes of error current. The transient deck now uses 10 pF (0.2 ohm at 76.5 GHz) and feeds RFI and I2 straight from the 50 ohm sources, and the two gains agree within 0.01 dB.
+2. The first model wrote the transconductance as gm + C d/dt. Its reactive part is a negative transcapacitance of about -40 fF, which grows without bound with frequency, and the model rang near 650 GHz in transient. The tone sweep read -0.5 dB of gain at fast where AC gave 17.8 dB. The one-pole lag above replaced it, and the transient gain is now 17.78 dB.
+3. ngspice writes a vector into a command with six digits, so a time step passed as `$&step` is not exactly a 64th of the period and a two-period window of the linearized grid ends one sample short. The fit's windows now take one sample beyond their span.
+4. The first model run at three corners compiled the model after its source had changed under it and gave -33 dB. The runs were made again from one source.
+
+## 5. The model fault
+
+The planted fault gives mirror 2's reference four times its emitters, in the schematic and the layout alike (tests/faults/model_mirror_emitters.patch). It is not caught by the model's own S21 row. Q2's collector current falls only to 41 % at tt, 58 % at slow, 39 % at cold and 27 % at fast, because the drop of Q2's base current across its 2 kohm base resistor falls with the current and gives back most of the reference's smaller Vbe. The model's S21 follows the transistors' within 0.013 dB and falls by 0.5 to 3.7 dB, to 12.79, 9.72, 11.34 and 14.15 dB, so it stays above 8 dB at every corner (`signoff sim` of the model bench on a patched copy, 2026-12-23). The fault stands as a listed miss in signoff/pending. The same slip takes S11 at fast to -9.6 dB at 76.5 GHz on the transistors, which fails s11, and a second fault entry with the same patch checks that.
