@@ -71,7 +71,7 @@ The first round worked ordinary operation, limits and mode changes, and the budg
      - The model fault sat where no block run sees it, so the model's own S21 did not move.
      - a required fault is missing
      - The model fault gives mirror 2's reference four times its emitters, in a block whose runs feed the model.
-     - Not built yet. It is covered when the model lands, and stands as model_fault in the pending list.
+     - The fault check of signoff/yerdar.toml. The fault is not caught by model_gain, because the mirror's base resistors hold Q2's current at 27 to 58 % of its own and the model's S21 stays at 9.7 dB or more (model notes, section 5). It stands in the pending list as a listed miss. The same patch fails s11 at fast on the transistors, which a second entry checks.
 
 2. Second round
 ---------------

@@ -72,6 +72,7 @@ SWEEP_LABELS = {
     "psat_dbm":  "saturated output power",
     "iip3_dbm":  "input third-order intercept",
     "oip3_dbm":  "output third-order intercept",
+    "gain_db":   "small-signal gain",
 }
 
 NF_FILE    = "nf_sweep.dat"

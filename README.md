@@ -1,6 +1,6 @@
 # Yerdar 76 to 77 GHz low-noise amplifier
 
-Yerdar is a single-ended low-noise amplifier for the receive channel of an automotive radar chip, on IHP SG13G2. It takes the antenna's signal at RFIN and drives a 50 ohm mixer input at RFOUT. Two common-emitter npn13G2 stages give the gain, and Q1's emitter returns to ground through a small coil so that one source impedance serves both noise and S11. Each base is biased by an HBT current mirror through a series rppd resistor. Each collector is fed through a choke from a collector clamp, in which a divider and a diode-connected replica drive an sg13_hv NMOS source follower. The clamp holds every HBT's collector-emitter voltage below 1.4 V while the IP runs from the chip's 3.0 to 3.6 V rail, and the replica's feed is a copy of the mirror's reference current, so a stage without bias leaves its collector low. Lines and coils are lumped models with a Q of 15.
+Yerdar is a single-ended low-noise amplifier for the receive channel of an automotive radar chip, on IHP SG13G2. It takes the antenna's signal at RFIN and drives a 50 ohm mixer input at RFOUT. Two common-emitter npn13G2 stages give the gain, and Q1's emitter returns to ground through a small coil so that one source impedance serves both noise and S11. Each base is biased by an HBT current mirror through a series rppd resistor. Each collector is fed through a choke from a collector clamp, in which a divider and a diode-connected replica drive an sg13_hv NMOS source follower. The clamp holds every HBT's collector-emitter voltage below 1.4 V while the IP runs from the chip's 3.0 to 3.6 V rail, and the replica's feed is a copy of the mirror's reference current, so a stage without bias leaves its collector low. Lines and coils are lumped models with a Q of 15. There is no logic in Yerdar, because bias and enable are static pins, so no logic bench, flow or logic fault applies.
 
 ## 1. Block diagram
 
@@ -53,7 +53,7 @@ The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 31
 
 ## 3. Setting up and running
 
-The project needs ngspice 45, KLayout with the kit's PCells, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is a tool of the machine and not part of this project. Only a run whose last line reads `SIGNOFF PASS` is signed off. On a fresh machine of that kind, the following two commands install the Python packages and run the main job and the tests.
+The project needs ngspice 45, OpenVAF, KLayout with the kit's PCells, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is a tool of the machine and not part of this project. Only a run whose last line reads `SIGNOFF PASS` is signed off. On a fresh machine of that kind, the following two commands install the Python packages and run the main job and the tests.
 
 ```
 python3 -m pip install numpy scipy scikit-rf matplotlib pytest
@@ -70,6 +70,9 @@ make test
 | `make lvs` | DRC and LVS of the drawn core through `signoff run --only drc,lvs` |
 | `make pex` | the extracted netlist build/extracted/yerdar_core.spice through `signoff extract` |
 | `make crossings` | the crossings of the corners in benches/crossings.toml, outside CI |
+| `make model CORNER=tt` | the block runs at one corner, the model card and the compiled model in build/model/CORNER, through the model bench |
+| `make sweeps` | `make model` at every corner, then the long compression and two-tone sweeps on the model, recorded in doc/sweeps, outside CI |
+| `make datasheet` | doc/datasheet.md and its plots from the sign-off runs in build/signoff and the sweep record |
 | `make pytest` | the package's tests alone |
 
 Rows that are not met yet, and parts of the design that are not built yet, stand in `signoff/pending`, which CI prints.
@@ -82,8 +85,9 @@ The design files are listed in the following table.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: yerdar_mirror, yerdar_clamp, yerdar_core, yerdar_match, yerdar_lna, and yerdar_params, the bias settings that the core and benches share |
 | `layout/` | yerdar_core.py, the core's layout, and plot.py, the picture of it |
-| `benches/` | plain ngspice testbenches, one a figure group |
-| `yerdar/` | measurement code: Touchstone reader, Rollett K and mu, P1dB fit, budget |
+| `benches/` | plain ngspice testbenches, one a figure group, and the decks of the model bench and the model sweeps |
+| `model/` | yerdar_lna.va, the Verilog-A model, compiled by OpenVAF |
+| `yerdar/` | measurement code (Touchstone reader, Rollett K and mu, P1dB fit, budget), the model bench and sweeps, and the datasheet generator |
 | `signoff/` | the three sign-off configurations (yerdar, yerdar_core, yerdar_schematic), the locked limits and the pending list |
-| `doc/` | design review table, design notes (bias, RF, loops, crossings) and the layout picture |
+| `doc/` | the datasheet (generated), the model sweeps (generated, in doc/sweeps), the design review table, design notes (bias, RF, loops, crossings, layout, model) and the layout picture |
 | `tests/faults/` | the planted faults, each a patch that the fault check applies to a copy |
