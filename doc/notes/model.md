@@ -33,6 +33,8 @@ The model meets the transistor LNA's S21 at 76.5 GHz within 0.013 dB at every co
 
 The compression is a memoryless tanh on each stage's drive. It leaves out the input's own nonlinearity, the stage's output swing at other loads and any shift of the bias under drive, so the model's input P1dB is an estimate as well. At fast it gives -16.4 dBm against -14.48 dBm on the extracted core and -16.81 dBm on the schematic core (compression bench).
 
+The long sweeps (`make sweeps`) are recorded in doc/sweeps/model_sweeps.md. At 76.5 GHz the model's input P1dB runs from -16.4 dBm (fast) to -8.1 dBm (slow) and its input IP3 from -7.4 to 1.1 dBm. At 71 GHz and fast its input P1dB is -17.65 dBm, below the -17 dBm that the specification holds at 76.5 GHz only, because the gain there is still 17.6 dB.
+
 ## 4. Failures met while building it
 
 1. The first compression run of the blocks used 1 F couplings and shorts, as the AC run does. Stage 1 then showed -6.2 dB of gain in transient against 7.0 dB in AC at the same operating point. ngspice's tolerance on a node's voltage, across 1 F in a 0.2 ps step, is amperes of error current. The transient deck now uses 10 pF (0.2 ohm at 76.5 GHz) and feeds RFI and I2 straight from the 50 ohm sources, and the two gains agree within 0.01 dB.
