@@ -46,9 +46,13 @@ sim:
 
 layout: build/layout/yerdar_core.gds
 
+# The kit's PCell library writes its preprocessed modules into the temporary
+# folder and deletes them, so two layouts drawn at once (the fault copies)
+# remove each other's files. Each build gets a folder of its own.
 build/layout/yerdar_core.gds: layout/yerdar_core.py
-	@mkdir -p build/layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/yerdar_core.py -rd out=$@
+	@mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(KIT_KLAYOUT) \
+	  $(KLAYOUT) -zz -r layout/yerdar_core.py -rd out=$@
 
 lvs: layout
 	signoff run signoff/yerdar_core.toml --only drc,lvs
