@@ -35,3 +35,7 @@ The cmim PCell draws its TopMetal1 plate 0.36 um inside the MIM at 36 um and 0.0
 ## 7. Sizes written twice
 
 The script restates the schematic's sizes: the mirror's resistor formulas (with the copy's Vbe step from ln(100/n)), the clamp's widths from ic and its divider ratio 0.355, and the core's MIM and resistor sizes. LVS compares every MOS, MIM and npn13G2 size, but not resistor bodies, and the benches simulate the extracted core, whose resistors take the drawn lengths. A change to a resistor in the cells or to divider_k in cells/yerdar_params.spice therefore reaches the simulated core only when the script is changed with it, and no check catches the omission. This is not mended yet.
+
+## 8. Fault copies drawn at once
+
+The first release run of signoff/yerdar.toml with three layout faults drew the core in three copies at the same time, and the clamp fault's build stopped with "No such file or directory: /tmp/via_stack_code_pre.py". The kit's PCell library writes each preprocessed module into the temporary folder and deletes it after loading, so one KLayout removed the file that another was about to load. `make layout` now sets TMPDIR to build/layout/tmp, a folder of each copy's own.
