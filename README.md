@@ -22,7 +22,7 @@ RFIN--[line, stub]--Cin--B1--Q1--C1--[interstage coil]--Cis--B2--Q2--C2--Cout--[
 
 ## 2. Results
 
-The figures below are from `signoff run` on 2026-12-22 of the three configurations, on the cells, benches and layout of the commit that centres the gain on the band (later commits change no circuit or drawn shape, and in the benches only a comment and the order in which they run). Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression row is also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states it. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout; its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). No figure comes from the model, which is not built yet. Each row is judged at every corner, and both collector-emitter rows run at 3.6 V. The results are listed in the following table.
+The figures below are from `signoff run` of the three configurations on 2026-12-23, by `.ci/run` in a clean clone of commit 7a1ae75. They equal those of the runs of 2026-12-22, since no circuit or drawn shape has changed since. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression row is also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states it. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout; its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). The two model rows come from the model bench, which builds the Verilog-A model from that corner's block runs on the extracted core and compares it with the transistor LNA. Each row is judged at every corner, and both collector-emitter rows run at 3.6 V. The results are listed in the following table.
 
 | row | limit | tt | slow | cold | fast | source, bench |
 |---|---|---|---|---|---|---|
@@ -41,15 +41,24 @@ The figures below are from `signoff run` on 2026-12-22 of the three configuratio
 | clamp output resistance, least | at least 0 ohm | 0.148 | 0.119 | 0.142 | 0.196 | schematic clamp, zout |
 | kick ringing ratio, largest | at most 0.1 | 0.005 | 0.008 | 0.015 | 0.013 | extracted, loops |
 | S21 over 30 mismatch samples, least | at least 8 dB | 13.94 | | | | extracted, sparam |
-| model S21 error | at most 1 dB | not built | | | | model |
+| model S21 error at 76.5 GHz | at most 1 dB | 0.0042 | 0.0122 | 0.0050 | 0.0081 | model against extracted, model |
+| model S21 at 76.5 GHz | at least 8 dB | 14.61 | 10.22 | 13.16 | 17.80 | model, model |
 
-The gain moves by 7.6 dB from the slow to the fast corner. The stretch rows at tt are met on the extracted core (S21 of 14.49 dB against 12 dB and a noise figure of 4.35 dB against 5.5 dB), and the sigma of S21 at 76.5 GHz over the 30 mismatch samples is 0.22 dB. Three rows have thin margins: the input P1dB at fast on the schematic core (0.19 dB), the noise figure at slow (0.32 dB) and S11 at fast (1.5 dB). The planted clamp fault (the replica's drain cut from its gate in the schematic and the layout) raises VC and fails the vce_dc row, and the planted layout fault (the wire from mirror 1's base resistor to Q1 left out) fails lvs. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS, and signoff/yerdar.toml in SIGNOFF OPEN, with only the model row open. Open items are listed in `signoff/pending`. The crossings of the corners are recorded in doc/notes/crossings.md.
+The gain moves by 7.6 dB from the slow to the fast corner. The stretch rows at tt are met on the extracted core (S21 of 14.49 dB against 12 dB and a noise figure of 4.35 dB against 5.5 dB), and the sigma of S21 at 76.5 GHz over the 30 mismatch samples is 0.22 dB. Three rows have thin margins: the input P1dB at fast on the schematic core (0.19 dB), the noise figure at slow (0.32 dB) and S11 at fast (1.5 dB). The planted clamp fault (the replica's drain cut from its gate in the schematic and the layout) raises VC and fails the vce_dc row, and the planted layout fault (the wire from mirror 1's base resistor to Q1 left out) fails lvs. The planted model fault (mirror 2's reference with four emitters) is not caught by the model's own S21 row: Q2's current falls only to 27 to 58 % of its own, and the model's S21, which follows the transistors' within 0.013 dB, stays at 9.7 dB or more (doc/notes/model.md, section 5). It stands in `signoff/pending` as a listed miss, so signoff/yerdar.toml ends in SIGNOFF OPEN. The same slip takes S11 at fast above -10 dB on the transistors and is caught there by a second fault entry. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS. The crossings of the corners are recorded in doc/notes/crossings.md.
 
 ### 2.1 Layout
 
 The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 318 by 162 um (51,516 um2, the area_um2 figure of `signoff run signoff/yerdar_core.toml`), under the plan's 0.06 mm2. The RF row runs along the top edge, where the RF ports leave towards the match cell, each mirror hangs below its stage with its reference abutting the RF transistor, and the clamps sit at the bottom with the replica beside the follower. The picture below is made by layout/plot.py from the drawn GDS.
 
 ![Drawn core](doc/layout.png)
+
+### 2.2 Model
+
+model/yerdar_lna.va is a behavioural model of the whole LNA, compiled by OpenVAF. Each stage is its Y-matrix at 76.5 GHz over the pins that the match cell meets, with its transconductance lagging by one pole and driven through a tanh fitted to the stage's own compression point, and the match cell's lines, stubs and coils carry their Q of 15. The model bench takes every parameter from block runs at the corner on the extracted core and from the match cell's element values, never from the LNA's S21 (doc/notes/model.md). `make sweeps` runs the long compression sweep (-40 to +5 dBm at 71, 76.5 and 82 GHz) and the two-tone sweep (tones 10 MHz apart at 76.5 GHz) on the model at every corner, and records them in doc/sweeps/model_sweeps.md. At 76.5 GHz the model's input P1dB runs from -16.4 dBm (fast) to -8.1 dBm (slow) and its input IP3 from -7.4 to 1.1 dBm.
+
+### 2.3 Datasheet
+
+doc/datasheet.md is written by `make datasheet` from the sign-off runs' tables and run folders and from the sweep record, with its plots in doc/plots. The committed copy was made by `make datasheet RUNS=build/ci_runs` from the clean-clone runs of section 2, copied into build/ci_runs. A second run of the generator on the same runs gives the same file and byte-identical plots.
 
 ## 3. Setting up and running
 
