@@ -60,6 +60,10 @@ model/yerdar_lna.va is a behavioural model of the whole LNA, compiled by OpenVAF
 
 doc/datasheet.md is written by `make datasheet` from the sign-off runs' tables and run folders and from the sweep record, with its plots in doc/plots. The committed copy was made by `make datasheet RUNS=build/ci_runs` from the clean-clone runs of section 2, copied into build/ci_runs. A second run of the generator on the same runs gives the same file and byte-identical plots.
 
+### 2.4 Release
+
+`signoff run --release` was run on each configuration on 2026-12-23. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS (work tree at commit 99b175f, whose cells, layout and benches are those of section 2). signoff/yerdar.toml ends in SIGNOFF FAIL (work tree at commit 7a1ae75): every one of its 16 spec items passes, but the release bars allow nothing open, and the model fault, not caught by model_gain, is open. Yerdar is therefore not released.
+
 ## 3. Setting up and running
 
 The project needs ngspice 45, OpenVAF, KLayout with the kit's PCells, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11 and the sign-off command `signoff`, which is a tool of the machine and not part of this project. Only a run whose last line reads `SIGNOFF PASS` is signed off. On a fresh machine of that kind, the following two commands install the Python packages and run the main job and the tests.
