@@ -61,4 +61,4 @@ def test_failed_run_refused(tmp_path):
 
 
 def test_dbm_of_one_volt_peak():
-    assert sweeps.dbm(1.0) == pytest.approx(10*np.log10(1000/100))
+    assert sweeps.dbm_delivered(1.0) == pytest.approx(10*np.log10(1000/100))

@@ -21,6 +21,7 @@ from matplotlib.figure import Figure
 
 from yerdar.compression import dbm_available, dbm_delivered, fundamental, p1db
 from yerdar.compression_post import F0_HZ, read_waveforms, sweep_files
+from yerdar import model
 from yerdar.figures import LINE, NUMBER
 from yerdar.post import PostError
 from yerdar.sparam_post import (BAND_HIGH_HZ, BAND_LOW_HZ, FIXED_FMAX_HZ, FIXED_FMIN_HZ,
@@ -122,10 +123,6 @@ FIGURE_DPI     = 100
 PLOT_STYLE     = {"font.family": "DejaVu Sans", "font.size": 9, "axes.grid": True,
                   "grid.alpha": 0.3}
 
-SPICE_SCALE = (("meg", 1e6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3),
-               ("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15))
-
-
 class DatasheetError(Exception):
     pass
 
@@ -170,16 +167,10 @@ def number(text, where):
 
 
 def spice_number(text, where):
-    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)", text.strip())
-    if not match:
+    try:
+        return model.spice_number(text)
+    except model.ModelError:
         fail(f"{where}: '{text}' is not a SPICE number")
-    value, suffix = float(match.group(1)), match.group(2).lower()
-    for name, scale in SPICE_SCALE:
-        if suffix.startswith(name):
-            return value * scale
-    if suffix:
-        fail(f"{where}: '{text}' has an unknown scale '{suffix}'")
-    return value
 
 
 def run_figures(path, required):

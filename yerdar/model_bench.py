@@ -18,7 +18,9 @@ OSDI  = "yerdar_lna.osdi"
 TITLE = {"model_blocks": "Yerdar model block runs",
          "model_compression": "Yerdar model stage compression",
          "model_lna": "Yerdar model comparison, transistor LNA",
-         "model_sp": "Yerdar model comparison, Verilog-A model"}
+         "model_sp": "Yerdar model comparison, Verilog-A model",
+         "model_tone": "Yerdar model long compression sweep",
+         "model_twotone": "Yerdar model two-tone sweep"}
 
 
 def environment(name):

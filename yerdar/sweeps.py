@@ -5,29 +5,22 @@
 import argparse
 import datetime
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from yerdar.compression import fundamental, p1db
+from yerdar.compression import dbm_delivered, fundamental, p1db
 from yerdar.model import ModelError
+from yerdar.model_bench import deck, simulate
 
 FREQUENCIES = (71e9, 76.5e9, 82e9)
 TONE_POWERS = np.arange(-40, 6, 1.0)
 PAIR_POWERS = np.arange(-40, -19, 5.0)
 TONE1, TONE2 = 76.495e9, 76.505e9
 WINDOW      = 100e-9
-LOAD        = 50.0
-TITLES      = {"model_tone": "Yerdar model long compression sweep",
-               "model_twotone": "Yerdar model two-tone sweep"}
 HEADER      = "corner,sweep,frequency_ghz,figure,value,unit"
-
-
-def dbm(peak):
-    return 10*np.log10(peak**2/(2*LOAD)/1e-3)
 
 
 #------------------------------------------------------------------------------
@@ -62,20 +55,8 @@ def prepare(root, models, corner, folder, fq):
     return lines
 
 
-def run_deck(root, folder, bench, lines):
-    source = (root/"benches"/f"{bench}.sp").read_text().splitlines()
-    if not source or source[0].strip() != TITLES[bench]:
-        raise ModelError(f"benches/{bench}.sp must open with '{TITLES[bench]}'")
-    deck = folder/f"{bench}.sp"
-    deck.write_text("\n".join([TITLES[bench], *lines, *source[1:]]) + "\n")
-    log = folder/f"{bench}.log"
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice stopped with {result.returncode}, see {log}")
-    if "Error" in log.read_text(errors="replace"):
-        raise ModelError(f"{log}: an error in the log")
+def run_deck(root, folder, bench, lines, outputs):
+    simulate(folder, deck(root, folder, bench, [], lines), outputs)
 
 
 def read_waveform(path, columns):
@@ -98,7 +79,7 @@ def compression_figures(folder, frequency):
     for index, power in enumerate(TONE_POWERS):
         data = read_waveform(folder/f"tone_{index:02d}.dat", 3)
         pin.append(power)
-        pout.append(dbm(fundamental(data[:, 0], data[:, 2], frequency)))
+        pout.append(dbm_delivered(fundamental(data[:, 0], data[:, 2], frequency)))
     point = p1db(pin, pout)
     return {"ip1db_dbm": point.ip1db_dbm, "op1db_dbm": point.op1db_dbm,
             "psat_dbm": float(max(pout)), "gain_db": point.gain_db}, np.array(pin), np.array(pout)
@@ -125,8 +106,8 @@ def intercept_figures(folder):
         data = read_waveform(folder/f"twotone_{index:02d}.dat", 2)
         window = data[:, 0] >= data[-1, 0] - WINDOW
         peaks = tone_amplitudes(data[window, 0], data[window, 1], products)
-        fundamental_dbm = dbm(0.5*(peaks[0] + peaks[1]))
-        product_dbm = dbm(0.5*(peaks[2] + peaks[3]))
+        fundamental_dbm = dbm_delivered(0.5*(peaks[0] + peaks[1]))
+        product_dbm = dbm_delivered(0.5*(peaks[2] + peaks[3]))
         points.append((power, fundamental_dbm, product_dbm))
 
     # IIP3 from each point; the two lowest powers must agree within 1 dB
@@ -151,7 +132,8 @@ def sweep_corner(root, models, work, corner):
         try:
             lines = prepare(root, models, corner, folder, frequency)
             lines += [f".param ftone = {frequency:.6e}", f".csparam ftone = {frequency:.6e}"]
-            run_deck(root, folder, "model_tone", lines)
+            run_deck(root, folder, "model_tone", lines,
+                     [f"tone_{index:02d}.dat" for index in range(len(TONE_POWERS))])
             figures, pin, pout = compression_figures(folder, frequency)
             curves[ghz] = (pin, pout)
             rows += [(corner, "compression", ghz, name, f"{value:.3f}", "dB" if name == "gain_db" else "dBm")
@@ -164,7 +146,8 @@ def sweep_corner(root, models, work, corner):
     folder = work/corner/"twotone"
     try:
         lines = prepare(root, models, corner, folder, 76.5e9)
-        run_deck(root, folder, "model_twotone", lines)
+        run_deck(root, folder, "model_twotone", lines,
+                 [f"twotone_{index:02d}.dat" for index in range(len(PAIR_POWERS))])
         figures, _ = intercept_figures(folder)
         rows += [(corner, "twotone", 76.5, name, f"{value:.3f}", "dBm")
                  for name, value in figures.items()]
