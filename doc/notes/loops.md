@@ -40,3 +40,7 @@ The output impedance sweep took 48 s at 100 points a decade, against 0.25 s for 
 ## 5. Device bench at the slow and cold corners
 
 The device bench sets each collector current by stepping the base voltage by Vt ln(Itarget / Ic). Started at 0.9 V with unlimited steps, the currents did not settle in 12 steps at the slow or the cold corner, and at 125 C the model's self-heating reported a temperature of NaN. The steps now start at 0.6 V and are held to 50 mV, 30 of them are taken, and the run fails unless both currents are within 0.1 % of their targets.
+
+## 6. Bench time-outs with two runs at once
+
+A release run of signoff/yerdar.toml, started while a clean-clone CI run was using the machine, stopped the compression bench at tt after the default 30 minutes, and the ip1db row went unmeasured in both runs. Alone, in the clean-clone run of commit 7a1ae75, compression took 18 minutes at tt and loops 28, so loops was already near the limit. Both benches now set `minutes = 60`, and whole runs are started one at a time.
