@@ -61,7 +61,7 @@ foreach case 1 2 3
   let sweep     = v(vdd)
 
   let vce_q1    = v(xlna.c1) - v(xlna.e1)
-  let vce_q2    = v(xlna.c2)
+  let vce_q2    = v(xlna.c2) - v(xlna.e2)
   let vce_ref1  = v(xlna.xcore.xmirror1_c)
   let vce_ref2  = v(xlna.xcore.xmirror2_c)
   let vce_copy1 = v(xlna.xcore.feed1) - v(xlna.xcore.xmirror1_ecopy)

@@ -6,45 +6,38 @@
 .include yerdar_mirror.spice
 .include yerdar_clamp.spice
 
-.subckt yerdar_core RFI E1 C1 VC1 I2 C2 RFO VC2 VDD VSS IB1 IB2 EN
+.subckt yerdar_core RFI E1 C1 VC1 I2 E2 C2 RFO VC2 VDD VSS IB1 IB2 EN
 
 *------------------------------------------------------------------------------
 * RF transistors
 *------------------------------------------------------------------------------
 xq1      c1    b1    e1    vss   npn13G2  Nx={stage1_n}
-xq2      c2    b2    vss   vss   npn13G2  Nx={stage2_n}
+xq2      c2    b2    e2    vss   npn13G2  Nx={stage2_n}
 
 *------------------------------------------------------------------------------
 * Bias and collector clamps
 *------------------------------------------------------------------------------
 xmirror1 ib1   b1    feed1 enb   vss   yerdar_mirror
-+        n={stage1_n}  rb={base_rb}  ie={stage1_ie}  re={stage1_re}  step={stage1_step}
++        n={stage1_n}  rb={stage1_rb}  ie={stage1_ie}  re={stage1_re}  step={stage1_step}
 xmirror2 ib2   b2    feed2 enb   vss   yerdar_mirror
-+        n={stage2_n}  rb={base_rb}  ie={stage2_ie}  re={stage2_re}  step={stage2_step}
++        n={stage2_n}  rb={stage2_rb}  ie={stage2_ie}  re={stage2_re}  step={stage2_step}
 xclamp1  vdd   vc1   feed1 enb   vss   yerdar_clamp   ic={stage1_ic}
 xclamp2  vdd   vc2   feed2 enb   vss   yerdar_clamp   ic={stage2_ic}
 
 *------------------------------------------------------------------------------
 * Coupling and decoupling MIMs
 *------------------------------------------------------------------------------
-* Cin and Cout are 400 fF (5.2 ohm at 76.5 GHz). Cis is 96 fF and is part of
-* the interstage match, in series with Q2's input and with choke 1 as the
-* shunt element. It is small on purpose, so that choke 1 can stay near 60 pH
-* with the gain peak inside 70 to 85 GHz.
+* Cin and Cout are 400 fF (5.2 ohm at 76.5 GHz). Cis is 122 fF and is part
+* of the interstage match, in series with Q2's input and with choke 1 as the
+* shunt element.
 xcin     rfi   b1    cap_cmim  w=16.33u  l=16.33u
-xcis     i2    b2    cap_cmim  w=8u      l=8u
+xcis     i2    b2    cap_cmim  w=9u      l=9u
 xcout    c2    rfo   cap_cmim  w=16.33u  l=16.33u
 xcdd     vdd   vss   cap_cmim  w=40u     l=40u
 
 *------------------------------------------------------------------------------
-* Loading resistors
+* Output return
 *------------------------------------------------------------------------------
-* 200 ohm across choke 1 lowers the interstage Q and Q1's load. It holds the
-* gain at the fast corner near 17.8 dB, which keeps the input compression
-* point there above -17 dBm. Both ends sit at the clamp's level, so it
-* carries only the choke's drop.
-xrload1  c1    vc1   vss   rppd  w=2u  l=1.28u
-
 * 2 kOhm from RFO to ground costs 0.03 dB in band. Below 1 GHz the output
 * port otherwise sees only reactances, and mu falls to 1.0006.
 xrret    rfo   vss   vss   rppd  w=1u  l=7.51u

@@ -8,7 +8,7 @@
 * value here follows ngspice's hertz, because that makes ngspice solve the
 * operating point again at every frequency point.
 
-.subckt yerdar_match RFIN RFI E1 C1 VC1 I2 C2 VC2 RFO RFOUT VSS fq=76.5e9 fdc=0
+.subckt yerdar_match RFIN RFI E1 C1 VC1 I2 E2 C2 VC2 RFO RFOUT VSS fq=76.5e9 fdc=0
 
 .param fcap        = 76.5e9
 .param twopi       = 6.283185307179586
@@ -18,14 +18,15 @@
 *------------------------------------------------------------------------------
 * Element values
 *------------------------------------------------------------------------------
-.param c_stub_in   = 20f
-.param l_input     = 120p
-.param l_emitter   = 25p
-.param l_choke1    = 54p
-.param l_inter     = 5p
+.param c_stub_in   = 25f
+.param l_input     = 100p
+.param l_emitter   = 26p
+.param l_choke1    = 59p
+.param l_inter     = 5.4p
+.param l_emitter2  = 7.3p
 .param l_choke2    = 25p
-.param l_output    = 15p
-.param c_stub_out  = 130f
+.param l_output    = 16p
+.param c_stub_out  = 115f
 
 *------------------------------------------------------------------------------
 * Input open stub and line
@@ -58,6 +59,15 @@ rchoke1       choke1_x  c1        {twopi*fbias*l_choke1/15}
 linter        c1        inter_x   {l_inter}
 rinter        inter_x   i2        {twopi*fbias*l_inter/15}
 +                                 ac={twopi*floss*l_inter/15}
+
+*------------------------------------------------------------------------------
+* Emitter coil of Q2
+*------------------------------------------------------------------------------
+* Degenerates the second stage, so that its gain leans on the coil rather than
+* on the HBT's fT, which moves with the process corner and temperature.
+lemitter2     e2        emitter2_x {l_emitter2}
+remitter2     emitter2_x vss      {twopi*fbias*l_emitter2/15}
++                                 ac={twopi*floss*l_emitter2/15}
 
 *------------------------------------------------------------------------------
 * Choke 2

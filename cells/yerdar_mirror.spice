@@ -20,7 +20,8 @@
 * reference to the copy.
 .param remit  = {100*step/(n*ie)}
 
-.param rx     = {4.5 - n*re}
+* Rx never goes below 0.5 ohm, which keeps its rppd longer than its heads.
+.param rx     = {max(4.5 - n*re, 0.5)}
 
 .param lbase  = {(rb - 70e-6/wide)*(wide + 12e-9)/260}
 .param lref   = {(rref - 70e-6/wide)*(wide + 12e-9)/260}

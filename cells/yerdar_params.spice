@@ -7,18 +7,19 @@
 *------------------------------------------------------------------------------
 * Stage 1
 *------------------------------------------------------------------------------
-.param stage1_n   = 4
-.param stage1_ie  = 1.5m
+.param stage1_n   = 6
+.param stage1_ie  = 1m
 .param stage1_ic  = 6m
 
-* The emitter coil's Q = 15 loss resistor also sits in Q1's emitter in DC,
-* so the mirror's reference is given the same drop.
-.param stage1_re  = 0.801
+* Each emitter coil's Q = 15 loss resistor (2 pi 76.5 GHz L / 15, with L
+* from the match cell) also sits in its stage's emitter in DC, so the mirror's
+* reference is given the same drop.
+.param stage1_re  = 0.8332
 
 * Vbe step from the reference to its copy at 1/100 of the stage current:
 * Vt ln(100/n) at 27 C, plus 42 mV because the reference runs hotter.
 * Written as numbers, because the LVS size check reads no ln().
-.param stage1_step = 125.37m
+.param stage1_step = 114.77m
 
 *------------------------------------------------------------------------------
 * Stage 2
@@ -26,11 +27,14 @@
 .param stage2_n   = 8
 .param stage2_ie  = 1.75m
 .param stage2_ic  = 14m
-.param stage2_re  = 0
+.param stage2_re  = 0.2339
 .param stage2_step = 107.42m
 
 *------------------------------------------------------------------------------
 * Mirror and clamp
 *------------------------------------------------------------------------------
-.param base_rb    = 2k
+* Q1's base resistor is twice Q2's, because its noise current into B1 costs
+* about 0.1 dB of noise figure at 2 kohm.
+.param stage1_rb  = 4k
+.param stage2_rb  = 2k
 .param divider_k  = 0.355
