@@ -2,10 +2,13 @@ Yerdar stage transistors, noise parameters and fT
 *==============================================================================
 * device.sp  npn13G2 of each stage alone at 76.5 GHz
 *==============================================================================
-* Stage 1 is Q1's 4 emitters at 6 mA x ptat and stage 2 is Q2's 8 emitters at
-* 14 mA x ptat, both at Vce = 1.15 V with a grounded emitter. Every L and C
+* Each stage's npn13G2 at its emitter count and collector current times ptat
+* (stage1_n, stage1_ic, stage2_n and stage2_ic of yerdar_params), both at
+* Vce = 1.15 V with a grounded emitter. Every L and C
 * here is an ideal bench fixture. The 1 H chokes are open and the 1 F
 * capacitors shorted at every frequency used.
+
+.include ../cells/yerdar_params.spice
 
 .param vce = 1.15
 
@@ -16,6 +19,8 @@ vbase1   vbase1  0        0.6
 vbase2   vbase2  0        0.6
 vcol     vcol    0        {vce}
 vptat    ptat    0        {ptat}
+vtarget1 target1 0        {stage1_ic*ptat}
+vtarget2 target2 0        {stage2_ic*ptat}
 btemp    temp    0        v=temper
 
 *------------------------------------------------------------------------------
@@ -29,7 +34,7 @@ lsrc1    srcr1   srcl1    250p
 csrc1    srcl1   nb1      50f
 
 lbias1n  vbase1  nb1      1
-xqn1     nc1     nb1      0      0      npn13G2  Nx=4
+xqn1     nc1     nb1      0      0      npn13G2  Nx={stage1_n}
 lcol1n   imeas1  nc1      1
 vimeas1  vcol    imeas1   0
 cload1n  nc1     out1     1
@@ -44,7 +49,7 @@ lsrc2    srcr2   srcl2    250p
 csrc2    srcl2   nb2      50f
 
 lbias2n  vbase2  nb2      1
-xqn2     nc2     nb2      0      0      npn13G2  Nx=8
+xqn2     nc2     nb2      0      0      npn13G2  Nx={stage2_n}
 lcol2n   imeas2  nc2      1
 vimeas2  vcol    imeas2   0
 cload2n  nc2     out2     1
@@ -56,7 +61,7 @@ rload2n  out2    0        50     noisy=0
 vport1   p1      0        dc 0  ac 1  portnum=1  z0=50
 cport1   p1      sb1      1
 lbias1s  vbase1  sb1      1
-xqs1     sc1     sb1      0      0      npn13G2  Nx=4
+xqs1     sc1     sb1      0      0      npn13G2  Nx={stage1_n}
 lcol1s   vcol    sc1      1
 cport2   sc1     p2       1
 vport2   p2      0        dc 0  ac 0  portnum=2  z0=50
@@ -64,7 +69,7 @@ vport2   p2      0        dc 0  ac 0  portnum=2  z0=50
 vport3   p3      0        dc 0  ac 0  portnum=3  z0=50
 cport3   p3      sb2      1
 lbias2s  vbase2  sb2      1
-xqs2     sc2     sb2      0      0      npn13G2  Nx=8
+xqs2     sc2     sb2      0      0      npn13G2  Nx={stage2_n}
 lcol2s   vcol    sc2      1
 cport4   sc2     p4       1
 vport4   p4      0        dc 0  ac 0  portnum=4  z0=50
@@ -130,8 +135,8 @@ echo "ptat = $&ptat"
 * time, a fixed number of times. The start at 0.6 V keeps the first operating
 * point clear of thermal runaway at 125 C. Both copies of a stage share their
 * base and collector sources.
-let target1 = 6m*ptat
-let target2 = 14m*ptat
+let target1 = @vtarget1[dc]
+let target2 = @vtarget2[dc]
 while step lt 30
   alter vbase1 dc = vb1
   alter vbase2 dc = vb2

@@ -22,6 +22,10 @@ ven    en    vdd    dc 0              pwl(0 0 2u 0 2.002u {-vdd})
 rsrc   rfin  0      50
 rload  rfout 0      50
 
+* mirror ratios, read back in the control block
+vratio1 ratio1 0    {stage1_n}
+vratio2 ratio2 0    {stage2_n}
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -29,8 +33,12 @@ option method=gear reltol=1e-4
 * The reference currents return through ground, so VDD's current excludes them.
 let bias1 = @ib1[dc]
 let bias2 = @ib2[dc]
+let ratio1 = @vratio1[dc]
+let ratio2 = @vratio2[dc]
 set bias1 = "$&bias1"
 set bias2 = "$&bias2"
+set ratio1 = "$&ratio1"
+set ratio2 = "$&ratio2"
 
 *------------------------------------------------------------------------------
 * Settle, then average
@@ -50,8 +58,8 @@ let idd     = -1e3*supply_on
 let idd_off = -1e6*supply_off
 let ic1     = 1e3*collector1
 let ic2     = 1e3*collector2
-let error1  = 100*(collector1/(4*$bias1) - 1)
-let error2  = 100*(collector2/(8*$bias2) - 1)
+let error1  = 100*(collector1/($ratio1*$bias1) - 1)
+let error2  = 100*(collector2/($ratio2*$bias2) - 1)
 echo "idd_ma = $&idd"
 echo "idd_off_ua = $&idd_off"
 echo "ic1_ma = $&ic1"
