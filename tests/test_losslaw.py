@@ -19,16 +19,17 @@ Q_TARGET = 15
 F_CAP = 76.5e9
 FREQUENCIES = {"20g": 20e9, "76g": 76.5e9, "120g": 120e9}
 
-# Port order: RFIN RFI E1 C1 VC1 I2 C2 VC2 RFO RFOUT VSS. A port named "0" is
-# grounded and a port named "open" is left unconnected. Each probed node then
-# sees one element alone.
+# Port order: RFIN RFI E1 C1 VC1 I2 E2 C2 VC2 RFO RFOUT VSS. A port named "0"
+# is grounded and a port named "open" is left unconnected. Each probed node
+# then sees one element alone.
 TERMINATIONS = {
-    "shunt": ["rfin", "open", "e1", "c1", "0", "open", "c2", "0", "open", "rfout", "0"],
-    "series": ["0", "rfi", "e1", "0", "vc1", "i2", "c2", "0", "rfo", "0", "0"],
+    "shunt": ["rfin", "open", "e1", "c1", "0", "open", "e2", "c2", "0", "open", "rfout", "0"],
+    "series": ["0", "rfi", "e1", "0", "vc1", "i2", "e2", "c2", "0", "rfo", "0", "0"],
 }
 ELEMENTS = {
     "input_stub": ("shunt", "rfin", "c"),
     "emitter_coil": ("shunt", "e1", "l"),
+    "emitter2_coil": ("shunt", "e2", "l"),
     "choke1": ("shunt", "c1", "l"),
     "choke2": ("shunt", "c2", "l"),
     "output_stub": ("shunt", "rfout", "c"),
