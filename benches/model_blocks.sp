@@ -3,17 +3,17 @@ Yerdar model block runs
 * model_blocks.sp  Each stage's Y-matrix and compression at 76.5 GHz
 *==============================================================================
 * yerdar.model_bench puts the corner's header, the cells, the bias settings
-* and the coils' DC resistances (r_choke1, r_choke2, r_emitter) ahead of this
-* deck. Every 1 H choke and 1 F capacitor here is an ideal bench fixture,
-* open or shorted at 76.5 GHz. They stand in for the match cell, whose coils
-* only feed the collectors and the emitter in DC.
+* and the coils' DC resistances (r_choke1, r_choke2, r_emitter, r_emitter2)
+* ahead of this deck. Every 1 H choke and 1 F capacitor here is an ideal bench
+* fixture, open or shorted at 76.5 GHz. They stand in for the match cell,
+* whose coils only feed the collectors and the emitters in DC.
 
 .option method=gear reltol=1e-4
 
 *------------------------------------------------------------------------------
 * Core and bias
 *------------------------------------------------------------------------------
-xcore    rfi  e1  c1  vc1  i2  c2  rfo  vc2  vdd  0  ib1  ib2  en  yerdar_core
+xcore    rfi  e1  c1  vc1  i2  e2  c2  rfo  vc2  vdd  0  ib1  ib2  en  yerdar_core
 
 vdd      vdd  0   {vdd}
 ven      en   0   {vdd}
@@ -29,15 +29,17 @@ lfeed2   vc2  feed2   1
 rfeed2   feed2  c2    {r_choke2}
 lfeede   e1   feede   1
 rfeede   feede  0     {r_emitter}
+lfeede2  e2   feede2  1
+rfeede2  feede2  0    {r_emitter2}
 lfeedi   rfi  0       1
 lfeedj   i2   0       1
 
 *------------------------------------------------------------------------------
 * Ports
 *------------------------------------------------------------------------------
-* Stage 1 on ports 1 to 4 (rfi, e1, c1, vc1), stage 2 on 5 to 8 (i2, c2, vc2,
-* rfo). Each is a voltage source behind 1 F, so Y(k, j) = -i(vport_k) with
-* port j alone at 1 V.
+* Stage 1 on ports 1 to 4 (rfi, e1, c1, vc1), stage 2 on 5 to 9 (i2, e2, c2,
+* vc2, rfo). Each is a voltage source behind 1 F, so Y(k, j) = -i(vport_k)
+* with port j alone at 1 V.
 vport1   p1   0   dc 0  ac 0
 cport1   p1   rfi 1
 vport2   p2   0   dc 0  ac 0
@@ -49,11 +51,13 @@ cport4   p4   vc1 1
 vport5   p5   0   dc 0  ac 0
 cport5   p5   i2  1
 vport6   p6   0   dc 0  ac 0
-cport6   p6   c2  1
+cport6   p6   e2  1
 vport7   p7   0   dc 0  ac 0
-cport7   p7   vc2 1
+cport7   p7   c2  1
 vport8   p8   0   dc 0  ac 0
-cport8   p8   rfo 1
+cport8   p8   vc2 1
+vport9   p9   0   dc 0  ac 0
+cport9   p9   rfo 1
 
 .control
 set num_threads=1
@@ -84,11 +88,11 @@ echo "i_ib2 $&iib2" >> blocks_bias.txt
 echo "column row re im" > blocks_y.txt
 setplot const
 let column = 1
-while column le 8
+while column le 9
   alter vport$&column acmag = 1
   ac lin 1 76.5G 76.5G
   let row = 1
-  while row le 8
+  while row le 9
     let current = -i(vport$&row)
     let part_re = real(current)
     let part_im = imag(current)

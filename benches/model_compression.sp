@@ -22,7 +22,7 @@ Yerdar model stage compression
 *------------------------------------------------------------------------------
 * Core and bias
 *------------------------------------------------------------------------------
-xcore    rfi  e1  c1  vc1  i2  c2  rfo  vc2  vdd  0  ib1  ib2  en  yerdar_core
+xcore    rfi  e1  c1  vc1  i2  e2  c2  rfo  vc2  vdd  0  ib1  ib2  en  yerdar_core
 
 vdd      vdd  0   {vdd}
 ven      en   0   {vdd}
@@ -38,6 +38,8 @@ lfeed2   vc2  feed2   1
 rfeed2   feed2  c2    {r_choke2}
 lfeede   e1   feede   1
 rfeede   feede  0     {r_emitter}
+lfeede2  e2   feede2  1
+rfeede2  feede2  0    {r_emitter2}
 
 *------------------------------------------------------------------------------
 * Stage 1, rfi to c1
@@ -53,6 +55,7 @@ rload1   out1  0      50
 *------------------------------------------------------------------------------
 bsrc2    src2  0      v = emf0*exp(max(time - settle, 0)/rise)*sin(2*pi*ftone*time)
 rsrc2    src2  i2     50
+cshort2  e2    0      10p
 rload2   rfo   0      50
 
 .control

@@ -1,7 +1,7 @@
 //=============================================================================
 // yerdar_lna.va  Behavioural model of the Yerdar LNA
 //=============================================================================
-// Each stage is its measured Y-matrix at f0 over its four pins, written as
+// Each stage is its measured Y-matrix at f0 over its pins, written as
 // I = G V + C dV/dt with C = B / (2 pi f0). Its transconductance, the part of
 // Y(out, in) that Y(in, out) lacks, is taken out of that matrix and driven
 // through vsat tanh(v / vsat) instead, so the stage compresses. The
@@ -18,27 +18,31 @@ module yerdar_lna(rfin, rfout, vdd, vss, ib1, ib2, en);
 
 inout rfin, rfout, vdd, vss, ib1, ib2, en;
 electrical rfin, rfout, vdd, vss, ib1, ib2, en;
-electrical rfi, e1, c1, vc1, i2, c2, vc2, rfo;
+electrical rfi, e1, c1, vc1, i2, e2, c2, vc2, rfo;
 electrical lag1, lag2;
 
 branch (rfin, rfi)  input_line;
 branch (e1, vss)    emitter_coil;
 branch (vc1, c1)    choke1;
 branch (c1, i2)     inter_coil;
+branch (e2, vss)    emitter2_coil;
 branch (vc2, c2)    choke2;
 branch (rfo, rfout) output_line;
 
 //-----------------------------------------------------------------------------
 // Match cell
 //-----------------------------------------------------------------------------
-parameter real c_stub_in  = 20f   from (0:inf);
-parameter real l_input    = 120p  from (0:inf);
-parameter real l_emitter  = 25p   from (0:inf);
-parameter real l_choke1   = 54p   from (0:inf);
-parameter real l_inter    = 5p    from (0:inf);
-parameter real l_choke2   = 25p   from (0:inf);
-parameter real l_output   = 15p   from (0:inf);
-parameter real c_stub_out = 130f  from (0:inf);
+// The card sets every element from the match cell, so these defaults are
+// placeholders and hold no design value.
+parameter real c_stub_in  = 1f    from (0:inf);
+parameter real l_input    = 1p    from (0:inf);
+parameter real l_emitter  = 1p    from (0:inf);
+parameter real l_choke1   = 1p    from (0:inf);
+parameter real l_inter    = 1p    from (0:inf);
+parameter real l_emitter2 = 1p    from (0:inf);
+parameter real l_choke2   = 1p    from (0:inf);
+parameter real l_output   = 1p    from (0:inf);
+parameter real c_stub_out = 1f    from (0:inf);
 parameter real quality    = 15    from (0:inf);
 parameter real fq         = 76.5e9 from (0:inf);
 parameter real fcap       = 76.5e9 from (0:inf);
@@ -46,7 +50,7 @@ parameter real fcap       = 76.5e9 from (0:inf);
 //-----------------------------------------------------------------------------
 // Stages, Y-matrix at f0
 //-----------------------------------------------------------------------------
-// Stage 1 over (rfi, e1, c1, vc1), stage 2 over (i2, c2, vc2, rfo).
+// Stage 1 over (rfi, e1, c1, vc1), stage 2 over (i2, e2, c2, vc2, rfo).
 parameter real f0 = 76.5e9 from (0:inf);
 
 parameter real s1_g11 = 0, s1_g12 = 0, s1_g13 = 0, s1_g14 = 0;
@@ -61,14 +65,16 @@ parameter real s1_gm0 = 0;
 parameter real s1_taum = 1f from (0:inf);
 parameter real s1_vsat = 0.1 from (0:inf);
 
-parameter real s2_g11 = 0, s2_g12 = 0, s2_g13 = 0, s2_g14 = 0;
-parameter real s2_g21 = 0, s2_g22 = 0, s2_g23 = 0, s2_g24 = 0;
-parameter real s2_g31 = 0, s2_g32 = 0, s2_g33 = 0, s2_g34 = 0;
-parameter real s2_g41 = 0, s2_g42 = 0, s2_g43 = 0, s2_g44 = 0;
-parameter real s2_b11 = 0, s2_b12 = 0, s2_b13 = 0, s2_b14 = 0;
-parameter real s2_b21 = 0, s2_b22 = 0, s2_b23 = 0, s2_b24 = 0;
-parameter real s2_b31 = 0, s2_b32 = 0, s2_b33 = 0, s2_b34 = 0;
-parameter real s2_b41 = 0, s2_b42 = 0, s2_b43 = 0, s2_b44 = 0;
+parameter real s2_g11 = 0, s2_g12 = 0, s2_g13 = 0, s2_g14 = 0, s2_g15 = 0;
+parameter real s2_g21 = 0, s2_g22 = 0, s2_g23 = 0, s2_g24 = 0, s2_g25 = 0;
+parameter real s2_g31 = 0, s2_g32 = 0, s2_g33 = 0, s2_g34 = 0, s2_g35 = 0;
+parameter real s2_g41 = 0, s2_g42 = 0, s2_g43 = 0, s2_g44 = 0, s2_g45 = 0;
+parameter real s2_g51 = 0, s2_g52 = 0, s2_g53 = 0, s2_g54 = 0, s2_g55 = 0;
+parameter real s2_b11 = 0, s2_b12 = 0, s2_b13 = 0, s2_b14 = 0, s2_b15 = 0;
+parameter real s2_b21 = 0, s2_b22 = 0, s2_b23 = 0, s2_b24 = 0, s2_b25 = 0;
+parameter real s2_b31 = 0, s2_b32 = 0, s2_b33 = 0, s2_b34 = 0, s2_b35 = 0;
+parameter real s2_b41 = 0, s2_b42 = 0, s2_b43 = 0, s2_b44 = 0, s2_b45 = 0;
+parameter real s2_b51 = 0, s2_b52 = 0, s2_b53 = 0, s2_b54 = 0, s2_b55 = 0;
 parameter real s2_gm0 = 0;
 parameter real s2_taum = 1f from (0:inf);
 parameter real s2_vsat = 0.1 from (0:inf);
@@ -83,8 +89,9 @@ parameter real r_ib2   = 1k    from (0:inf);
 parameter real ven_width = 0.1 from (0:inf);
 
 real w0, floss, on;
-real r_stub_in, r_input, r_emitter, r_choke1, r_inter, r_choke2, r_output, r_stub_out;
-real v_rfi, v_e1, v_c1, v_vc1, v_i2, v_c2, v_vc2, v_rfo;
+real r_stub_in, r_input, r_emitter, r_choke1, r_inter, r_emitter2, r_choke2;
+real r_output, r_stub_out;
+real v_rfi, v_e1, v_c1, v_vc1, v_i2, v_e2, v_c2, v_vc2, v_rfo;
 real drive1, drive2;
 
 analog begin
@@ -97,6 +104,7 @@ analog begin
     r_emitter  = 2*`M_PI*floss*l_emitter/quality;
     r_choke1   = 2*`M_PI*floss*l_choke1/quality;
     r_inter    = 2*`M_PI*floss*l_inter/quality;
+    r_emitter2 = 2*`M_PI*floss*l_emitter2/quality;
     r_choke2   = 2*`M_PI*floss*l_choke2/quality;
     r_output   = 2*`M_PI*floss*l_output/quality;
     r_stub_out = quality/(2*`M_PI*floss*c_stub_out);
@@ -113,10 +121,11 @@ analog begin
     //-------------------------------------------------------------------------
     // Coils
     //-------------------------------------------------------------------------
-    V(emitter_coil) <+ r_emitter*I(emitter_coil) + l_emitter*ddt(I(emitter_coil));
-    V(choke1)       <+ r_choke1*I(choke1) + l_choke1*ddt(I(choke1));
-    V(inter_coil)   <+ r_inter*I(inter_coil) + l_inter*ddt(I(inter_coil));
-    V(choke2)       <+ r_choke2*I(choke2) + l_choke2*ddt(I(choke2));
+    V(emitter_coil)  <+ r_emitter*I(emitter_coil) + l_emitter*ddt(I(emitter_coil));
+    V(choke1)        <+ r_choke1*I(choke1) + l_choke1*ddt(I(choke1));
+    V(inter_coil)    <+ r_inter*I(inter_coil) + l_inter*ddt(I(inter_coil));
+    V(emitter2_coil) <+ r_emitter2*I(emitter2_coil) + l_emitter2*ddt(I(emitter2_coil));
+    V(choke2)        <+ r_choke2*I(choke2) + l_choke2*ddt(I(choke2));
 
     //-------------------------------------------------------------------------
     // Output line and stub
@@ -150,22 +159,30 @@ analog begin
     // Stage 2
     //-------------------------------------------------------------------------
     v_i2  = V(i2, vss);
+    v_e2  = V(e2, vss);
     v_c2  = V(c2, vss);
     v_vc2 = V(vc2, vss);
     v_rfo = V(rfo, vss);
 
-    I(i2, vss)  <+ s2_g11*v_i2 + s2_g12*v_c2 + s2_g13*v_vc2 + s2_g14*v_rfo
-                 + ddt(s2_b11*v_i2 + s2_b12*v_c2 + s2_b13*v_vc2 + s2_b14*v_rfo)/w0;
-    I(c2, vss)  <+ s2_g21*v_i2 + s2_g22*v_c2 + s2_g23*v_vc2 + s2_g24*v_rfo
-                 + ddt(s2_b21*v_i2 + s2_b22*v_c2 + s2_b23*v_vc2 + s2_b24*v_rfo)/w0;
-    I(vc2, vss) <+ s2_g31*v_i2 + s2_g32*v_c2 + s2_g33*v_vc2 + s2_g34*v_rfo
-                 + ddt(s2_b31*v_i2 + s2_b32*v_c2 + s2_b33*v_vc2 + s2_b34*v_rfo)/w0;
-    I(rfo, vss) <+ s2_g41*v_i2 + s2_g42*v_c2 + s2_g43*v_vc2 + s2_g44*v_rfo
-                 + ddt(s2_b41*v_i2 + s2_b42*v_c2 + s2_b43*v_vc2 + s2_b44*v_rfo)/w0;
+    I(i2, vss)  <+ s2_g11*v_i2 + s2_g12*v_e2 + s2_g13*v_c2 + s2_g14*v_vc2 + s2_g15*v_rfo
+                 + ddt(s2_b11*v_i2 + s2_b12*v_e2 + s2_b13*v_c2 + s2_b14*v_vc2
+                       + s2_b15*v_rfo)/w0;
+    I(e2, vss)  <+ s2_g21*v_i2 + s2_g22*v_e2 + s2_g23*v_c2 + s2_g24*v_vc2 + s2_g25*v_rfo
+                 + ddt(s2_b21*v_i2 + s2_b22*v_e2 + s2_b23*v_c2 + s2_b24*v_vc2
+                       + s2_b25*v_rfo)/w0;
+    I(c2, vss)  <+ s2_g31*v_i2 + s2_g32*v_e2 + s2_g33*v_c2 + s2_g34*v_vc2 + s2_g35*v_rfo
+                 + ddt(s2_b31*v_i2 + s2_b32*v_e2 + s2_b33*v_c2 + s2_b34*v_vc2
+                       + s2_b35*v_rfo)/w0;
+    I(vc2, vss) <+ s2_g41*v_i2 + s2_g42*v_e2 + s2_g43*v_c2 + s2_g44*v_vc2 + s2_g45*v_rfo
+                 + ddt(s2_b41*v_i2 + s2_b42*v_e2 + s2_b43*v_c2 + s2_b44*v_vc2
+                       + s2_b45*v_rfo)/w0;
+    I(rfo, vss) <+ s2_g51*v_i2 + s2_g52*v_e2 + s2_g53*v_c2 + s2_g54*v_vc2 + s2_g55*v_rfo
+                 + ddt(s2_b51*v_i2 + s2_b52*v_e2 + s2_b53*v_c2 + s2_b54*v_vc2
+                       + s2_b55*v_rfo)/w0;
 
-    drive2 = on*s2_vsat*tanh(v_i2/s2_vsat);
+    drive2 = on*s2_vsat*tanh((v_i2 - v_e2)/s2_vsat);
     I(lag2, vss) <+ V(lag2, vss) - drive2 + s2_taum*ddt(V(lag2, vss));
-    I(c2, vss)   <+ s2_gm0*V(lag2, vss);
+    I(c2, e2)    <+ s2_gm0*V(lag2, vss);
 
     //-------------------------------------------------------------------------
     // Bias pins

@@ -2,6 +2,8 @@
 # test_model.py  Model parameters from block runs
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,19 +11,21 @@ from yerdar import model
 from yerdar.model import ModelError
 
 MATCH = """
-.subckt yerdar_match RFIN RFI E1 C1 VC1 I2 C2 VC2 RFO RFOUT VSS fq=76.5e9 fdc=0
+.subckt yerdar_match RFIN RFI E1 C1 VC1 I2 E2 C2 VC2 RFO RFOUT VSS fq=76.5e9 fdc=0
 .param fcap        = 76.5e9
-.param c_stub_in   = 20f
-.param l_input     = 120p
-.param l_emitter   = 25p
-.param l_choke1    = 54p
-.param l_inter     = 5p
+.param c_stub_in   = 25f
+.param l_input     = 100p
+.param l_emitter   = 26p
+.param l_choke1    = 59p
+.param l_inter     = 5.4p
+.param l_emitter2  = 7.3p
 .param l_choke2    = 25p
-.param l_output    = 15p
-.param c_stub_out  = 130f
+.param l_output    = 16p
+.param c_stub_out  = 115f
 cstub_in rfin vss {c_stub_in}
 .ends yerdar_match
 """
+MODEL = Path(__file__).resolve().parents[1]/"model"/"yerdar_lna.va"
 
 
 #------------------------------------------------------------------------------
@@ -41,14 +45,17 @@ def test_spice_number_garbled():
 
 def test_match_values():
     values = model.read_match(MATCH)
-    assert values["l_choke1"] == pytest.approx(54e-12)
-    assert values["c_stub_out"] == pytest.approx(130e-15)
+    assert values["l_choke1"] == pytest.approx(59e-12)
+    assert values["l_emitter2"] == pytest.approx(7.3e-12)
+    assert values["c_stub_out"] == pytest.approx(115e-15)
     assert "fcap" not in values
 
 
-def test_match_missing_element():
-    with pytest.raises(ModelError, match="l_inter"):
-        model.read_match(MATCH.replace(".param l_inter     = 5p\n", ""))
+@pytest.mark.parametrize("line", [".param l_inter     = 5.4p\n", ".param l_emitter2  = 7.3p\n"])
+def test_match_missing_element(line):
+    name = line.split()[1]
+    with pytest.raises(ModelError, match=name):
+        model.read_match(MATCH.replace(line, ""))
 
 
 def test_match_absent():
@@ -89,6 +96,42 @@ def test_admittances_garbled(tmp_path):
         model.read_admittances(path, ports=2)
 
 
+def block_entries(ports):
+    return {(row, column): complex(row, column) for row in range(1, ports + 1)
+            for column in range(1, ports + 1)}
+
+
+def test_admittances_nine_ports(tmp_path):
+    write_admittances(tmp_path/"y.txt", block_entries(9))
+    matrix = model.read_admittances(tmp_path/"y.txt")
+    assert matrix.shape == (9, 9)
+    assert matrix[5, 8] == 6 + 9j
+    assert np.allclose(model.stage_matrix(matrix, 2)[:, 0], [5 + 5j, 6 + 5j, 7 + 5j, 8 + 5j, 9 + 5j])
+
+
+def test_admittances_truncated(tmp_path):
+    path = tmp_path/"y.txt"
+    write_admittances(path, block_entries(9))
+    path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+    with pytest.raises(ModelError, match="1 of 81 entries missing"):
+        model.read_admittances(path)
+
+
+def test_admittances_from_eight_ports_refused(tmp_path):
+    # the block run as it was before E2 became a pin
+    write_admittances(tmp_path/"y.txt", block_entries(8))
+    with pytest.raises(ModelError, match="17 of 81"):
+        model.read_admittances(tmp_path/"y.txt")
+
+
+def test_admittances_port_out_of_range(tmp_path):
+    entries = block_entries(9)
+    entries[(10, 1)] = 1
+    write_admittances(tmp_path/"y.txt", entries)
+    with pytest.raises(ModelError, match="unexpected line '1 10"):
+        model.read_admittances(tmp_path/"y.txt")
+
+
 def test_pairs_missing_and_garbled(tmp_path):
     path = tmp_path/"bias.txt"
     path.write_text("idd_on 0.02\n")
@@ -104,7 +147,7 @@ def test_pairs_missing_and_garbled(tmp_path):
 #------------------------------------------------------------------------------
 
 def hybrid_pi(gm, common_to_ground=None):
-    """Y over (b, e, c) of a pi network with a current source, or over (b, c)."""
+    """Y over (b, e, c) of a pi network with a current source from c to e."""
     y_be, y_bc, y_ce = 0.01 + 0.02j, 0.001 + 0.004j, 0.002 + 0.003j
     y = np.array([[y_be + y_bc, -y_be, -y_bc],
                   [-y_be, y_be + y_ce, -y_ce],
@@ -125,19 +168,104 @@ def test_split_with_common(gm):
     assert np.allclose(linear, linear.T)
 
 
-def test_split_to_ground_and_swapped_ports():
+def test_split_swapped_ports():
     y = hybrid_pi(0.06 - 0.02j)
-    grounded = y[np.ix_([0, 2], [0, 2])]
-    linear, transfer = model.split_transconductance(grounded, 1, 0)
+
+    # over (c, e, b) the source runs from index 0 to 1, driven by index 2
+    swapped = y[::-1, ::-1]
+    _, transfer = model.split_transconductance(swapped, 0, 2, 1)
     assert transfer == pytest.approx(0.06 - 0.02j)
+    _, reversed_sign = model.split_transconductance(swapped, 2, 0, 1)
+    assert reversed_sign == pytest.approx(-(0.06 - 0.02j))
+
+
+def test_split_needs_three_pins():
+    with pytest.raises(ModelError, match="three pins"):
+        model.split_transconductance(hybrid_pi(0.06), 2, 0, 0)
+
+
+#------------------------------------------------------------------------------
+# Stages
+#------------------------------------------------------------------------------
+
+GM1, GM2 = 0.0725 - 0.0188j, 0.0949 - 0.0184j
+BIAS = {"idd_on": 0.022, "idd_off": 1e-6, "v_ib1": 0.9, "v_ib2": 0.9,
+        "i_ib1": 1e-3, "i_ib2": 1.75e-3}
+
+
+def block_matrix():
+    """Nine-port block run of two hybrid-pi stages with their choke and output pins."""
+    y = np.zeros((9, 9), dtype=complex)
+    y[np.ix_([0, 1, 2], [0, 1, 2])] += hybrid_pi(GM1)
+    y[np.ix_([4, 5, 6], [4, 5, 6])] += hybrid_pi(GM2)
+
+    # vc1 and vc2 behind their feeds, rfo behind Cout, and a weak path
+    # from one stage's supply to the other's
+    for first, second, admittance in ((2, 3, 0.004 - 0.01j), (6, 7, 0.003 - 0.02j),
+                                      (6, 8, 0.01 + 0.2j), (3, 7, 40e-6)):
+        y[first, first] += admittance
+        y[second, second] += admittance
+        y[first, second] -= admittance
+        y[second, first] -= admittance
+    return y
+
+
+def stage_from_card(values, prefix, size):
+    return np.array([[values[f"{prefix}_g{row}{column}"] + 1j*values[f"{prefix}_b{row}{column}"]
+                      for column in range(1, size + 1)] for row in range(1, size + 1)])
+
+
+@pytest.mark.parametrize("prefix, stage, size, gm", [("s1", 1, 4, GM1), ("s2", 2, 5, GM2)])
+def test_stage_rebuilt_from_card(prefix, stage, size, gm):
+    y = block_matrix()
+    values = model.model_parameters(model.read_match(MATCH), y, BIAS, {1: 0.1, 2: 0.2}, 0.7127)
+    linear = stage_from_card(values, prefix, size)
     assert np.allclose(linear, linear.T)
 
-    # with the ports swapped the source runs the other way
-    swapped = grounded[::-1, ::-1]
-    _, backwards = model.split_transconductance(swapped, 0, 1)
-    assert backwards == pytest.approx(0.06 - 0.02j)
-    _, reversed_sign = model.split_transconductance(swapped, 1, 0)
-    assert reversed_sign == pytest.approx(-(0.06 - 0.02j))
+    # the lagging source at f0 from c to e, driven by b - e, restores Y
+    transfer = values[f"{prefix}_gm0"]/(1 + 2j*np.pi*model.F0*values[f"{prefix}_taum"])
+    assert transfer == pytest.approx(gm)
+    source = np.zeros((size, size), dtype=complex)
+    source[2, 0], source[2, 1], source[1, 0], source[1, 1] = transfer, -transfer, -transfer, transfer
+    assert np.allclose(linear + source, model.stage_matrix(y, stage))
+
+
+#------------------------------------------------------------------------------
+# Model source
+#------------------------------------------------------------------------------
+
+def test_card_covers_the_model():
+    values = model.model_parameters(model.read_match(MATCH), block_matrix(), BIAS,
+                                    {1: 0.1, 2: 0.2}, 0.7127)
+    declared = model.declared_parameters(MODEL.read_text())
+    assert {"l_emitter2", "s2_g55", "s2_b15", "s1_g44"} <= set(declared)
+    assert "s1_g55" not in declared
+    assert len([name for name in declared if name.startswith("s2_")]) == 53
+    model.check_card(values, declared)
+
+
+def test_card_missing_or_extra_parameter():
+    values = model.model_parameters(model.read_match(MATCH), block_matrix(), BIAS,
+                                    {1: 0.1, 2: 0.2}, 0.7127)
+    declared = model.declared_parameters(MODEL.read_text())
+    with pytest.raises(ModelError, match="s2_b55"):
+        model.check_card({key: value for key, value in values.items() if key != "s2_b55"},
+                         declared)
+    with pytest.raises(ModelError, match="s2_g66"):
+        model.check_card({**values, "s2_g66": 0.0}, declared)
+
+
+def test_declared_parameters_known_source():
+    source = """
+module m(a);
+parameter real alpha = 1p from (0:inf);
+parameter real beta = 0, gamma = 2;
+real delta;
+endmodule
+"""
+    assert model.declared_parameters(source) == ["alpha", "beta", "gamma"]
+    with pytest.raises(ModelError):
+        model.declared_parameters("module m(a);\nendmodule\n")
 
 
 #------------------------------------------------------------------------------

@@ -16,9 +16,13 @@ QUALITY = 15
 F0      = 76.5e9
 
 MATCH_ELEMENTS = ("c_stub_in", "l_input", "l_emitter", "l_choke1", "l_inter",
-                  "l_choke2", "l_output", "c_stub_out")
-STAGE_PORTS    = {1: (1, 2, 3, 4), 2: (5, 6, 7, 8)}
+                  "l_emitter2", "l_choke2", "l_output", "c_stub_out")
+STAGE_PORTS    = {1: (1, 2, 3, 4), 2: (5, 6, 7, 8, 9)}
+PORTS          = 9
 BIAS_NAMES     = ("idd_on", "idd_off", "v_ib1", "v_ib2", "ic1", "ic2")
+
+# Set in the module or by the sweeps, never by the card
+UNCARDED       = ("fq", "fcap", "ven_width")
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -84,7 +88,7 @@ def read_pairs(path, names):
     return values
 
 
-def read_admittances(path, ports=8):
+def read_admittances(path, ports=PORTS):
     """The block run's Y-matrix, from lines of 'column row re im'."""
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     if not lines or lines[0].split() != ["column", "row", "re", "im"]:
@@ -121,22 +125,22 @@ def stage_matrix(matrix, stage):
 # Transconductance
 #------------------------------------------------------------------------------
 
-def split_transconductance(y, output, control, common=None):
+def split_transconductance(y, output, control, common):
     """Y less a current source from output to common driven by control - common.
 
     Its value is the part of Y(output, control) that Y(control, output) lacks,
-    so the remainder is nearly reciprocal. Indices count from 0, and a common
-    of None is ground.
+    so the remainder is nearly reciprocal. Indices count from 0.
     """
     y = np.array(y, dtype=complex)
+    if len({output, control, common}) != 3:
+        raise ModelError("output, control and common must be three pins")
     transfer = y[output, control] - y[control, output]
 
     linear = y.copy()
     linear[output, control] -= transfer
-    if common is not None:
-        linear[output, common] += transfer
-        linear[common, control] += transfer
-        linear[common, common] -= transfer
+    linear[output, common] += transfer
+    linear[common, control] += transfer
+    linear[common, common] -= transfer
     return linear, transfer
 
 
@@ -221,8 +225,8 @@ def lagging_transconductance(transfer, f0=F0):
 
 def stage_parameters(prefix, linear, transfer, vsat):
     values = {}
-    for row in range(4):
-        for column in range(4):
+    for row in range(len(linear)):
+        for column in range(len(linear)):
             values[f"{prefix}_g{row + 1}{column + 1}"] = linear[row, column].real
             values[f"{prefix}_b{row + 1}{column + 1}"] = linear[row, column].imag
     values[f"{prefix}_gm0"], values[f"{prefix}_taum"] = lagging_transconductance(transfer)
@@ -240,8 +244,8 @@ def model_parameters(match, admittances, bias, peaks, vsat_unit):
     linear, transfer = split_transconductance(stage_matrix(admittances, 1), 2, 0, 1)
     values.update(stage_parameters("s1", linear, transfer, peaks[1]/vsat_unit))
 
-    # stage 2 over (i2, c2, vc2, rfo): c2 to ground, driven by i2
-    linear, transfer = split_transconductance(stage_matrix(admittances, 2), 1, 0)
+    # stage 2 over (i2, e2, c2, vc2, rfo): c2 from e2, driven by i2 - e2
+    linear, transfer = split_transconductance(stage_matrix(admittances, 2), 2, 0, 1)
     values.update(stage_parameters("s2", linear, transfer, peaks[2]/vsat_unit))
 
     values["idd_on"] = bias["idd_on"]
@@ -252,6 +256,26 @@ def model_parameters(match, admittances, bias, peaks, vsat_unit):
         if not np.isfinite(value):
             raise ModelError(f"parameter {name} is not finite")
     return values
+
+
+def declared_parameters(source):
+    """Names of the real parameters that a Verilog-A module declares."""
+    names = []
+    for statement in re.findall(r"^\s*parameter\s+real\s+([^;]*);", source, re.MULTILINE):
+        names += re.findall(r"(\w+)\s*=", statement)
+    if not names:
+        raise ModelError("the model declares no parameters")
+    return names
+
+
+def check_card(values, declared):
+    """Every card value names a parameter, and every parameter but UNCARDED is set."""
+    unknown = sorted(set(values) - set(declared))
+    if unknown:
+        raise ModelError(f"the model declares no {', '.join(unknown)}")
+    unset = sorted(set(declared) - set(values) - set(UNCARDED))
+    if unset:
+        raise ModelError(f"the card leaves {', '.join(unset)} at the model's default")
 
 
 def write_card(path, values, corner, name="yerdar_lna_fit"):

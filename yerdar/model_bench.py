@@ -85,9 +85,10 @@ def build(root, run, header, netlist):
     """Block runs, then the model card; returns the parameters."""
     match = model.read_match(Path(netlist).read_text())
     params = root/"cells"/"yerdar_params.spice"
-    feeds = [f".param r_choke1  = {model.loss_resistance(match['l_choke1']):.9g}",
-             f".param r_choke2  = {model.loss_resistance(match['l_choke2']):.9g}",
-             f".param r_emitter = {model.loss_resistance(match['l_emitter']):.9g}"]
+    feeds = [f".param r_choke1   = {model.loss_resistance(match['l_choke1']):.9g}",
+             f".param r_choke2   = {model.loss_resistance(match['l_choke2']):.9g}",
+             f".param r_emitter  = {model.loss_resistance(match['l_emitter']):.9g}",
+             f".param r_emitter2 = {model.loss_resistance(match['l_emitter2']):.9g}"]
     includes = [header, netlist, params]
 
     blocks = deck(root, run, "model_blocks", includes, feeds)
@@ -113,6 +114,10 @@ def build(root, run, header, netlist):
 
     values = model.model_parameters(match, admittances, bias, peaks,
                                     model.tanh_compression_peak())
+
+    # ngspice leaves a parameter that the card does not set at its default
+    source = (root/"model"/"yerdar_lna.va").read_text()
+    model.check_card(values, model.declared_parameters(source))
     model.write_card(run/CARD, values, os.environ.get("SIGNOFF_CORNER", "unknown"))
     compile_model(root, run)
     return values, bias, peaks
