@@ -4,32 +4,41 @@
 
 model/yerdar_lna.va holds the whole LNA in one module with the pins of yerdar_lna (RFIN, RFOUT, VDD, VSS, IB1, IB2, EN). It contains the match cell's elements with the same loss law (series resistance wL/Q in each coil and line, R = Q/wC across each stub, Q = 15, sized at the parameter fq and capped at 76.5 GHz) and two stage blocks between them. Every RF node sits at 0 V, since the model holds no DC operating point.
 
-Each stage block is the measured Y-matrix at f0 = 76.5 GHz over the four pins that the match cell meets, stage 1 over (RFI, E1, C1, VC1) and stage 2 over (I2, C2, VC2, RFO). It is written as I = G V + C dV/dt with G = Re Y and C = Im Y / (2 pi f0). The transconductance is taken out of that matrix as the part of Y(out, in) that Y(in, out) lacks, and is written as a current source from C1 to E1 (stage 1) or from C2 to ground (stage 2) of
+Each stage block is the measured Y-matrix at f0 = 76.5 GHz over the pins that the match cell meets, stage 1 over (RFI, E1, C1, VC1) and stage 2 over (I2, E2, C2, VC2, RFO). It is written as I = G V + C dV/dt with G = Re Y and C = Im Y / (2 pi f0). The transconductance is taken out of that matrix as the part of Y(out, in) that Y(in, out) lacks, and is written as a current source from C1 to E1 (stage 1) or from C2 to E2 (stage 2) of
 
     i = gm0 x,   taum dx/dt + x = vsat tanh(v / vsat)
 
-where v is V(RFI, E1) or V(I2). The pole makes gm0 / (1 + j w taum) equal to the removed transconductance at f0, and vsat sets the stage's compression. The remainder of each matrix is nearly reciprocal and has positive real parts, apart from -1.8 mS at C1.
+where v is V(RFI, E1) or V(I2, E2). The pole makes gm0 / (1 + j w taum) equal to the removed transconductance at f0, and vsat sets the stage's compression. The remainder of each matrix is nearly reciprocal. Its diagonal real parts are positive in the schematic runs of section 3, and the extracted core of the circuit before Q2's emitter coil showed -1.8 mS at C1.
 
 The bias pins carry the block runs' currents. VDD draws idd_on with EN above half of VDD and idd_off below it, and IB1 and IB2 are resistors that take the reference currents at the mirrors' input voltages. EN also scales both transconductances, so the model has no gain with EN low.
 
 ## 2. Parameters
 
-The model bench (`python3 -m yerdar.model_bench`, bench model of signoff/yerdar.toml) takes every parameter from runs at the corner, on the cells that signoff hands it. These are the extracted core and the match cell's SPICE.
+The model bench (`python3 -m yerdar.model_bench`, bench model of signoff/yerdar.toml) takes every parameter from runs at the corner, on the cells that signoff hands it. These are the extracted core (the schematic core under `--schematic`) and the match cell's SPICE. The bench refuses a card that leaves a parameter of the module at its default or sets one that the module does not declare, so the module's element values are placeholders.
 
 | parameter | source |
 |---|---|
 | match elements | the `.param` lines of yerdar_match in the netlist |
-| stage Y-matrices | benches/model_blocks.sp: the core biased as in the LNA, its eight RF pins each behind 1 F to a source, one driven at a time by AC at 76.5 GHz |
+| stage Y-matrices | benches/model_blocks.sp: the core biased as in the LNA, its nine RF pins each behind 1 F to a source, one driven at a time by AC at 76.5 GHz |
 | vsat | benches/model_compression.sp: each stage from 50 ohm into 50 ohm, a tone rising 50 dB over 64 periods, the input peak at 1 dB of gain compression divided by 0.7127 (the peak, in units of vsat, at which tanh's fundamental is 1 dB down) |
 | idd_on, idd_off, r_ib1, r_ib2 | the operating point of benches/model_blocks.sp with EN high and low |
 
-The coils' DC resistances at 76.5 GHz feed the collectors and E1 through 1 H chokes in the block runs, so each stage runs at the current that it has in the LNA. The bench then compiles the model with OpenVAF, runs it and the transistor LNA (benches/model_sp.sp, benches/model_lna.sp) by .sp at 76.5 GHz, and prints s21_model_db, s21_lna_db and s21_error_db. `make model CORNER=...` runs this bench through `signoff sim` and keeps the card and the OSDI file in build/model/CORNER.
+The coils' DC resistances at 76.5 GHz feed the collectors and both emitters through 1 H chokes in the block runs, so each stage runs at the current that it has in the LNA. The bench then compiles the model with OpenVAF, runs it and the transistor LNA (benches/model_sp.sp, benches/model_lna.sp) by .sp at 76.5 GHz, and prints s21_model_db, s21_lna_db and s21_error_db. `make model CORNER=...` runs this bench through `signoff sim` and keeps the card and the OSDI file in build/model/CORNER.
 
-The block runs take about 15 s (Y-matrices) and 95 s (compression) at tt on the extracted core, and the whole bench about 2.5 minutes.
+The block runs take about 15 s (Y-matrices) and 95 s (compression) at tt on the extracted core, and the whole bench about 2.5 minutes. On the schematic core the bench's own decks take about 7 s at tt.
 
 ## 3. Agreement
 
-The model meets the transistor LNA's S21 at 76.5 GHz within 0.013 dB at every corner (`signoff sim signoff/yerdar.toml model` at each corner, 2026-12-23), because the Y-matrices are exact at that frequency and the largest admittance between one stage's pins and the other's in the core is about 40 uS (VC1 to VC2 at fast). S11 agrees within 0.11 dB. The model is fitted at one frequency, so away from 76.5 GHz its stages follow G + jwC and one pole, and its figures at 71 and 82 GHz in the sweeps are estimates.
+Before Q2's emitter coil was added, the model met the transistor LNA's S21 at 76.5 GHz within 0.013 dB at every corner on the extracted core (`signoff sim signoff/yerdar.toml model` at each corner, 2026-12-23), because the Y-matrices are exact at that frequency and the largest admittance between one stage's pins and the other's in the core is about 40 uS (VC1 to VC2 at fast). S11 agrees within 0.11 dB. The model is fitted at one frequency, so away from 76.5 GHz its stages follow G + jwC and one pole, and its figures at 71 and 82 GHz in the sweeps are estimates.
+
+Q2's emitter leaves the core through E2 and returns to VSS through the match cell's coil l_emitter2, as Q1's does through E1 and l_emitter. The block runs take stage 2 over five pins, with E2 fed to ground in DC through the coil's loss resistance at 76.5 GHz (r_emitter2) and shorted through 10 pF in the compression run, as E1 is. The model holds the coil as a branch from e2 to VSS with its Q = 15 loss, and drives stage 2 by V(I2, E2), so the coil degenerates the model's second stage as it does Q2. The core has not been drawn again with E2, so the figures in the following table come from the schematic core, by `signoff sim signoff/yerdar.toml model --corner NAME --samples 0 --schematic --out build/model_NAME` at commit 19496bb. Cold and fast_slow_passives were not run.
+
+| corner | s21_model_db | s21_lna_db | s21_error_db |
+|---|---|---|---|
+| tt | 14.2443 | 14.2451 | 0.0008 |
+| slow | 10.2473 | 10.2446 | 0.0027 |
+| fast | 17.0716 | 17.0698 | 0.0018 |
+| slow_fast_passives | 9.7519 | 9.7574 | 0.0055 |
 
 The compression is a memoryless tanh on each stage's drive. It leaves out the input's own nonlinearity, the stage's output swing at other loads and any shift of the bias under drive, so the model's input P1dB is an estimate as well. At fast it gives -16.4 dBm against -14.48 dBm on the extracted core and -16.81 dBm on the schematic core (compression bench).
 
