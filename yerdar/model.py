@@ -18,7 +18,7 @@ F0      = 76.5e9
 MATCH_ELEMENTS = ("c_stub_in", "l_input", "l_emitter", "l_choke1", "l_inter",
                   "l_emitter2", "l_choke2", "l_output", "c_stub_out")
 STAGE_PORTS    = {1: (1, 2, 3, 4), 2: (5, 6, 7, 8, 9)}
-PORTS          = 9
+PORTS          = sum(len(pins) for pins in STAGE_PORTS.values())
 BIAS_NAMES     = ("idd_on", "idd_off", "v_ib1", "v_ib2", "ic1", "ic2")
 
 # Set in the module or by the sweeps, never by the card
