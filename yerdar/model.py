@@ -9,6 +9,7 @@ import numpy as np
 from scipy.integrate import quad
 from scipy.optimize import brentq
 
+from yerdar import spice_params
 from yerdar.compression import fundamental
 
 # The match cell's Q, written into its loss formulas as 15
@@ -19,9 +20,6 @@ MATCH_ELEMENTS = ("c_stub_in", "l_input", "l_emitter", "l_choke1", "l_inter",
                   "l_choke2", "l_output", "c_stub_out")
 STAGE_PORTS    = {1: (1, 2, 3, 4), 2: (5, 6, 7, 8)}
 BIAS_NAMES     = ("idd_on", "idd_off", "v_ib1", "v_ib2", "ic1", "ic2")
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 class ModelError(Exception):
@@ -34,11 +32,10 @@ class ModelError(Exception):
 
 def spice_number(text):
     """A SPICE number with its scale suffix, such as 54p or 1.5meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise ModelError(f"'{text}' is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return spice_params.spice_number(text)
+    except spice_params.SpiceError as failure:
+        raise ModelError(str(failure)) from None
 
 
 def read_match(netlist):
