@@ -46,10 +46,14 @@ sim:
 
 layout: build/layout/yerdar_core.gds
 
+# The script reads every size from the core's cells, so a change to any of
+# them draws the core again.
+LAYOUT_CELLS := $(addprefix cells/yerdar_,core.spice mirror.spice clamp.spice params.spice)
+
 # The kit's PCell library writes its preprocessed modules into the temporary
 # folder and deletes them, so two layouts drawn at once (the fault copies)
 # remove each other's files. Each build gets a folder of its own.
-build/layout/yerdar_core.gds: layout/yerdar_core.py
+build/layout/yerdar_core.gds: layout/yerdar_core.py yerdar/spice_params.py $(LAYOUT_CELLS)
 	@mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(KIT_KLAYOUT) \
 	  $(KLAYOUT) -zz -r layout/yerdar_core.py -rd out=$@

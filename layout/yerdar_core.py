@@ -4,11 +4,25 @@
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 #         klayout -zz -r layout/yerdar_core.py -rd out=build/layout/yerdar_core.gds
 # Coordinates are in um. Every device is a PCell of SG13_dev, created one at a
-# time, and every wire is drawn below by hand.
+# time, and every wire is drawn below by hand. Every size is read from the
+# cells, and a size that the floor plan cannot hold stops the script before
+# anything is written.
 
-import math
+import sys
+from pathlib import Path
 
 import pya
+
+# KLayout runs its own Python, which has no installed copy of the package.
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from yerdar.spice_params import read_netlist  # noqa: E402
+
+OUT = globals().get("out", "build/layout/yerdar_core.gds")
+
+# A stale layout would be extracted as if it were new.
+Path(OUT).unlink(missing_ok=True)
 
 #------------------------------------------------------------------------------
 # Layers
@@ -48,20 +62,87 @@ def layer(name):
 
 
 #------------------------------------------------------------------------------
-# Primitives
+# Sizes from the cells
 #------------------------------------------------------------------------------
 
-def device(pcell, x, y, rotation=0, mirror=False, **params):
-    """Place one SG13_dev PCell with its origin at (x, y); returns the instance."""
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"SG13_dev has no PCell {pcell}")
-    trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
-    return top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+CELLS = read_netlist(ROOT / "cells" / "yerdar_core.spice")
+CORE = CELLS.scope("yerdar_core")
+
+
+class LayoutError(Exception):
+    pass
+
+
+def microns(value):
+    """A size in m as um, without the float noise of the SPICE scale."""
+    return round(value * 1e6, 6)
 
 
 def snap(value):
     return round(value / 0.005) * 0.005
+
+
+def um(value):
+    """PCell parameter for a size in um, on the 5 nm grid."""
+    return f"{snap(value):.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def model(device, *names):
+    if device.model not in names:
+        raise LayoutError(f"{device.name} is a {device.model}, but the layout draws "
+                          f"it as {' or '.join(names)} only")
+
+
+def fixed(device, key, value):
+    """A size in um that the floor plan is drawn for, and only that one."""
+    size = microns(device[key])
+    if abs(size - value) > 1e-6:
+        raise LayoutError(f"{device.name} has {key} = {size:g} um, but the layout "
+                          f"is drawn for {value:g} um only")
+    return size
+
+
+def fixed_count(device, key, value):
+    """A finger or emitter count that the floor plan is drawn for."""
+    number = device.get(key, 1)
+    if number != value:
+        raise LayoutError(f"{device.name} has {key} = {number:g}, but the layout "
+                          f"is drawn for {value} only")
+    return value
+
+
+def within(name, value, low, high):
+    """A size in um that the floor plan holds over a range."""
+    if not low - 1e-6 <= value <= high + 1e-6:
+        raise LayoutError(f"{name} is {value:g} um, but the floor plan holds "
+                          f"{low:g} to {high:g} um")
+    return value
+
+
+def mim_size(device, low, high):
+    """Width and length of a cap_cmim in um, each checked against its room."""
+    model(device, "cap_cmim")
+    width = within(f"{device.name} w", snap(microns(device["w"])), low[0], high[0])
+    length = within(f"{device.name} l", snap(microns(device["l"])), low[1], high[1])
+    return width, length
+
+
+#------------------------------------------------------------------------------
+# Primitives
+#------------------------------------------------------------------------------
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"SG13_dev has no PCell {name}")
+    return cell
+
+
+def device(name, x, y, rotation=0, mirror=False, **params):
+    """Place one SG13_dev PCell with its origin at (x, y); returns the instance."""
+    cell = pcell(name, **params)
+    trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)
+    return top.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
 
 def rect(name, x1, y1, x2, y2):
@@ -120,24 +201,28 @@ def label(name, text, x, y):
     top.shapes(layout.layer(*TEXT[name])).insert(pya.DText(text, x, y))
 
 
-def pin(instance, name="Metal1"):
-    """Boxes of a placed PCell's pin shapes on one layer, in top coordinates."""
+def pins(cell, name="Metal1"):
+    """Boxes of a PCell's pin shapes on one layer, in its own coordinates."""
     index = layout.layer(LAYERS[name][0], 2)
-    shapes = instance.cell.begin_shapes_rec(index)
+    shapes = cell.begin_shapes_rec(index)
     boxes = []
     while not shapes.at_end():
-        box = shapes.shape().dbbox().transformed(shapes.dtrans())
-        boxes.append(box.transformed(instance.dcplx_trans))
+        boxes.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
         shapes.next()
     return boxes
+
+
+def pin(instance, name="Metal1"):
+    """Boxes of a placed PCell's pin shapes on one layer, in top coordinates."""
+    return [box.transformed(instance.dcplx_trans) for box in pins(instance.cell, name)]
 
 
 #------------------------------------------------------------------------------
 # Bias mirror
 #------------------------------------------------------------------------------
 
-def mirror(x0, y0, n, ie, re, rb=2e3):
-    """One yerdar_mirror with XQREF's origin at (x0, y0)."""
+def mirror(x0, y0, cell):
+    """One yerdar_mirror, as the core places it, with XQREF's origin at (x0, y0)."""
 
     def box(name, x1, y1, x2, y2):
         return rect(name, x0 + x1, y0 + y1, x0 + x2, y0 + y2)
@@ -150,31 +235,43 @@ def mirror(x0, y0, n, ie, re, rb=2e3):
     def place(pcell, x, y, flip=False, rotation=0, **params):
         return device(pcell, x0 + x, y0 + y, rotation, flip, **params)
 
-    def um(value):
-        return f"{value:.2f}u"
-
-    # Resistor lengths, same formulas as cells/yerdar_mirror.spice
-    wide = 1e-6
-    rref = n * rb / (1 + n / 100) + 300 * (n + 1)
-    remit = 100 * (0.0259 * math.log(100 / n) + 0.042) / (n * ie)
-    rx = 4.5 - n * re
-    lbase = (rb - 70e-6 / wide) * (wide + 12e-9) / 260
-    lref = (rref - 70e-6 / wide) * (wide + 12e-9) / 260
-    lemit = (remit - 70e-6 / wide) * (wide + 12e-9) / 260
-    lx = (rx - 70e-6 / 200e-6) * (200e-6 + 12e-9) / 260
+    # Devices the floor plan is drawn for
+    for name in ("XQREF", "XQCOPY"):
+        model(cell.device(name), "npn13g2")
+        fixed_count(cell.device(name), "nx", 1)
+    for name in ("XRREF", "XRB", "XRCOPY", "XREMIT", "XRX", "XRDLY"):
+        model(cell.device(name), "rppd")
+    for name in ("XRREF", "XRB", "XRCOPY", "XREMIT"):
+        fixed(cell.device(name), "w", 1.0)
+    fixed(cell.device("XRX"), "w", 200.0)
+    fixed(cell.device("XRDLY"), "w", 0.5)
+    for name, side in (("XCREF", 40.0), ("XCDLY", 26.0)):
+        model(cell.device(name), "cap_cmim")
+        fixed(cell.device(name), "w", side)
+        fixed(cell.device(name), "l", side)
+    off = cell.device("XMOFF")
+    model(off, "sg13_hv_nmos")
+    fixed(off, "w", 40.0)
+    fixed(off, "l", 0.45)
+    fixed_count(off, "ng", 8)
 
     # Lengths in um, per segment, on a 10 nm grid. Off-grid PCells came out
     # of Magic 5 nm longer than their parallel twins, which then did not merge.
-    def microns(length):
-        return round(length * 1e8) / 100
+    def on_grid(length):
+        return round(microns(length) * 100) / 100
 
+    lref = cell.device("XRREF")["l"]
     segments = 3 if lref < 40e-6 else 5
-    lbase = microns(lbase)
-    lref = microns(lref / segments)
-    lemit = microns(lemit)
-    lx = microns(lx)
-    lcopy = microns(77.57e-6 / 4)
-    ldelay = microns(196.6e-6 / 11)
+    lbase = on_grid(cell.device("XRB")["l"])
+    lref = on_grid(lref / segments)
+    lemit = on_grid(cell.device("XREMIT")["l"])
+    lx = on_grid(cell.device("XRX")["l"])
+    lcopy = on_grid(cell.device("XRCOPY")["l"] / 4)
+    ldelay = on_grid(cell.device("XRDLY")["l"] / 11)
+
+    # RCOPY and RDLY fold into the depth of the resistor row
+    within(f"{cell.name('XRCOPY')} l / 4", lcopy, 1.0, 19.39)
+    within(f"{cell.name('XRDLY')} l / 11", ldelay, 1.0, 17.87)
 
     # Floor plan
     pitch = 6.3                      # QCOPY beside QREF, rings abutted
@@ -187,7 +284,7 @@ def mirror(x0, y0, n, ie, re, rb=2e3):
 
     # RX stripes between an IB bus above and a C bus below
     columns = 16 if lx < 2 else 14
-    height = microns(200e-6 / columns)
+    height = on_grid(cell.device("XRX")["w"] / columns)
     rxpitch = lx + 0.86 + 0.3
     xa = [3.5 + k * rxpitch for k in range(columns)]
     ibbus = (-31.3, -28.3)
@@ -396,28 +493,62 @@ def mirror(x0, y0, n, ie, re, rb=2e3):
 # Collector clamp
 #------------------------------------------------------------------------------
 
-def clamp(x0, y0, ic):
-    """Draw one yerdar_clamp for feed current ic (A) with its lower left at (x0, y0)."""
+def clamp(x0, y0, cell):
+    """One yerdar_clamp, as the core places it, with its lower left at (x0, y0)."""
 
     #--------------------------------------------------------------------------
     # Sizes
     #--------------------------------------------------------------------------
 
-    finger = ic * 0.05 / 100 * 1e6
-    wpmos  = ic * 2e-3 * 1e6
-    wsink  = ic * 1e-3 * 1e6
-    wcas   = ic * 8e-3 * 1e6
-    lshunt = (1.05e3 / ic - 140) * 0.512 / 260
+    # Devices the floor plan is drawn for
+    for name in ("XRTOP", "XRMID", "XRBOT", "XRLEAK", "XRSHUNT", "XRBLEED"):
+        model(cell.device(name), "rppd")
+    for name in ("XRTOP", "XRMID", "XRBOT"):
+        fixed(cell.device(name), "w", 2.0)
+    for name in ("XRLEAK", "XRSHUNT"):
+        fixed(cell.device(name), "w", 0.5)
+    for name, width, length in (("XRBLEED", 1.0, 30.87), ("XRDAMP", 4.0, 5.6)):
+        fixed(cell.device(name), "w", width)
+        fixed(cell.device(name), "l", length)
+    model(cell.device("XRDAMP"), "rsil")
+    for name, side in (("XCGATE", 36.0), ("XCM", 36.0), ("XCRF", 25.8), ("XCBULK", 73.0)):
+        model(cell.device(name), "cap_cmim")
+        fixed(cell.device(name), "w", side)
+        fixed(cell.device(name), "l", side)
+    for name, length, fingers in (("XMCAS", 0.45, 1), ("XMREP", 0.45, 1), ("XMFOL", 0.45, 100),
+                                  ("XMOFF", 0.45, 1), ("XMNDIO", 1.0, 1), ("XMNSNK", 1.0, 1),
+                                  ("XMPDIO", 1.0, 1), ("XMPREP", 1.0, 1), ("XMPSNK", 1.0, 1)):
+        model(cell.device(name), "sg13_hv_pmos" if name.startswith("XMP") else "sg13_hv_nmos")
+        fixed(cell.device(name), "l", length)
+        fixed_count(cell.device(name), "ng", fingers)
+    fixed(cell.device("XMOFF"), "w", 10.0)
 
-    divider_k      = 0.355
-    divider_length = 5.5e3 * 2.012 / 260
-    divider_head   = 35 * 2.012 / 260
-    ltop = round((0.5 * divider_length - divider_head) / 0.005) * 0.005
-    lmid = round(((0.5 - divider_k) * divider_length - divider_head) / 0.005) * 0.005
-    lbot = round((divider_k * divider_length - divider_head) / 0.005) * 0.005
+    # Each mirror's devices are drawn alike, and the follower as 100 fingers
+    # of the replica's width.
+    finger = microns(cell.device("XMREP")["w"])
+    fixed(cell.device("XMFOL"), "w", 100 * finger)
+    wpmos = microns(cell.device("XMPDIO")["w"])
+    for name in ("XMPREP", "XMPSNK"):
+        fixed(cell.device(name), "w", wpmos)
+    wsink = microns(cell.device("XMNDIO")["w"])
+    fixed(cell.device("XMNSNK"), "w", wsink)
+    wcas = microns(cell.device("XMCAS")["w"])
+    within(cell.name("XMREP") + " w", finger, 1.0, 8.0)
+    within(cell.name("XMPDIO") + " w", wpmos, 1.0, 30.0)
+    within(cell.name("XMNDIO") + " w", wsink, 1.0, 20.0)
+    within(cell.name("XMCAS") + " w", wcas, 6.0, 126.0)
 
-    def um(value):
-        return f"{round(value / 0.005) * 0.005:.3f}u"
+    # Folded resistors: 24 segments of the leak, and at most 10 of the shunt
+    # before it meets the divider
+    lleak = microns(cell.device("XRLEAK")["l"])
+    within(cell.name("XRLEAK") + " l / 24", lleak / 24, 1.0, 45.0)
+    lshunt = microns(cell.device("XRSHUNT")["l"])
+    within(cell.name("XRSHUNT") + " l", lshunt, 20.0, 379.0)
+
+    # divider
+    ltop, lmid, lbot = (snap(microns(cell.device(name)["l"])) for name in ("XRTOP", "XRMID", "XRBOT"))
+    for name, length in (("XRTOP", ltop), ("XRMID", lmid), ("XRBOT", lbot)):
+        within(cell.name(name) + " l", length, 1.0, 40.0)
 
     #--------------------------------------------------------------------------
     # Frame and tracks
@@ -588,7 +719,7 @@ def clamp(x0, y0, ic):
         riser(x + 0.25, base - 0.28, first)
         riser(x + 1.35 * (count - 1) + 0.25, base - 0.28, last)
 
-    folded(0.8, 984.0, 24, "FEED", "VSS")
+    folded(0.8, lleak, 24, "FEED", "VSS")
     shunt_count = 2 * (int(lshunt / 76.0) + 1)
     folded(65.0, lshunt, shunt_count, "G", "M")
 
@@ -730,11 +861,11 @@ def stage(x, y, emitters):
     }
 
 
-def mim(x, y, side):
-    """cap_cmim of side x side um with its lower left corner at (x, y)."""
-    device("cmim", x, y, w=f"{side}u", l=f"{side}u")
-    return {"top": ("TopMetal1", pya.DBox(x, y, x + side, y + side)),
-            "bottom": ("Metal5", pya.DBox(x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6))}
+def mim(x, y, width, length):
+    """cap_cmim of width by length um with its lower left corner at (x, y)."""
+    device("cmim", x, y, w=um(width), l=um(length))
+    return {"top": ("TopMetal1", pya.DBox(x, y, x + width, y + length)),
+            "bottom": ("Metal5", pya.DBox(x - 0.6, y - 0.6, x + width + 0.6, y + length + 0.6))}
 
 
 #------------------------------------------------------------------------------
@@ -793,19 +924,25 @@ def drop(x1, y1, x2, y2):
     vias("Metal3", "Metal4", x1, y1, x2, y2)
 
 
-stage1 = stage(MIRROR[0] - 11.85, ROW, 4)
-stage2 = stage(MIRROR[1] - 19.25, ROW, 8)
-mirror1 = mirror(MIRROR[0], ROW, 4, 1.5e-3, 0.801)
-mirror2 = mirror(MIRROR[1], ROW, 8, 1.75e-3, 0.0)
-clamp1 = clamp(CLAMP[0], 0.0, 6e-3)
-clamp2 = clamp(CLAMP[1], 0.0, 14e-3)
+# Each stage's reference abuts its RF transistor, so the emitter counts are
+# those of the floor plan.
+for name in ("xq1", "xq2"):
+    model(CORE.device(name), "npn13g2")
+stage1 = stage(MIRROR[0] - 11.85, ROW, fixed_count(CORE.device("xq1"), "nx", 4))
+stage2 = stage(MIRROR[1] - 19.25, ROW, fixed_count(CORE.device("xq2"), "nx", 8))
+mirror1 = mirror(MIRROR[0], ROW, CORE.instance("xmirror1"))
+mirror2 = mirror(MIRROR[1], ROW, CORE.instance("xmirror2"))
+clamp1 = clamp(CLAMP[0], 0.0, CORE.instance("xclamp1"))
+clamp2 = clamp(CLAMP[1], 0.0, CORE.instance("xclamp2"))
 
 #------------------------------------------------------------------------------
 # Stage 1
 #------------------------------------------------------------------------------
 
-cin = mim(1.0, ROW - 20.0, 16.33)
-rect("TopMetal1", LEFT, ROW - 12.0, 2.0, ROW - 8.0)
+# Cin keeps its top right corner by Q1's base and grows to the left and down.
+width, length = mim_size(CORE.device("xcin"), (6.0, 8.5), (29.0, 50.0))
+cin = mim(snap(17.33 - width), snap(ROW - 3.67 - length), width, length)
+rect("TopMetal1", LEFT, ROW - 12.0, cin["top"][1].left + 1.0, ROW - 8.0)
 label("TopMetal1", "RFI", LEFT + 1.0, ROW - 10.0)
 
 # B1 from Cin's bottom plate and from RB
@@ -824,19 +961,46 @@ collector = stage1["C"][1]
 rect("TopMetal1", collector.left, collector.bottom, collector.right, TOP)
 label("TopMetal1", "C1", collector.center().x, TOP - 1.0)
 
-# Rload1 from C1 to VC1, standing above the reference's ring
-load = device("rppd", 32.0, ROW + 5.0, w="2u", l="1.28u")
-heads = sorted(pin(load), key=lambda box: box.bottom)
-rect("Metal1", collector.right - 1.0, heads[0].bottom, heads[0].right, heads[0].top)
-rect("Metal1", heads[1].left, heads[1].bottom, heads[1].right, ROW + 11.0)
-vias("Metal1", "Metal4", heads[1].left, ROW + 9.5, heads[1].right, ROW + 11.0)
-rect("Metal4", heads[1].left, ROW + 9.5, 58.0, ROW + 11.0)
+# Rload1 from C1 to VC1, above the reference's ring
+if CORE.has("xrload1"):
+    load = CORE.device("xrload1")
+    model(load, "rppd", "rsil")
+    width = within(load.name + " w", snap(microns(load["w"])), 0.5, 4.0)
+    length = within(load.name + " l", snap(microns(load["l"])), 0.5, 105.0)
+    cell = pcell(load.model, w=um(width), l=um(length))
+
+    # The PCell's outline keeps 0.61 um above the ring (pSD.b). The resistor
+    # stands upright where its far head stays below the VC1 stack, and
+    # otherwise lies along the top row.
+    corner = (31.8, ROW + 4.39)
+    outline = cell.dbbox()
+    upright = corner[1] - outline.bottom + max(box.top for box in pins(cell)) <= ROW + 9.5
+    rotation = 0 if upright else 90
+    outline = outline.transformed(pya.DCplxTrans(1.0, rotation, False, 0, 0))
+    instance = top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(
+        1.0, rotation, False, snap(corner[0] - outline.left), snap(corner[1] - outline.bottom))))
+    heads = sorted(pin(instance), key=lambda box: box.bottom if upright else box.left)
+    near, far = heads[0], heads[-1]
+    rect("Metal1", collector.right - 1.0, near.bottom, near.right, near.top)
+    if upright:
+        strap = (far.left, far.right)
+    else:
+        strap = (far.left, far.left + 2.0)
+        if strap[1] > 140.0:
+            raise LayoutError(f"{load.name} of {length:g} um by {width:g} um reaches x = "
+                              f"{strap[1]:g} um, past the top row's end at 140 um")
+    rect("Metal1", strap[0], far.bottom, strap[1], ROW + 11.0)
+    vias("Metal1", "Metal4", strap[0], ROW + 9.5, strap[1], ROW + 11.0)
+    rect("Metal4", min(strap[0], 50.0), ROW + 9.5, max(strap[1], 58.0), ROW + 11.0)
 
 #------------------------------------------------------------------------------
 # Stage 2
 #------------------------------------------------------------------------------
 
-cis = mim(151.0, ROW - 11.85, 8.0)
+# Cis keeps its top right corner under the I2 strap and grows to the left
+# and down, clear of mirror 1's CDLY.
+width, length = mim_size(CORE.device("xcis"), (6.0, 6.5), (51.0, 50.0))
+cis = mim(snap(159.0 - width), snap(ROW - 3.85 - length), width, length)
 rect("TopMetal1", 152.0, ROW - 10.0, 158.0, TOP)
 label("TopMetal1", "I2", 155.0, TOP - 1.0)
 
@@ -851,28 +1015,44 @@ rect("Metal4", 164.5, emitter.bottom, emitter.right, emitter.top)
 rect("Metal4", 164.5, VSS[0], 167.5, emitter.top)
 drop(164.5, VSS[0], 167.5, VSS[1])
 
-# C2 up to the top edge and across to Cout
+# C2 up to the top edge and across to Cout. Cout keeps its top left corner
+# under the C2 strap and grows to the right and down.
 collector = stage2["C"][1]
 rect("TopMetal1", collector.left, collector.bottom, collector.right, TOP)
 label("TopMetal1", "C2", collector.center().x, TOP - 1.0)
-cout = mim(262.0, ROW - 6.5, 16.33)
+width, length = mim_size(CORE.device("xcout"), (8.5, 8.5), (24.0, 21.3))
+cout = mim(262.0, snap(ROW + 9.83 - length), width, length)
 rect("TopMetal1", collector.left, ROW + 7.0, 270.0, ROW + 10.0)
 
 # RFO from Cout's bottom plate to the right edge, with Rret to VSS
 rect("Metal5", cout["bottom"][1].right - 1.0, ROW + 2.0, RIGHT, ROW + 4.0)
 label("Metal5", "RFO", RIGHT - 1.0, ROW + 3.0)
-ret = device("rppd", 290.0, ROW - 6.0, w="1u", l="7.51u")
+ret = CORE.device("xrret")
+model(ret, "rppd", "rsil")
+width = within(ret.name + " w", snap(microns(ret["w"])), 0.5, 4.0)
+length = within(ret.name + " l", snap(microns(ret["l"])), 1.0, 9.5)
+ret = device(ret.model, 290.0, ROW - 6.0, w=um(width), l=um(length))
 heads = sorted(pin(ret), key=lambda box: box.bottom)
 rect("Metal1", heads[1].left, heads[1].bottom, heads[1].right, ROW + 4.0)
 vias("Metal1", "Metal5", heads[1].left, ROW + 2.0, heads[1].right, ROW + 4.0)
-rect("Metal1", heads[0].left, ROW - 11.0, heads[0].right, heads[0].top)
+
+# Rret's lower end meets Cdd's bottom plate at Cdd's top edge.
+ceiling = snap(min(ROW - 11.0, cout["top"][1].bottom - 4.5))
+rect("Metal1", heads[0].left, ceiling, heads[0].right, heads[0].top)
 
 #------------------------------------------------------------------------------
 # Supply decoupling
 #------------------------------------------------------------------------------
 
-cdd = mim(262.0, ROW - 51.0, 40.0)
-vias("Metal1", "Metal5", heads[0].left, ROW - 11.0, heads[0].right, ROW - 9.5)
+# Cdd stands at least 4.5 um below Cout, so a long Cout moves it down. Its
+# VDD and VSS straps end at least 1 um inside its bottom edge.
+width, length = mim_size(CORE.device("xcdd"), (35.0, 30.0), (40.0, 45.0))
+cdd = mim(262.0, snap(ceiling - length), width, length)
+if not ROW - 56.0 - 1e-6 <= cdd["top"][1].bottom <= ROW - 51.0 + 1e-6:
+    raise LayoutError(f"xcdd of {length:g} um below xcout of "
+                      f"{cout['top'][1].height():g} um has its bottom edge at "
+                      f"{cdd['top'][1].bottom:g} um, outside {ROW - 56.0:g} to {ROW - 51.0:g} um")
+vias("Metal1", "Metal5", heads[0].left, ceiling, heads[0].right, ceiling + 1.5)
 rect("TopMetal1", 290.0, VDD[0], 296.0, ROW - 50.0)
 vias("Metal3", "TopMetal1", 290.0, VDD[0], 296.0, VDD[1])
 rect("Metal5", 265.0, VSS[0], 270.0, ROW - 50.0)
@@ -936,6 +1116,10 @@ label("Metal3", "IB2", LEFT + 1.0, sum(IB2) / 2)
 # Enable
 #------------------------------------------------------------------------------
 
+for name, pcell_name, width in (("xnen", "sg13_hv_nmos", 0.5), ("xpen", "sg13_hv_pmos", 1.0)):
+    model(CORE.device(name), pcell_name)
+    fixed(CORE.device(name), "w", width)
+    fixed(CORE.device(name), "l", 0.45)
 enable = inverter(-8.0, 50.0)
 rect("Metal4", -10.0, enable["VDD"].bottom, -8.5, VDD[1])
 vias("Metal1", "Metal4", -10.0, enable["VDD"].bottom, -7.7, enable["VDD"].top + 0.6)
@@ -961,5 +1145,4 @@ label("Metal1", "EN", LEFT + 0.5, enable["EN"].center().y)
 # Output
 #------------------------------------------------------------------------------
 
-out = globals().get("out", "build/layout/yerdar_core.gds")
-layout.write(out)
+layout.write(OUT)
