@@ -32,9 +32,42 @@ The cmim PCell draws its TopMetal1 plate 0.36 um inside the MIM at 36 um and 0.0
 
 `make layout | tail` ended KLayout through the closed pipe before it wrote the GDS, so the next extraction read the old layout and LVS reported the old resistor size. The target is now run without a pipe.
 
-## 7. Sizes written twice
+## 7. Sizes read from the cells
 
-The script restates the schematic's sizes: the mirror's resistor formulas (with the copy's Vbe step from ln(100/n)), the clamp's widths from ic and its divider ratio 0.355, and the core's MIM and resistor sizes. LVS compares every MOS, MIM and npn13G2 size, but not resistor bodies, and the benches simulate the extracted core, whose resistors take the drawn lengths. A change to a resistor in the cells or to divider_k in cells/yerdar_params.spice therefore reaches the simulated core only when the script is changed with it, and no check catches the omission. This is not mended yet.
+The script first restated the schematic's sizes (the mirror's resistor formulas, the clamp's widths and divider ratio, and the core's MIM and resistor sizes), so a change to the cells reached the layout only if the script was changed with it. The match that `signoff extract` and the lvs check run compares every MOS, MIM and npn13G2 size and also the width and length of every rppd and rsil, after series segments are merged, within 1 %. With divider_k set to 0.330 in a copy of the cells and the old script, `signoff extract signoff/yerdar_core.toml` failed with xclamp1/XRMID at L = 6.9646 um in the schematic against 5.9 um drawn. Note that signoff's help on drawn layouts (lvs) says that resistor bodies are not compared, which does not hold for these lengths.
+
+The script now takes every size from the cells through yerdar/spice_params.py, which evaluates the .param lines of cells/yerdar_params.spice, the subcircuit defaults and .param expressions of the mirror and clamp, the parameters that yerdar_core gives each instance, and every device line. Each device is drawn from its own line, evaluated where the core places it. Lengths and MIM sides are drawn on the 5 nm grid (the mirror's resistors on 10 nm), and `make layout` depends on the four cells and the reader as well as the script. A size that the floor plan cannot hold stops the script with a message that names the device and the range, before any GDS is written, and the old GDS is deleted first so that no stale layout can be extracted. Devices that the floor plan is drawn around (the emitter counts of Q1 and Q2, the mirror's and clamp's MIMs and fixed resistors, the enable devices and every MOS length) must keep the size they are drawn for.
+
+The sizes of the RF path and the divider follow the cells within the ranges in the following table.
+
+| device | placement | range held |
+|---|---|---|
+| Cin | top right corner fixed by Q1's base, grows to the left and down | w 6 to 29 um, l 8.5 to 50 um |
+| Cis | top right corner fixed under the I2 strap, grows to the left and down | w 6 to 51 um, l 6.5 to 50 um |
+| Cout | top left corner fixed under the C2 strap, grows to the right and down | w 8.5 to 24 um, l 8.5 to 21.3 um |
+| Cdd | at least 4.5 um below Cout, so a long Cout moves it down | w 35 to 40 um, bottom edge 94 to 99 um |
+| Rload1 | rppd or rsil as its line says, upright where its far head stays below the VC1 stack (an rppd 2 um wide up to 4.07 um long), otherwise along the top row, and not drawn without its line | w 0.5 to 4 um, l 0.5 to 105 um, far end at most at x = 140 um |
+| Rret | rppd or rsil, upright below the RFO strap | w 0.5 to 4 um, l 1 to 9.5 um |
+| XRTOP, XRMID, XRBOT | upright in the clamp's resistor row | l 1 to 40 um each |
+
+The mirror's resistor lengths, the clamp's widths and its folded leak and shunt follow the cells as they did when the script computed them, within bounds of their own (the shunt, for example, in at most 10 segments).
+
+DRC and LVS were run by `signoff run signoff/yerdar_core.toml --only drc,lvs` on copies of the cells with the changes in the following table, and both passed on every copy. Sizes are w by l.
+
+| copy | divider_k | Cin | Cis | Cout | Rload1 | Rret | Cdd |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.330 | 14.14 by 14.14 um (300 fF) | 16.33 by 16.33 um (400 fF) | 14.14 by 14.14 um | rppd 2 by 0.5 um (100 ohm), upright | unchanged | unchanged |
+| 2 | 0.370 | 20 by 20 um (600 fF) | 20 by 20 um | 20 by 20 um | rppd 2 by 7.47 um (1 kohm), along the row | unchanged | moved down 3.67 um |
+| 3 | 0.355 | 29 by 50 um | 51 by 50 um | 24 by 21.3 um | rsil 0.5 by 6 um (100 ohm), upright | unchanged | moved down 4.97 um |
+| 4 | 0.355 | unchanged | 24 by 16 um | 14.14 by 14.14 um | rsil 0.5 by 72.6 um (1 kohm), along the row | unchanged | unchanged |
+| 5 | 0.330 | unchanged | unchanged | unchanged | left out | unchanged | unchanged |
+| 6 | 0.355 | unchanged | unchanged | unchanged | rppd 2 by 4.07 um (561 ohm), upright | rppd 1 by 9.5 um | unchanged |
+| 7 | 0.355 | unchanged | unchanged | unchanged | rsil 4 by 56 um (100 ohm), along the row | unchanged | 35 by 45 um |
+| 8 | 0.355 | 6 by 8.5 um | 6 by 6.5 um | 8.5 by 8.5 um | rppd 0.5 by 0.5 um, upright | rsil 4 by 1 um | unchanged |
+| 9 | 0.355 | unchanged | unchanged | unchanged | rppd 4 by 4.5 um, along the row | rppd 0.5 by 9 um | unchanged |
+| 10 | 0.355 | unchanged | unchanged | unchanged | rsil 0.5 by 105 um, along the row | unchanged | unchanged |
+
+With the cells unchanged the script draws the same shapes as before (the XOR of the two GDS files is empty) and `signoff extract` writes the same netlist, byte for byte. tests/test_layout_sizes.py draws and extracts one copy with divider_k at 0.330 and one with a 400 fF Cis and a 1 kohm rsil Rload1, and checks the extracted lengths and sizes against the cells.
 
 ## 8. Fault copies drawn at once
 
