@@ -9,6 +9,7 @@ import numpy as np
 from scipy.integrate import quad
 from scipy.optimize import brentq
 
+from yerdar import spice_params
 from yerdar.compression import fundamental
 
 # The match cell's Q, written into its loss formulas as 15
@@ -24,9 +25,6 @@ BIAS_NAMES     = ("idd_on", "idd_off", "v_ib1", "v_ib2", "ic1", "ic2")
 # Set in the module or by the sweeps, never by the card
 UNCARDED       = ("fq", "fcap", "ven_width")
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
 
 class ModelError(Exception):
     pass
@@ -38,11 +36,10 @@ class ModelError(Exception):
 
 def spice_number(text):
     """A SPICE number with its scale suffix, such as 54p or 1.5meg."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise ModelError(f"'{text}' is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    try:
+        return spice_params.spice_number(text)
+    except spice_params.SpiceError as failure:
+        raise ModelError(str(failure)) from None
 
 
 def read_match(netlist):
