@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 KLAYOUT ?= klayout
 CORNER  ?= tt
-CORNERS := tt slow cold fast
+CORNERS := tt slow cold fast slow_fast_passives
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := sparam noise compression vce ramp idle zout loops

@@ -116,7 +116,11 @@ PINS = {
 
 DECIMALS = {"dB": 2, "dBm": 2, "GHz": 1, "V": 3, "mA": 2, "uA": 0, "ohm": 3, "um2": 0, "": 4}
 
-CORNER_COLOURS = {"tt": "black", "slow": "tab:red", "cold": "tab:blue", "fast": "tab:green"}
+CORNER_COLOURS = {"tt": "black", "slow": "tab:red", "cold": "tab:blue", "fast": "tab:green",
+                  "slow_fast_passives": "tab:purple", "fast_slow_passives": "tab:olive"}
+
+# Aim for the spread of the least in-band S21 over the configuration's corners
+GAIN_RANGE_AIM_DB = 6.0
 TRACE_COLOURS  = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown")
 FIGURE_INCHES  = (8.0, 5.0)
 FIGURE_DPI     = 100
@@ -1036,10 +1040,15 @@ def write_markdown(sheet, runs_root, out):
     text.append(table(["corner", "S21 least (dB)", f"S21 at {ghz(MID_HZ)} GHz (dB)",
                        "S21 peak (GHz)", "S11 largest (dB)", "S22 largest (dB)", "K least",
                        "mu least"], rows))
-    slow, fast = value_at(lna, "s21", "slow"), value_at(lna, "s21", "fast")
-    text.append(f"The least S21 in the band is {rounded(slow, 'dB')} dB at slow and "
-                f"{rounded(fast, 'dB')} dB at fast, a range of {rounded(abs(fast - slow), 'dB')} "
-                f"dB from the slow to the fast corner.")
+    gains = {corner: value_at(lna, "s21", corner) for corner in sheet.corners}
+    low = min(gains, key=gains.get)
+    high = max(gains, key=gains.get)
+    spread = gains[high] - gains[low]
+    text.append(f"The least S21 in the band runs from {rounded(gains[low], 'dB')} dB at {low} "
+                f"to {rounded(gains[high], 'dB')} dB at {high}, a range of "
+                f"{rounded(spread, 'dB')} dB over the corners, against the design's aim of at "
+                f"most {GAIN_RANGE_AIM_DB:g} dB"
+                + (". The aim is met." if spread <= GAIN_RANGE_AIM_DB else ", which is not met."))
 
     # collector-emitter window
     text.append("### 3.3 Collector-emitter voltage")
