@@ -269,9 +269,16 @@ def mirror(x0, y0, cell):
     lcopy = on_grid(cell.device("XRCOPY")["l"] / 4)
     ldelay = on_grid(cell.device("XRDLY")["l"] / 11)
 
-    # RCOPY and RDLY fold into the depth of the resistor row
+    # RB, RREF, RCOPY and RDLY fold into the depth of the resistor row. RB
+    # stops short of the VSS port, RREF's IB head short of the IB bus.
+    within(f"{cell.name('XRB')} l", lbase, 1.0, 16.0)
+    within(f"{cell.name('XRREF')} l / {segments}", lref, 1.0, 20.0)
     within(f"{cell.name('XRCOPY')} l / 4", lcopy, 1.0, 19.39)
     within(f"{cell.name('XRDLY')} l / 11", ldelay, 1.0, 17.87)
+
+    # The kit's rppd is at least 0.5 um long (Rppd.e), so RX at 200 um wide
+    # is at least 1.0 ohm. The PCell quietly draws a shorter one 0.5 um long.
+    within(f"{cell.name('XRX')} l", lx, 0.5, 3.19)
 
     # Floor plan
     pitch = 6.3                      # QCOPY beside QREF, rings abutted
@@ -455,10 +462,12 @@ def mirror(x0, y0, cell):
             box(name, x1, y1, x2, y2)
         via("Metal1", "Metal3", x1, yb + 0.02, x2, yb + height - 0.02)
 
-    # IB bus, Metal2 and Metal3 only where the collector line passes under it
+    # IB bus, Metal2 and Metal3 only where the collector line passes under it.
+    # Its Metal1 reaches RREF's line.
     xend = xa[-1] + lx + 1.03
-    box("Metal1", xa[0] - 1.03, ibbus[0], xend, ibbus[1])
-    via("Metal1", "Metal3", xa[0] - 1.03, ibbus[0], xend, ibbus[1])
+    xbus = max(xend, xib + 0.98)
+    box("Metal1", xa[0] - 1.03, ibbus[0], xbus, ibbus[1])
+    via("Metal1", "Metal3", xa[0] - 1.03, ibbus[0], xbus, ibbus[1])
     for name in ("Metal2", "Metal3"):
         box(name, left, ibbus[0], max(xend, xoff + 7.9), ibbus[1])
     port("IB", left, ibbus[1] - 2.0, left + 2.0, ibbus[1])
@@ -469,10 +478,9 @@ def mirror(x0, y0, cell):
     via("Metal1", "Metal3", -3.3, cbus[0], xend, cbus[1])
     box("Metal1", -2.98, cbus[0], -2.5, yrb - head[0])
 
-    # RREF and XMOFF drains down to the IB bus
-    box("Metal1", xib + 0.02, yib - 1.0, xib + 0.98, yib + 0.3)
-    via("Metal1", "Metal3", xib + 0.02, yib - 1.0, xib + 0.98, yib)
-    box("Metal3", xib + 0.02, ibbus[1], xib + 0.98, yib)
+    # RREF and XMOFF drains down to the IB bus. RREF's line stays on Metal1
+    # under the VSS bus, which a long RREF reaches.
+    box("Metal1", xib + 0.02, ibbus[0], xib + 0.98, yib + 0.3)
     box("Metal3", xoff + 7.1, ibbus[1], xoff + 7.9, yoff + 6.1)
 
     #--------------------------------------------------------------------------
@@ -841,16 +849,21 @@ def clamp(x0, y0, cell):
 # stack to TopMetal1, the base downwards to Metal5 for the coupling MIM's
 # bottom plate, and the emitter strip is strapped on Metal3.
 
-def stage(x, y, emitters):
-    transistor = device("npn13G2", x, y, Nx=emitters)
+def stage(reference, y, emitters):
+    """RF transistor whose ring abuts the mirror's reference at x = reference."""
+    # The reference's ring starts 3.35 um left of its origin, and the two
+    # rings overlap by 0.4 um, whatever the emitter count.
+    cell = pcell("npn13G2", Nx=emitters)
+    x = snap(reference - 3.35 + 0.4 - cell.dbbox().right)
+    transistor = top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
     bars = sorted(pin(transistor), key=lambda box: box.bottom)
     base, collector = bars[0], bars[-1]
     emitter = pin(transistor, "Metal2")[0]
 
     rect("Metal1", collector.left, collector.bottom, collector.right, y + 6.5)
-    vias("Metal1", "TopMetal1", collector.left, y + 4.4, collector.right, y + 6.5)
+    stack("Metal1", "TopMetal1", collector.left, y + 4.4, collector.right, y + 6.5)
     rect("Metal1", base.left, y - 6.5, base.right, base.top)
-    vias("Metal1", "Metal5", base.left, y - 6.5, base.right, y - 4.4)
+    stack("Metal1", "Metal5", base.left, y - 6.5, base.right, y - 4.4)
     vias("Metal2", "Metal3", emitter.left, emitter.bottom, emitter.right, emitter.top)
 
     return {
@@ -903,11 +916,11 @@ def inverter(x0, y0):
 # Floor plan
 #------------------------------------------------------------------------------
 # The RF row runs along the top edge, where the RF ports leave towards the
-# match cell: RFI on the left, E1, C1, VC1, I2, C2 and VC2 on top, RFO on the
-# right. Each mirror hangs below its stage with its reference abutting the RF
-# transistor, and the clamps sit at the bottom. Vertical links run on Metal4,
-# the channel between mirrors and clamps on Metal3, and the bias ports leave
-# on the left edge.
+# match cell: RFI on the left, E1, C1, VC1, I2, C2 and VC2 on top, RFO on
+# the right. Each mirror hangs below its stage with its reference abutting the
+# RF transistor, and the clamps sit at the bottom. Vertical links run on
+# Metal4, the channel between mirrors and clamps on Metal3, and the bias ports
+# leave on the left edge.
 
 LEFT   = -14.0
 RIGHT  = 304.0
@@ -924,12 +937,12 @@ def drop(x1, y1, x2, y2):
     vias("Metal3", "Metal4", x1, y1, x2, y2)
 
 
-# Each stage's reference abuts its RF transistor, so the emitter counts are
-# those of the floor plan.
+# Each RF transistor grows to the left of its reference, into room that the
+# emitter straps and coupling MIMs leave for these emitter counts only.
 for name in ("xq1", "xq2"):
     model(CORE.device(name), "npn13g2")
-stage1 = stage(MIRROR[0] - 11.85, ROW, fixed_count(CORE.device("xq1"), "nx", 4))
-stage2 = stage(MIRROR[1] - 19.25, ROW, fixed_count(CORE.device("xq2"), "nx", 8))
+stage1 = stage(MIRROR[0], ROW, fixed_count(CORE.device("xq1"), "nx", 6))
+stage2 = stage(MIRROR[1], ROW, fixed_count(CORE.device("xq2"), "nx", 8))
 mirror1 = mirror(MIRROR[0], ROW, CORE.instance("xmirror1"))
 mirror2 = mirror(MIRROR[1], ROW, CORE.instance("xmirror2"))
 clamp1 = clamp(CLAMP[0], 0.0, CORE.instance("xclamp1"))
@@ -950,14 +963,15 @@ base = stage1["B"][1]
 rect("Metal5", cin["bottom"][1].right - 1.0, base.bottom, base.right, base.top)
 rect("Metal3", base.right - 1.0, base.bottom, MIRROR[0] - 1.35, base.top)
 
-# E1 on Metal3 to the left of Q1, then up to the top edge
+# E1 on Metal3 to the left of Q1's collector stack, then up to the top edge
 emitter = stage1["E"][1]
-rect("Metal3", 18.5, emitter.bottom, emitter.right, emitter.top)
-rect("Metal3", 18.5, emitter.bottom, 20.5, TOP)
-label("Metal3", "E1", 19.5, TOP - 1.0)
+collector = stage1["C"][1]
+strap = snap(collector.left - 1.0)
+rect("Metal3", strap - 2.0, emitter.bottom, emitter.right, emitter.top)
+rect("Metal3", strap - 2.0, emitter.bottom, strap, TOP)
+label("Metal3", "E1", strap - 1.0, TOP - 1.0)
 
 # C1 up to the top edge
-collector = stage1["C"][1]
 rect("TopMetal1", collector.left, collector.bottom, collector.right, TOP)
 label("TopMetal1", "C1", collector.center().x, TOP - 1.0)
 
