@@ -916,7 +916,7 @@ def inverter(x0, y0):
 # Floor plan
 #------------------------------------------------------------------------------
 # The RF row runs along the top edge, where the RF ports leave towards the
-# match cell: RFI on the left, E1, C1, VC1, I2, C2 and VC2 on top, RFO on
+# match cell: RFI on the left, E1, C1, VC1, I2, E2, C2 and VC2 on top, RFO on
 # the right. Each mirror hangs below its stage with its reference abutting the
 # RF transistor, and the clamps sit at the bottom. Vertical links run on
 # Metal4, the channel between mirrors and clamps on Metal3, and the bias ports
@@ -1022,16 +1022,21 @@ base = stage2["B"][1]
 rect("Metal5", cis["bottom"][1].right - 1.0, base.bottom, base.right, base.top)
 rect("Metal3", base.right - 1.0, base.bottom, MIRROR[1] - 1.35, base.top)
 
-# Q2's emitter to the channel's VSS track on a wide Metal4 strap
+# E2 straight up to the top edge on Metal3 to Metal5, as wide as the gap
+# between Cis and Q2's collector stack allows. Q2 carries 14 mA, and every pH
+# of this strap adds to the match cell's emitter coil, so it is kept short.
 emitter = stage2["E"][1]
-drop(emitter.left, emitter.bottom, emitter.right, emitter.top)
-rect("Metal4", 164.5, emitter.bottom, emitter.right, emitter.top)
-rect("Metal4", 164.5, VSS[0], 167.5, emitter.top)
-drop(164.5, VSS[0], 167.5, VSS[1])
+collector = stage2["C"][1]
+strap = (159.0, snap(collector.left - 1.0))
+stack("Metal3", "Metal5", emitter.left, emitter.bottom, emitter.right, emitter.top)
+for name in ("Metal3", "Metal4", "Metal5"):
+    rect(name, strap[0], emitter.bottom, emitter.right, emitter.top)
+    rect(name, strap[0], emitter.bottom, strap[1], TOP)
+stack("Metal3", "Metal5", strap[0], emitter.bottom, strap[1], TOP)
+label("Metal3", "E2", sum(strap) / 2, TOP - 1.0)
 
 # C2 up to the top edge and across to Cout. Cout keeps its top left corner
 # under the C2 strap and grows to the right and down.
-collector = stage2["C"][1]
 rect("TopMetal1", collector.left, collector.bottom, collector.right, TOP)
 label("TopMetal1", "C2", collector.center().x, TOP - 1.0)
 width, length = mim_size(CORE.device("xcout"), (8.5, 8.5), (24.0, 21.3))
