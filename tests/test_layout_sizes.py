@@ -97,10 +97,13 @@ def test_divider_ratio(tmp_path):
 def test_interstage_and_load(tmp_path):
     folder = project(tmp_path)
     core = folder / "cells" / "yerdar_core.spice"
-    edit(core, "xcis     i2    b2    cap_cmim  w=8u      l=8u",
+    edit(core, "xcis     i2    b2    cap_cmim  w=9u      l=9u",
          "xcis     i2    b2    cap_cmim  w=16.33u  l=16.33u")
-    edit(core, "xrload1  c1    vc1   vss   rppd  w=2u  l=1.28u",
-         "xrload1  c1    vc1   vss   rsil  w=0.5u  l=72.6u")
+
+    # The core has no Rload1 now, but the script still draws one from its line.
+    edit(core, "xrret    rfo   vss   vss   rppd  w=1u  l=7.51u",
+         "xrload1  c1    vc1   vss   rsil  w=0.5u  l=72.6u\n"
+         "xrret    rfo   vss   vss   rppd  w=1u  l=7.51u")
     netlist = draw_and_extract(folder)
 
     # 400 fF between I2 and Q2's base
