@@ -6,7 +6,7 @@ layout.md  Failures met while drawing the core
 
 # Layout design notes
 
-The core is drawn by layout/yerdar_core.py from the kit's PCells, and checked by `signoff run signoff/yerdar_core.toml` (DRC, LVS and extraction) and `signoff extract signoff/yerdar_core.toml`. The failures below were met while drawing it, and each is fixed in the script as it stands.
+The core is drawn by layout/yerdar_core.py from the kit's PCells, and checked by `signoff run signoff/yerdar_core.toml` (DRC, LVS and extraction) and `signoff extract signoff/yerdar_core.toml`. The failures below were met while drawing it, and each is fixed in the script as it stands, except the short Rx of section 9.4, which only the cells can fix.
 
 ## 1. Via stacks off the grid
 
@@ -72,3 +72,57 @@ With the cells unchanged the script draws the same shapes as before (the XOR of 
 ## 8. Fault copies drawn at once
 
 The first release run of signoff/yerdar.toml with three layout faults drew the core in three copies at the same time, and the clamp fault's build stopped with "No such file or directory: /tmp/via_stack_code_pre.py". The kit's PCell library writes each preprocessed module into the temporary folder and deletes it after loading, so one KLayout removed the file that another was about to load. `make layout` now sets TMPDIR to build/layout/tmp, a folder of each copy's own.
+
+## 9. Six-emitter Q1 and the E2 port
+
+The re-sized RF path gives Q1 six emitters at 1 mA each with a 4 kohm base resistor, and takes Q2's emitter out of the core as the port E2, which the match cell returns to ground through its 7.3 pH coil. The script draws both from the cells as before, with the changes below.
+
+Each RF transistor is now placed from its PCell's outline, so that its ring overlaps the reference's ring by 0.4 um whatever its emitter count, as both stages were drawn before. Q1 keeps its right edge against mirror 1's reference and grows 3.7 um to the left. E1's Metal3 strap moves with Q1's collector stack and runs 1 um left of it, still 2 um wide, to the top edge. Q2's emitter leaves on a strap of Metal3, Metal4 and Metal5 in parallel, 9.8 um wide (x = 159.0 to 168.8 um, between the I2 strap and Q2's collector stack) and 12.8 um long, from the emitter strip straight up to the E2 label on the top edge at y = 162 um. The wide Metal4 strap from Q2's emitter to the channel's VSS track is gone, and LVS matches E2 as a port with Q2's emitter as its only device. The extractor gives no inductance, and no run here measures the strap's. By the flat-strip formula for partial self-inductance, its upright part alone is about 3.8 pH, which the match cell's 7.3 pH coil may need to absorb.
+
+Mirror 1's resistors are drawn at the lengths in the following table, all 1 um wide except Rx. RREF is folded into five segments of 19.21 um, so its IB head ends 0.26 um above the mirror's VSS bus, too close for the old stack down to Metal3. Its line to the IB bus now runs on Metal1 under the VSS bus (Metal2), and the IB bus's Metal1 is extended to meet it. RB, RREF's segments and Rx are checked against new bounds of 16.0 um, 20.0 um and 0.5 to 3.19 um, and a longer or shorter one stops the script.
+
+| resistor | cells | drawn |
+|---|---|---|
+| RREF | 96.03 um | 5 segments of 19.21 um |
+| RB | 15.30 um | 15.30 um |
+| REMIT | 7.17 um | 7.17 um |
+| RX | 200 um wide, 0.115 um long | not drawable (section 9.4) |
+
+### 9.1 Collector stack wider than its box
+
+The first cut shorted E1 to C1 and E2 to C2 (`signoff extract`, "the ports E1 and C1 are shorted"). The collector's stack from Metal1 to TopMetal1 was drawn at the widened pitch of section 2 and spread 0.84 um past each side of the collector bar, onto the emitter straps that now run beside it. The collector and base stacks are now drawn by stack(), which keeps a stack inside its box. On the base this also trimmed 0.5 fF of B1's wiring capacitance and 0.6 fF of B2's.
+
+### 9.2 Overlapping via arrays
+
+Two places drew one via array over another, which DRC reports as vias of the wrong size and spacing. On Q2, the strap's stack and the emitter strip's stack met at x = 169.0 to 169.5 um (V3.a, V3.b, V3.b1, V4.b1, M4.c1, M5.c1), and both are now drawn by stack(), which keeps each inside its own box. In each mirror, RREF's line to the IB bus first had a Metal1 to Metal3 stack of its own on the bus, over the bus's array (V1.a, V1.b, V2.a, V2.b at x = 61.5 and 215.5 um, y = 120.2 um). The bus's Metal1 and its one array now reach the line instead.
+
+### 9.3 Checks on the drawn core
+
+The cells as they stand cannot be drawn (section 9.4). Every check below was therefore run on a copy of the project in which mirror 1's Rx is floored at 1.0 ohm instead of 0.5 ohm, the one change from the cells, which gives it the rppd's least length of 0.5 um at 200 um wide. The runs and their results are listed in the following table (2026-12-23).
+
+| run | result |
+|---|---|
+| `make layout`, `signoff run signoff/yerdar_core.toml` | SIGNOFF PASS, DRC clean, LVS matched, the layout fault caught by lvs |
+| the same, area_um2 | 51,516 um2 (318 by 162 um), as before |
+| the same, vce_core | 1.281 V at fast, 1.030 to 1.281 V over tt, slow and fast |
+| `python3 -m pytest -q` | 243 passed |
+| each planted fault's patch, `patch -p1 --dry-run` | applies without offset or fuzz |
+| clamp_replica_open and model_mirror_emitters applied, `make layout`, `signoff extract signoff/yerdar_core.toml` | drawn and matched (mirror 2's reference with four emitters in both) |
+| layout_base_wire applied, the same | no match (B1 split from RB's far end) |
+
+doc/layout.png was made again from that copy's GDS by `klayout -zz -r layout/plot.py -rd gds=build/layout/yerdar_core.gds -rd png=doc/layout.png`, with `KLAYOUT_PATH` set as in the Makefile. Only mirror 1's Rx block, whose stripes and buses follow Rx's length, depends on that change.
+
+The extracted wiring capacitance of the RF nodes before and after the change is given in the following table, in fF. Both columns are sums of the Cw lines of `signoff extract signoff/yerdar_core.toml`, before on the cells and script as they were ahead of the re-sized RF path, after on the copy above. Before, Q2's emitter was VSS, so the capacitance to it is counted under VSS.
+
+| net | to VSS, before | to VSS, after | to E2, after | total, before | total, after |
+|---|---|---|---|---|---|
+| C2 | 20.17 | 16.23 | 3.95 | 23.73 | 23.65 |
+| B2 | 13.12 | 8.85 | 3.21 | 14.51 | 13.49 |
+| B1 | 9.09 | 9.79 | | 12.31 | 13.67 |
+| E2 | | 5.56 | | | 13.60 |
+
+C2's capacitance to VSS falls mainly because Q2's emitter is no longer VSS. Two cheap changes to the C2 strap were tried on the copy and not kept. Narrowing it from 3 to 2 um took 0.31 fF off C2 to VSS, and moving it to TopMetal2 between the two stacks took 0.12 fF. Lengthening it by 30 um added 1.88 fF, so the 78 um of strap between Q2's collector and Cout carry about 4.9 fF, and the rest is on C2's other shapes (the collector's Metal1, stack and column, and Cout's plate). Only moving Cout next to Q2 would remove much, and mirror 2's MIMs lie in the way.
+
+### 9.4 Rx below the rppd's least length
+
+Mirror 1's Rx is max(4.5 - 6 x 0.8332, 0.5) = 0.5 ohm, which the mirror's formula turns into an rppd 200 um wide and 0.115 um long. The kit's rppd is at least 0.5 um long (its PCell prints "Length < 0.5" and draws 0.5 um, and DRC's Rppd.e asks for a SalBlock at least 0.5 um long). Drawn anyway, the core fails the match with "xmirror1/XRX is rppd W=200 L=0.11539 in the schematic and W=200 L=0.5 in the layout". Parallel and series copies cannot help, because the match compares the merged width and length. The script now stops on an Rx shorter than 0.5 um, so `make layout`, `signoff run signoff/yerdar_core.toml` and both cases of tests/test_layout_sizes.py fail on the cells as they stand. At 200 um wide, the least Rx that can be drawn is 1.0 ohm. A floor of 0.5 ohm would need Rx 400 um wide, twice what the mirror's floor plan holds.
