@@ -20,8 +20,9 @@
 * reference to the copy.
 .param remit  = {100*step/(n*ie)}
 
-* Rx never goes below 0.5 ohm, which keeps its rppd longer than its heads.
-.param rx     = {max(4.5 - n*re, 0.5)}
+* Rx never goes below 1 ohm, the least that its 200 um wide rppd can be drawn
+* at (0.5 um long).
+.param rx     = {max(4.5 - n*re, 1.0)}
 
 .param lbase  = {(rb - 70e-6/wide)*(wide + 12e-9)/260}
 .param lref   = {(rref - 70e-6/wide)*(wide + 12e-9)/260}
