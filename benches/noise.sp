@@ -35,8 +35,11 @@ rload  rfout 0      50  noisy=0
 .control
 set num_threads=1
 
-noise v(rfout) vsrc lin 1 76.5G 76.5G
+* The summary argument of 1 adds each device's output noise density to
+* noise1, where the post script reads them as shares of the added noise.
+noise v(rfout) vsrc lin 1 76.5G 76.5G 1
 setplot noise1
+print all > noise_sources.txt
 
 * added noise referred to the source, against 4kTR at 290 K
 let boltzmann = 1.380649e-23
