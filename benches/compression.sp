@@ -48,6 +48,13 @@ let power    = -35
 let index    = 0
 let mark     = -1
 
+* Collectors, bases and Q1's emitter, for the stages' swing and bias shift.
+* Each port of the core is named in xlna, each internal node in xlna.xcore,
+* alike in the schematic and the extracted core.
+save v(src) v(rfout) v(mark) v(xlna.c1) v(xlna.e1) v(xlna.xcore.b1)
++    v(xlna.c2) v(xlna.xcore.b2)
++    @q.xlna.xcore.xq1.qnpn13g2[ic] @q.xlna.xcore.xq2.qnpn13g2[ic]
+
 * A failed run leaves the previous plot current, which holds an older mark.
 * Its file then gets a line that the post script refuses.
 while power le 0
@@ -62,8 +69,12 @@ while power le 0
     set name = compression_{$&index}.dat
   end
   if mark eq index
-    linearize v(src) v(rfout)
-    wrdata $name v(src) v(rfout)
+    let ic1 = @q.xlna.xcore.xq1.qnpn13g2[ic]
+    let ic2 = @q.xlna.xcore.xq2.qnpn13g2[ic]
+    linearize v(src) v(rfout) v(xlna.c1) v(xlna.e1) v(xlna.xcore.b1) v(xlna.c2)
++             v(xlna.xcore.b2) ic1 ic2
+    wrdata $name v(src) v(rfout) v(xlna.c1) v(xlna.e1) v(xlna.xcore.b1) v(xlna.c2)
++          v(xlna.xcore.b2) ic1 ic2
   else
     echo "run $&index failed" > $name
   end

@@ -7,6 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,8 +88,30 @@ def test_compression_f0_from_environment():
                  "not a number")
 
 
+def stage_amplitudes(pin_dbm, gain1_db, gain2_db):
+    source = np.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
+    collector1 = 0.5 * source * 10 ** (gain1_db / 20)
+    return source, collector1, 0.6 * collector1 * 10 ** (gain2_db / 20)
+
+
+def test_compression_stage_figures():
+    # -18.5 dBm is the step nearest -18 dBm, 1.5 dB above the knee of the laws
+    values = figures(run("compression_post", "compression_nodes"))
+    source, collector1, collector2 = stage_amplitudes(-18.5, 7.7, 9.25)
+    expected = {"ip1db_dbm": -18.0, "step_pin_dbm": -18.5,
+                "vce1_low_v": 1.24, "vce1_min_v": 1.24 - collector1 - 0.01 * source,
+                "vce2_low_v": 1.20, "vce2_min_v": 1.20 - collector2,
+                "vb1_shift_mv": -3.0, "vb2_shift_mv": 6.0,
+                "ic1_ma": 6.09, "ic1_shift_pct": 1.5, "ic2_ma": 13.58, "ic2_shift_pct": -3.0,
+                "ic1_swing": 1 / 6.09, "ic2_swing": 3 / 13.58,
+                "stage1_drop_db": 0.3, "stage2_drop_db": 0.75, "step_drop_db": 0.75}
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=1e-4), name
+
+
 @pytest.mark.parametrize("case, message", [
     (None, "SIGNOFF_DIR is not set"),
+    ("compression_no_nodes", "v(xlna.c1)"),
     ("compression_three", "at least 4"),
     ("compression_missing", "without a gap"),
     ("compression_swapped", "header"),

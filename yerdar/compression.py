@@ -14,8 +14,8 @@ class CompressionPoint:
     gain_db: float
 
 
-def fundamental(t, v, f0, harmonics=3):
-    """Peak amplitude at f0 from a least-squares fit of DC and harmonics."""
+def harmonic_fit(t, v, f0, harmonics=3):
+    """DC level and peak amplitude at f0 from a least-squares fit of harmonics."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape:
@@ -38,7 +38,12 @@ def fundamental(t, v, f0, harmonics=3):
     coefficients, _, rank, _ = np.linalg.lstsq(basis, v, rcond=None)
     if rank < basis.shape[1]:
         raise ValueError("too few samples to fit the harmonics")
-    return float(np.hypot(coefficients[1], coefficients[2]))
+    return float(coefficients[0]), float(np.hypot(coefficients[1], coefficients[2]))
+
+
+def fundamental(t, v, f0, harmonics=3):
+    """Peak amplitude at f0 from a least-squares fit of DC and harmonics."""
+    return harmonic_fit(t, v, f0, harmonics)[1]
 
 
 def p1db(pin_dbm, pout_dbm):

@@ -162,10 +162,43 @@ def make_peak_cases():
 # numbered out of power order, and time steps are uneven as in a transient.
 
 SWEEP_DBM = [-17, -30, -20, -15, -26, -19, -22]
+NODES_DBM = [-18.5, -30, -16, -25, -13, -20]
+COLUMNS = ("time", "v(src)", "v(rfout)", "v(xlna.c1)", "v(xlna.e1)", "v(xlna.xcore.b1)",
+           "v(xlna.c2)", "v(xlna.xcore.b2)", "ic1", "ic2")
 
 
 def gain_db(pin_dbm):
     return 12 - 0.5 * max(0, pin_dbm + 20)
+
+
+# Each stage's voltage gain and bias move with the drive d above -20 dBm, by
+# the laws of node_waveforms. Vce is least exactly at sample NODE_LEAST.
+NODE_LEAST = 7
+
+
+def stage_laws(pin_dbm):
+    drive = max(0, pin_dbm + 20)
+    return {"vb1": 0.90 - 0.002 * drive, "vb2": 0.88 + 0.004 * drive,
+            "ic1": 6e-3 * (1 + 0.01 * drive), "ic2": 14e-3 * (1 - 0.02 * drive),
+            "gain1_db": 8 - 0.2 * drive, "gain2_db": 10 - 0.5 * drive}
+
+
+def node_waveforms(phase, source, pin_dbm):
+    law = stage_laws(pin_dbm)
+    least = phase - phase[NODE_LEAST]
+    base1 = 0.5 * source
+    collector1 = base1 * 10 ** (law["gain1_db"] / 20)
+    base2 = 0.6 * collector1
+    collector2 = base2 * 10 ** (law["gain2_db"] / 20)
+    return {
+        "v(xlna.xcore.b1)": law["vb1"] + base1 * np.cos(phase + 0.2) + 0.002 * np.cos(2 * phase),
+        "v(xlna.e1)": 0.01 + 0.02 * base1 * np.cos(least),
+        "v(xlna.c1)": 1.25 - collector1 * np.cos(least),
+        "v(xlna.xcore.b2)": law["vb2"] + base2 * np.cos(phase + 1.0),
+        "v(xlna.c2)": 1.20 - collector2 * np.cos(least),
+        "ic1": law["ic1"] + 1e-3 * np.cos(phase) + 0.5e-3 * np.cos(2 * phase),
+        "ic2": law["ic2"] + 3e-3 * np.cos(phase - 0.5),
+    }
 
 
 def waveforms(pin_dbm, gain, seed):
@@ -179,13 +212,14 @@ def waveforms(pin_dbm, gain, seed):
     v_src = source * np.cos(phase)
     v_out = (0.01 + output * np.cos(phase + 2.1) + 0.1 * output * np.cos(2 * phase + 0.4)
              + 0.05 * output * np.sin(3 * phase))
-    return time, v_src, v_out
+    columns = {"time": time, "v(src)": v_src, "v(rfout)": v_out}
+    columns.update(node_waveforms(phase, source, pin_dbm))
+    return columns
 
 
-def write_sweep(folder, sweep, gain=gain_db, names=("time", "v(src)", "v(rfout)")):
+def write_sweep(folder, sweep, gain=gain_db, names=COLUMNS):
     for index, pin in enumerate(sweep):
-        time, v_src, v_out = waveforms(pin, gain(pin), seed=index)
-        columns = {"time": time, "v(src)": v_src, "v(rfout)": v_out}
+        columns = waveforms(pin, gain(pin), seed=index)
         write_wrdata(folder / f"compression_{index:02d}.dat", names,
                      [columns[name] for name in names])
 
@@ -194,7 +228,10 @@ def make_compression_cases():
     write_sweep(fresh("compression_good"), SWEEP_DBM)
     write_sweep(fresh("compression_three"), SWEEP_DBM[:3])
     write_sweep(fresh("compression_flat"), SWEEP_DBM, gain=lambda pin: 12.0)
-    write_sweep(fresh("compression_swapped"), SWEEP_DBM, names=("time", "v(rfout)", "v(src)"))
+    write_sweep(fresh("compression_swapped"), SWEEP_DBM,
+                names=("time", "v(rfout)", "v(src)") + COLUMNS[3:])
+    write_sweep(fresh("compression_nodes"), NODES_DBM)
+    write_sweep(fresh("compression_no_nodes"), SWEEP_DBM, names=COLUMNS[:3])
 
     missing = fresh("compression_missing")
     write_sweep(missing, SWEEP_DBM)
