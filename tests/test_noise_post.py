@@ -125,7 +125,7 @@ def test_extracted_shares_by_nets(tmp_path):
 
 
 def test_table_and_noise_figure_without(tmp_path):
-    # F - 1 = 1, so removing Q1's 42 % gives 10 log10(1.58)
+    # F - 1 = 1, so removing Q1's 42 % gives 10 log10(1.58) and Q1 alone 1.42
     folder = case(tmp_path, sources_text(SCHEMATIC, added=1.0))
     figures(run_post(folder))
     lines = (folder / "noise_shares.txt").read_text().splitlines()
@@ -133,10 +133,19 @@ def test_table_and_noise_figure_without(tmp_path):
     assert float(rows["q1"][1]) == pytest.approx(42.0, abs=1e-3)
     assert float(rows["q1"][2]) == pytest.approx(10 * math.log10(1.58), abs=1e-4)
     assert float(rows["q1"][3]) == pytest.approx(10 * math.log10(2 / 1.58), abs=1e-4)
+    assert float(rows["q1"][4]) == pytest.approx(10 * math.log10(1.42), abs=1e-4)
+    assert float(rows["input"][4]) == pytest.approx(10 * math.log10(1.25), abs=1e-4)
     elements = [line.split() for line in lines if line.startswith("xlna.")]
     assert [row[0] for row in elements[:3]] == ["xlna.xcore.xq1", "xlna.xmatch.rinput",
                                                 "xlna.xcore.xrload1"]
     assert float(elements[0][2]) == pytest.approx(42.0, abs=1e-4)
+    start = lines.index(next(line for line in lines if line.startswith("sub-source of")))
+    parts = [line.rsplit(None, 1) for line in lines[start + 1:start + 6]]
+    assert parts == [["qnpn13g2 ic", "30.00000"], ["qnpn13g2 rb", "6.00000"],
+                     ["qnpn13g2 rbi", "4.00000"], ["rsub thermal", "2.00000"],
+                     ["rsub 1overf", "0.00000"]]
+    detailed = [line.split()[2] for line in lines if line.startswith("sub-source of")]
+    assert detailed == ["xlna.xcore.xq1", "xlna.xmatch.rinput", "xlna.xcore.xrload1"]
 
 
 def test_element_of():

@@ -16,6 +16,7 @@ F0_HZ        = 76.5e9
 KT4R         = 4 * 1.380649e-23 * 290 * 50
 CLOSURE_PCT  = 0.1
 DEVICE_TOL   = 1e-3
+DETAIL_PCT   = 10
 
 # -----------------------------------------------------------------------------
 # Groups
@@ -95,6 +96,7 @@ class Sources:
     input_density: float
     output_density: float
     devices: dict
+    parts: dict
 
 
 def read_sources(path):
@@ -141,9 +143,9 @@ def read_sources(path):
     if scalars["onoise_spectrum"] <= 0:
         raise PostError(f"{path}: the output noise is zero")
 
-    devices = device_powers(path, noise, scalars["onoise_spectrum"] ** 2)
+    devices, parts = device_powers(path, noise, scalars["onoise_spectrum"] ** 2)
     return Sources(scalars["frequency"], scalars["inoise_spectrum"],
-                   scalars["onoise_spectrum"], devices)
+                   scalars["onoise_spectrum"], devices, parts)
 
 
 def device_powers(path, noise, total_power):
@@ -162,12 +164,15 @@ def device_powers(path, noise, total_power):
     # every line counts.
     totals = {name: value for name, value in noise if name not in parents}
     summed = {name: 0.0 for name in totals}
+    parts = {name: {} for name in totals}
     for name, value in noise:
         if name in parents:
             owner = parents[name]
             if owner in parents:
                 raise PostError(f"{path}: sub-source {name} lies under another sub-source")
             summed[owner] += value ** 2
+            part = name[len(owner) + 1:]
+            parts[owner][part] = parts[owner].get(part, 0.0) + value ** 2
 
     powers = {}
     for name, total in totals.items():
@@ -177,7 +182,7 @@ def device_powers(path, noise, total_power):
             raise PostError(f"{path}: the sub-sources of {name} add up to "
                             f"{math.sqrt(summed[name]):.6g}, its total is {total:.6g}")
         powers[name] = summed[name]
-    return powers
+    return powers, parts
 
 # -----------------------------------------------------------------------------
 # Elements
@@ -304,19 +309,22 @@ class Element:
     group: str
     share_pct: float
     nets: set
+    devices: list
 
 
 def shares(sources, grouper):
     total_power = sources.output_density ** 2
-    powers = {}
+    powers, devices = {}, {}
     for device, power in sources.devices.items():
         element = element_of(device)
         powers[element] = powers.get(element, 0.0) + power
+        devices.setdefault(element, []).append(device)
 
     elements = []
     for name, power in powers.items():
         group, nets = grouper.group(name)
-        elements.append(Element(name, group, 100 * power / total_power, nets))
+        elements.append(Element(name, group, 100 * power / total_power, nets,
+                                sorted(devices[name])))
     elements.sort(key=lambda element: (-element.share_pct, element.name))
 
     closure = sum(element.share_pct for element in elements)
@@ -333,23 +341,24 @@ def noise_figure_db(factor):
     return 10 * math.log10(factor)
 
 
-def without(sources, share_pct):
-    """Noise figure with a share of the added noise removed."""
+def with_share(sources, share_pct):
+    """Noise figure with only a share of the added noise left."""
     added = sources.input_density ** 2 / KT4R
-    return noise_figure_db(1 + added * (1 - share_pct / 100))
+    return noise_figure_db(1 + added * share_pct / 100)
 
 
 def table(sources, groups, elements, closure):
-    nf_db = without(sources, 0)
+    nf_db = with_share(sources, 100)
     lines = [f"# Shares of the added output noise at {sources.frequency / 1e9:g} GHz",
              f"# output noise {sources.output_density:.6g} V/rtHz, noise figure "
              f"{nf_db:.4f} dB, devices sum to {closure:.4f} %",
              "",
-             f"{'group':<12}{'share_pct':>11}{'nf_without_db':>15}{'cost_db':>9}  contents"]
+             f"{'group':<12}{'share_pct':>11}{'nf_without_db':>15}{'cost_db':>9}"
+             f"{'nf_alone_db':>13}  contents"]
     for group, share in sorted(groups.items(), key=lambda item: -item[1]):
-        rest = without(sources, share)
-        lines.append(f"{group:<12}{share:>11.3f}{rest:>15.4f}{nf_db - rest:>9.4f}  "
-                     f"{GROUPS[group]}")
+        rest = with_share(sources, 100 - share)
+        lines.append(f"{group:<12}{share:>11.3f}{rest:>15.4f}{nf_db - rest:>9.4f}"
+                     f"{with_share(sources, share):>13.4f}  {GROUPS[group]}")
 
     width = max(len(element.name) for element in elements) + 2
     lines += ["", f"{'element':<{width}}{'group':<12}{'share_pct':>11}  nets"]
@@ -357,6 +366,17 @@ def table(sources, groups, elements, closure):
         nets = " ".join(sorted(element.nets)) if element.nets is not None else ""
         lines.append(f"{element.name:<{width}}{element.group:<12}"
                      f"{element.share_pct:>11.5f}  {nets}".rstrip())
+
+    total_power = sources.output_density ** 2
+    for element in elements:
+        if element.share_pct < DETAIL_PCT:
+            continue
+        lines += ["", f"{'sub-source of ' + element.name:<48}{'share_pct':>11}"]
+        found = [(device, part, power) for device in element.devices
+                 for part, power in sources.parts[device].items()]
+        for device, part, power in sorted(found, key=lambda item: -item[2]):
+            label = f"{device.rsplit('.', 1)[1]} {part}"
+            lines.append(f"{label:<48}{100 * power / total_power:>11.5f}")
     return "\n".join(lines) + "\n"
 
 
