@@ -104,6 +104,7 @@ def test_compression_stage_figures():
                 "vb1_shift_mv": -3.0, "vb2_shift_mv": 6.0,
                 "ic1_ma": 6.09, "ic1_shift_pct": 1.5, "ic2_ma": 13.58, "ic2_shift_pct": -3.0,
                 "ic1_swing": 1 / 6.09, "ic2_swing": 3 / 13.58,
+                "stage1_gain_db": 8.0, "stage2_gain_db": 10.0,
                 "stage1_drop_db": 0.3, "stage2_drop_db": 0.75, "step_drop_db": 0.75}
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, abs=1e-4), name

@@ -137,6 +137,8 @@ def stage_figures(pin, levels, ip1db):
         "ic2_shift_pct":  100 * (high["ic2"] / low["ic2"] - 1),
         "ic1_swing":      high["ic1_swing"],
         "ic2_swing":      high["ic2_swing"],
+        "stage1_gain_db": low["gain1_db"],
+        "stage2_gain_db": low["gain2_db"],
         "step_drop_db":   low["gain_db"] - high["gain_db"],
         "stage1_drop_db": low["gain1_db"] - high["gain1_db"],
         "stage2_drop_db": low["gain2_db"] - high["gain2_db"],
