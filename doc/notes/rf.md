@@ -6,7 +6,7 @@ rf.md  Failures met in the RF path and its benches
 
 # RF design notes
 
-Q1 (four emitters, 6 mA) is matched to 50 ohm by a 78 pH series line alone, because its 25 pH emitter coil brings Re(Zin) up to about 45 ohm, between 50 ohm and Re(Zopt) (about 75 ohm at the slow corner). Choke 1 (85 pH) and a 550 fF Cis couple it to Q2 (eight emitters, 14 mA), and choke 2 (25 pH) with a 15 pH line and a 130 fF stub match Q2 to the load. The input stub (3 fF) and the interstage coil (5 pH) came out of the sizing as near-zero trims. The failures below were met while sizing the match on the sparam, noise and compression benches, and each is fixed in the cells and benches as they stand. Every figure in this note is from ngspice on schematic transistors, either a sizing run of scratch decks or `signoff sim` of the bench it names, made while the cells were changing. Sections 2 and 3 quote those sizing runs, so some of their figures differ slightly from the final ones. The final figures of the current cells are those of the README's results table, from `signoff run`.
+Q1 (four emitters, 6 mA) is matched to 50 ohm by a 78 pH series line alone, because its 25 pH emitter coil brings Re(Zin) up to about 45 ohm, between 50 ohm and Re(Zopt) (about 75 ohm at the slow corner). Choke 1 (85 pH) and a 550 fF Cis couple it to Q2 (eight emitters, 14 mA), and choke 2 (25 pH) with a 15 pH line and a 130 fF stub match Q2 to the load. The input stub (3 fF) and the interstage coil (5 pH) came out of the sizing as near-zero trims. The failures below were met while sizing the match on the sparam, noise and compression benches, and each is fixed in the cells and benches as they stand. Every figure in this note is from ngspice on schematic transistors, either a sizing run of scratch decks or `signoff sim` of the bench it names, made while the cells were changing. Sections 2 and 3 quote those sizing runs, so some of their figures differ slightly from the final ones. The final figures of the current cells are those of the README's results table, from `signoff run`. Sections 10 to 13 name the core, extracted or schematic, behind each of their figures.
 
 ## 1. Gain peak below the band
 
@@ -59,3 +59,48 @@ The first cut's S21 peaked at 57 to 59 GHz on the schematic and at 52 to 55 GHz 
 The stub's move ahead of the line left tests/test_losslaw.py probing the stub through the line, and 13 of its cases failed on the first clean-clone CI run. The test now probes the stub at RFIN with RFI open and the line from RFI with RFIN grounded.
 
 The third attempt is the design. Its figures at every corner are those of the README's results table. Its margins are thin on three rows (the input P1dB at fast, the noise figure at slow and S11 at fast), because raising the band gain at the slow corner, lowering the gain at the fast corner and the step-down input match pull against each other.
+
+## 12. Noise shares
+
+The noise bench writes the output noise density of every device at 76.5 GHz, and yerdar/noise_post.py adds up the sub-sources of each element and divides them by the total output noise. An HBT's element holds its ic, ib, rb, rbi, rbp, re and rc sources and the substrate resistor of the kit's npn13G2 cell. The source and load are noiseless, so the whole output noise is added noise, and the noise figure with one group made noiseless follows from its share s as F' = 1 + (F - 1)(1 - s). The devices add up to between 100.002 and 100.004 % of the total, because the VBIC model's own total for each HBT is 0.003 % above the sum of its printed sub-sources. The script fails when the sum is off by more than 0.1 %. On the extracted core the devices carry the extractor's numbers, and each is grouped by the named nets that it touches, or that the chain of resistor segments it belongs to touches at its ends. Every element's share is listed in noise_shares.txt in the run folder.
+
+The shares were taken with the following commands, on the extracted core and, with `--schematic`, on the schematic core.
+
+```
+signoff sim signoff/yerdar.toml noise --corner tt --samples 0 --out build/noise_tt
+signoff sim signoff/yerdar.toml noise --corner slow_fast_passives --samples 0 --out build/noise_sfp
+signoff sim signoff/yerdar.toml noise --corner tt --samples 0 --schematic --out build/noise_tt_sch
+signoff sim signoff/yerdar.toml noise --corner slow_fast_passives --samples 0 --schematic --out build/noise_sfp_sch
+```
+
+Their noise figures are 4.354 dB (extracted, tt), 6.954 dB (extracted, slow_fast_passives), 4.613 dB (schematic, tt) and 7.227 dB (schematic, slow_fast_passives). The schematic core misses the 7 dB limit at slow_fast_passives, where the row is judged on the extracted core. The table below gives each group's share of the added noise in percent and its cost, which is how far the noise figure falls in dB with that group made noiseless.
+
+| group | elements | extracted tt | cost | extracted sfp | cost | schematic tt | cost | schematic sfp | cost |
+|---|---|---|---|---|---|---|---|---|---|
+| Q1 | Q1 | 56.55 | 1.925 | 51.13 | 2.278 | 57.42 | 2.046 | 51.02 | 2.318 |
+| Q2 | Q2 | 22.54 | 0.669 | 32.16 | 1.288 | 22.92 | 0.706 | 32.70 | 1.338 |
+| input | input stub, input line, emitter coil, Cin | 8.65 | 0.244 | 4.97 | 0.176 | 8.08 | 0.236 | 4.70 | 0.169 |
+| base1 | Q1's base resistor | 2.45 | 0.068 | 1.52 | 0.053 | 2.18 | 0.062 | 1.38 | 0.049 |
+| interstage | choke 1, interstage coil, Rload1, Cis | 8.11 | 0.229 | 7.69 | 0.275 | 7.43 | 0.216 | 7.13 | 0.259 |
+| base2 | Q2's base resistor | 0.16 | 0.004 | 0.15 | 0.005 | 0.12 | 0.003 | 0.11 | 0.004 |
+| output | choke 2, output line, output stub, Cout, Rret | 0.86 | 0.024 | 1.58 | 0.055 | 0.91 | 0.026 | 1.76 | 0.062 |
+| clamps | both collector clamps | 0.68 | 0.019 | 0.80 | 0.028 | 0.95 | 0.027 | 1.21 | 0.043 |
+| mirrors | mirror 1 and 2 without their base resistors | below 0.001 | 0.000 | below 0.001 | 0.000 | below 0.001 | 0.000 | below 0.001 | 0.000 |
+| rest | decoupling MIM, enable inverter, floating-net resistors | below 0.001 | 0.000 | below 0.001 | 0.000 | below 0.001 | 0.000 | below 0.001 | 0.000 |
+
+Q1 is over half of the added noise on both cores at both corners, and it alone costs 1.9 to 2.3 dB. With every other element noiseless the LNA would read 2.96 dB at tt on the extracted core (nf_alone_db of build/noise_tt), 0.67 dB above the 2.29 dB NFmin of Q1 alone (nfmin1_db of `signoff sim signoff/yerdar.toml device --corner tt --samples 0 --out build/device_tt`, grounded emitter at 1.15 V). That 0.67 dB is the source impedance's departure from Q1's optimum together with Q1's embedding, which these runs do not separate. Q2 is second, with 0.67 dB at tt and 1.29 dB at slow_fast_passives, where the first stage's gain is lowest. The passives ahead of Q1 (the input group and Q1's base resistor) cost 0.32 dB at tt and 0.23 dB at slow_fast_passives on the extracted core, and the interstage costs 0.23 and 0.28 dB.
+
+The elements that cost most on the extracted core are listed in the following table, with their cost from the same formula.
+
+| element | extracted tt share | cost | extracted sfp share | cost |
+|---|---|---|---|---|
+| Q1 (xq1) | 56.55 | 1.925 | 51.13 | 2.278 |
+| Q2 (xq2) | 22.54 | 0.669 | 32.16 | 1.288 |
+| input line loss (rinput) | 5.98 | 0.168 | 3.46 | 0.122 |
+| Rload1 across choke 1 | 5.21 | 0.146 | 5.09 | 0.180 |
+| choke 1 loss (rchoke1) | 2.67 | 0.074 | 2.39 | 0.084 |
+| Q1's base resistor | 2.45 | 0.068 | 1.52 | 0.053 |
+| input stub loss (rstub_in) | 1.92 | 0.053 | 1.11 | 0.039 |
+| emitter coil loss (remitter) | 0.67 | 0.018 | 0.36 | 0.013 |
+
+Within Q1 at tt on the extracted core, the collector shot noise (ic) is 23.5 % of the added noise and the three base resistances (rb, rbi and rbp) 24.4 %, with re at 5.7 % and ib at 2.1 %. At slow_fast_passives the base resistances fall to 16.5 % and ic rises to 25.6 %. Q2's base resistances give 12.4 % at tt and 14.7 % at slow_fast_passives, against 6.5 % and 12.0 % for its collector shot noise. These come from the sub-source lists of noise_shares.txt in build/noise_tt and build/noise_sfp.
