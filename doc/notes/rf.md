@@ -104,3 +104,54 @@ The elements that cost most on the extracted core are listed in the following ta
 | emitter coil loss (remitter) | 0.67 | 0.018 | 0.36 | 0.013 |
 
 Within Q1 at tt on the extracted core, the collector shot noise (ic) is 23.5 % of the added noise and the three base resistances (rb, rbi and rbp) 24.4 %, with re at 5.7 % and ib at 2.1 %. At slow_fast_passives the base resistances fall to 16.5 % and ic rises to 25.6 %. Q2's base resistances give 12.4 % at tt and 14.7 % at slow_fast_passives, against 6.5 % and 12.0 % for its collector shot noise. These come from the sub-source lists of noise_shares.txt in build/noise_tt and build/noise_sfp.
+
+## 13. Compression on the schematic and extracted cores
+
+At the fast corner the extracted core's output P1dB is 2.2 dB above the schematic core's at nearly the same gain. The compression bench now writes the collectors, bases and Q1's emitter and both collector currents at every power step, and yerdar/compression_post.py reports them at the step nearest the input P1dB against the smallest drive (-35 dBm). Each stage's voltage gain is the ratio of the fundamentals at its collector and base (C1 over B1, C2 over B2), and its drop is the fall of that ratio from the smallest drive. A collector current's swing is its fundamental over its mean. The figures come from the following commands. The extracted run took about 18 minutes and the schematic runs under a minute each.
+
+```
+signoff sim signoff/yerdar.toml compression --corner fast --samples 0 --out build/cmp_fast_ext
+signoff sim signoff/yerdar_schematic.toml compression --corner fast --samples 0 --out build/cmp_fast_sch
+signoff sim signoff/yerdar_schematic.toml compression --corner fast_slow_passives --samples 0 --out build/cmp_fsp_sch
+```
+
+The figures of the three runs are given in the following table.
+
+| figure | schematic, fast | extracted, fast | schematic, fast_slow_passives |
+|---|---|---|---|
+| input P1dB (dBm) | -16.81 | -14.48 | -18.35 |
+| output P1dB (dBm) | 0.07 | 2.26 | 0.42 |
+| small-signal gain (dB) | 17.89 | 17.74 | 19.76 |
+| stage 1 voltage gain, smallest drive (dB) | 10.39 | 11.85 | 11.46 |
+| stage 2 voltage gain, smallest drive (dB) | 11.22 | 12.60 | 11.00 |
+| step nearest the input P1dB (dBm) | -17.51 | -15.01 | -17.51 |
+| gain drop at that step (dB) | 0.83 | 0.87 | 1.19 |
+| stage 1 drop (dB) | 0.36 | 0.19 | 0.56 |
+| stage 2 drop (dB) | 0.97 | 1.22 | 1.40 |
+| Q1 Vce, mean at the smallest drive (V) | 1.284 | 1.284 | 1.271 |
+| Q1 Vce, least at the step (V) | 1.073 | 1.041 | 1.047 |
+| Q2 Vce, mean at the smallest drive (V) | 1.276 | 1.276 | 1.265 |
+| Q2 Vce, least at the step (V) | 0.978 | 0.886 | 0.928 |
+| B1 shift (mV) | -0.33 | -0.32 | -0.28 |
+| B2 shift (mV) | -4.89 | -5.81 | -7.35 |
+| Q1 mean collector current (mA), rise (%) | 4.90, +3.2 | 4.91, +3.2 | 4.86, +2.9 |
+| Q2 mean collector current (mA), rise (%) | 12.71, +11.8 | 13.26, +16.3 | 13.07, +17.3 |
+| Q1 current swing | 0.60 | 0.58 | 0.57 |
+| Q2 current swing | 1.08 | 1.12 | 1.17 |
+
+Q2 compresses first on both cores and at both corners. Its drop at the P1dB step is 2.5 to 6.4 times Q1's, and its collector current swing has reached 1.08 to 1.17 of its mean, so Q2's current is cut off over part of each period. Neither transistor comes near saturation at P1dB, because the least Vce is still 0.88 V or more on Q2 and 1.04 V or more on Q1, against about 1.28 V with no drive. Q1's least Vce falls to 0.27 to 0.42 V only at 0 dBm of drive (compression_14.dat of the same runs). As the drive rises, the base-emitter junction rectifies, so Q2's mean current rises by 12 to 17 % while B2 falls by 5 to 7 mV. Q1's mean current rises by about 3 % and B1 moves by less than 0.4 mV.
+
+Both cores draw the same bias at the smallest drive (Q1 4.75 and 4.76 mA, Q2 11.37 and 11.40 mA, from the mean currents and their rise), so each stage has the same transconductance, and its voltage gain follows its load. On the extracted core stage 1 gains 1.46 dB more and stage 2 1.38 dB more, while the passive parts (the input step-up to B1, the Cis divider and the output network together, which is the small-signal gain less 6.02 dB and both stage gains) give 3.0 dB less. Q2 therefore works into a load 1.17 times higher on the extracted core. Since Q2 compresses when its current swing meets its bias, the higher load gives more output power at the same current, which is about 1.4 dB of the 2.2 dB. Stage 1 adds less of the drop on the extracted core (0.19 against 0.36 dB), because B1 receives a smaller share of the input (Q1's current swing is 0.58 of its mean at a 2.5 dB stronger input, against 0.60).
+
+The extracted netlist of `make pex` holds 20.2 fF of wiring from C2 to ground, 13.1 fF from B2, 9.1 fF from B1 and 5.4 fF from C1, smaller couplings between the RF nodes (1.2 fF from B1 to E1, 1.4 fF from C1 to E1 and 0.3 fF from B2 to C2 among them), and 124 fF and 188 fF from VC1 and VC2 to ground and VDD. These were added as capacitors between the same nodes to a copy of the compression bench and run with `signoff sim` on a copy of signoff/yerdar_schematic.toml at fast on the schematic core. The results are given in the following table.
+
+| capacitance added to the schematic core | output P1dB (dBm) | input P1dB (dBm) | gain (dB) | stage 1 gain (dB) | stage 2 gain (dB) |
+|---|---|---|---|---|---|
+| none (build/cmp_fast_sch) | 0.07 | -16.81 | 17.89 | 10.39 | 11.22 |
+| C2 to ground | 0.72 | -16.20 | 17.92 | 10.12 | 11.72 |
+| B1, C1, B2 and C2 to ground | 1.05 | -15.39 | 17.44 | 11.33 | 11.72 |
+| every capacitance among the RF nodes and ground | 1.36 | -14.76 | 17.12 | 11.60 | 11.93 |
+| the same and VC1 and VC2 to ground and VDD | 1.81 | -14.69 | 17.49 | 11.76 | 12.30 |
+| extracted core (build/cmp_fast_ext) | 2.26 | -14.48 | 17.74 | 11.85 | 12.60 |
+
+The capacitance at C2 alone raises Q2's gain by 0.5 dB and the output P1dB by 0.65 dB, which fits a collector node that choke 2 now tunes nearer resonance, so Q2's load rises. The capacitance of the RF nodes and the collector feeds together accounts for 1.7 of the 2.2 dB, and the smaller capacitances to the bias and clamp nets, not added here, leave the other 0.45 dB. The specification states the input compression row on the schematic core, which has none of this capacitance, so at fast its input P1dB is 2.3 dB below the drawn core's.
