@@ -6,7 +6,7 @@ rf.md  Failures met in the RF path and its benches
 
 # RF design notes
 
-Q1 (four emitters, 6 mA) is matched to 50 ohm by a 78 pH series line alone, because its 25 pH emitter coil brings Re(Zin) up to about 45 ohm, between 50 ohm and Re(Zopt) (about 75 ohm at the slow corner). Choke 1 (85 pH) and a 550 fF Cis couple it to Q2 (eight emitters, 14 mA), and choke 2 (25 pH) with a 15 pH line and a 130 fF stub match Q2 to the load. The input stub (3 fF) and the interstage coil (5 pH) came out of the sizing as near-zero trims. The failures below were met while sizing the match on the sparam, noise and compression benches, and each is fixed in the cells and benches as they stand. Every figure in this note is from ngspice on schematic transistors, either a sizing run of scratch decks or `signoff sim` of the bench it names, made while the cells were changing. Sections 2 and 3 quote those sizing runs, so some of their figures differ slightly from the final ones. The final figures of the current cells are those of the README's results table, from `signoff run`.
+Q1 (four emitters, 6 mA) is matched to 50 ohm by a 78 pH series line alone, because its 25 pH emitter coil brings Re(Zin) up to about 45 ohm, between 50 ohm and Re(Zopt) (about 75 ohm at the slow corner). Choke 1 (85 pH) and a 550 fF Cis couple it to Q2 (eight emitters, 14 mA), and choke 2 (25 pH) with a 15 pH line and a 130 fF stub match Q2 to the load. The input stub (3 fF) and the interstage coil (5 pH) came out of the sizing as near-zero trims. The failures below were met while sizing the match on the sparam, noise and compression benches, and each is fixed in the cells and benches as they stand. Every figure in this note is from ngspice on schematic transistors, either a sizing run of scratch decks or `signoff sim` of the bench it names, made while the cells were changing. Sections 2 and 3 quote those sizing runs, so some of their figures differ slightly from the final ones. The final figures of the current cells are those of the README's results table, from `signoff run`. Sections 10 to 13 name the core, extracted or schematic, behind each of their figures.
 
 ## 1. Gain peak below the band
 
@@ -59,3 +59,99 @@ The first cut's S21 peaked at 57 to 59 GHz on the schematic and at 52 to 55 GHz 
 The stub's move ahead of the line left tests/test_losslaw.py probing the stub through the line, and 13 of its cases failed on the first clean-clone CI run. The test now probes the stub at RFIN with RFI open and the line from RFI with RFIN grounded.
 
 The third attempt is the design. Its figures at every corner are those of the README's results table. Its margins are thin on three rows (the input P1dB at fast, the noise figure at slow and S11 at fast), because raising the band gain at the slow corner, lowering the gain at the fast corner and the step-down input match pull against each other.
+
+## 12. Noise shares
+
+The noise bench writes the output noise density of every device at 76.5 GHz, and yerdar/noise_post.py adds up the sub-sources of each element and divides them by the total output noise. An HBT's element holds its ic, ib, rb, rbi, rbp, re and rc sources and the substrate resistor of the kit's npn13G2 cell. The source and load are noiseless, so the whole output noise is added noise, and the noise figure with one group made noiseless follows from its share s as F' = 1 + (F - 1)(1 - s). The devices add up to between 100.002 and 100.004 % of the total, because the VBIC model's own total for each HBT is 0.003 % above the sum of its printed sub-sources. The script fails when the sum is off by more than 0.1 %. On the extracted core the devices carry the extractor's numbers, and each is grouped by the named nets that it touches, or that the chain of resistor segments it belongs to touches at its ends. Every element's share is listed in noise_shares.txt in the run folder.
+
+The shares were taken with the following commands, on the extracted core and, with `--schematic`, on the schematic core.
+
+```
+signoff sim signoff/yerdar.toml noise --corner tt --samples 0 --out build/noise_tt
+signoff sim signoff/yerdar.toml noise --corner slow_fast_passives --samples 0 --out build/noise_sfp
+signoff sim signoff/yerdar.toml noise --corner tt --samples 0 --schematic --out build/noise_tt_sch
+signoff sim signoff/yerdar.toml noise --corner slow_fast_passives --samples 0 --schematic --out build/noise_sfp_sch
+```
+
+Their noise figures are 4.354 dB (extracted, tt), 6.954 dB (extracted, slow_fast_passives), 4.613 dB (schematic, tt) and 7.227 dB (schematic, slow_fast_passives). The schematic core misses the 7 dB limit at slow_fast_passives, where the row is judged on the extracted core. The table below gives each group's share of the added noise in percent and its cost, which is how far the noise figure falls in dB with that group made noiseless.
+
+| group | elements | extracted tt | cost | extracted sfp | cost | schematic tt | cost | schematic sfp | cost |
+|---|---|---|---|---|---|---|---|---|---|
+| Q1 | Q1 | 56.55 | 1.925 | 51.13 | 2.278 | 57.42 | 2.046 | 51.02 | 2.318 |
+| Q2 | Q2 | 22.54 | 0.669 | 32.16 | 1.288 | 22.92 | 0.706 | 32.70 | 1.338 |
+| input | input stub, input line, emitter coil, Cin | 8.65 | 0.244 | 4.97 | 0.176 | 8.08 | 0.236 | 4.70 | 0.169 |
+| base1 | Q1's base resistor | 2.45 | 0.068 | 1.52 | 0.053 | 2.18 | 0.062 | 1.38 | 0.049 |
+| interstage | choke 1, interstage coil, Rload1, Cis | 8.11 | 0.229 | 7.69 | 0.275 | 7.43 | 0.216 | 7.13 | 0.259 |
+| base2 | Q2's base resistor | 0.16 | 0.004 | 0.15 | 0.005 | 0.12 | 0.003 | 0.11 | 0.004 |
+| output | choke 2, output line, output stub, Cout, Rret | 0.86 | 0.024 | 1.58 | 0.055 | 0.91 | 0.026 | 1.76 | 0.062 |
+| clamps | both collector clamps | 0.68 | 0.019 | 0.80 | 0.028 | 0.95 | 0.027 | 1.21 | 0.043 |
+| mirrors | mirror 1 and 2 without their base resistors | below 0.001 | 0.000 | below 0.001 | 0.000 | below 0.001 | 0.000 | below 0.001 | 0.000 |
+| rest | decoupling MIM, enable inverter, floating-net resistors | below 0.001 | 0.000 | below 0.001 | 0.000 | below 0.001 | 0.000 | below 0.001 | 0.000 |
+
+Q1 is over half of the added noise on both cores at both corners, and it alone costs 1.9 to 2.3 dB. With every other element noiseless the LNA would read 2.96 dB at tt on the extracted core (nf_alone_db of build/noise_tt), 0.67 dB above the 2.29 dB NFmin of Q1 alone (nfmin1_db of `signoff sim signoff/yerdar.toml device --corner tt --samples 0 --out build/device_tt`, grounded emitter at 1.15 V). That 0.67 dB is the source impedance's departure from Q1's optimum together with Q1's embedding, which these runs do not separate. Q2 is second, with 0.67 dB at tt and 1.29 dB at slow_fast_passives, where the first stage's gain is lowest. The passives ahead of Q1 (the input group and Q1's base resistor) cost 0.32 dB at tt and 0.23 dB at slow_fast_passives on the extracted core, and the interstage costs 0.23 and 0.28 dB.
+
+The elements that cost most on the extracted core are listed in the following table, with their cost from the same formula.
+
+| element | extracted tt share | cost | extracted sfp share | cost |
+|---|---|---|---|---|
+| Q1 (xq1) | 56.55 | 1.925 | 51.13 | 2.278 |
+| Q2 (xq2) | 22.54 | 0.669 | 32.16 | 1.288 |
+| input line loss (rinput) | 5.98 | 0.168 | 3.46 | 0.122 |
+| Rload1 across choke 1 | 5.21 | 0.146 | 5.09 | 0.180 |
+| choke 1 loss (rchoke1) | 2.67 | 0.074 | 2.39 | 0.084 |
+| Q1's base resistor | 2.45 | 0.068 | 1.52 | 0.053 |
+| input stub loss (rstub_in) | 1.92 | 0.053 | 1.11 | 0.039 |
+| emitter coil loss (remitter) | 0.67 | 0.018 | 0.36 | 0.013 |
+
+Within Q1 at tt on the extracted core, the collector shot noise (ic) is 23.5 % of the added noise and the three base resistances (rb, rbi and rbp) 24.4 %, with re at 5.7 % and ib at 2.1 %. At slow_fast_passives the base resistances fall to 16.5 % and ic rises to 25.6 %. Q2's base resistances give 12.4 % at tt and 14.7 % at slow_fast_passives, against 6.5 % and 12.0 % for its collector shot noise. These come from the sub-source lists of noise_shares.txt in build/noise_tt and build/noise_sfp.
+
+## 13. Compression on the schematic and extracted cores
+
+At the fast corner the extracted core's output P1dB is 2.2 dB above the schematic core's at nearly the same gain. The compression bench now writes the collectors, bases and Q1's emitter and both collector currents at every power step, and yerdar/compression_post.py reports them at the step nearest the input P1dB against the smallest drive (-35 dBm). Each stage's voltage gain is the ratio of the fundamentals at its collector and base (C1 over B1, C2 over B2), and its drop is the fall of that ratio from the smallest drive. A collector current's swing is its fundamental over its mean. The figures come from the following commands. The extracted run took about 18 minutes and the schematic runs under a minute each.
+
+```
+signoff sim signoff/yerdar.toml compression --corner fast --samples 0 --out build/cmp_fast_ext
+signoff sim signoff/yerdar_schematic.toml compression --corner fast --samples 0 --out build/cmp_fast_sch
+signoff sim signoff/yerdar_schematic.toml compression --corner fast_slow_passives --samples 0 --out build/cmp_fsp_sch
+```
+
+The figures of the three runs are given in the following table.
+
+| figure | schematic, fast | extracted, fast | schematic, fast_slow_passives |
+|---|---|---|---|
+| input P1dB (dBm) | -16.81 | -14.48 | -18.35 |
+| output P1dB (dBm) | 0.07 | 2.26 | 0.42 |
+| small-signal gain (dB) | 17.89 | 17.74 | 19.76 |
+| stage 1 voltage gain, smallest drive (dB) | 10.39 | 11.85 | 11.46 |
+| stage 2 voltage gain, smallest drive (dB) | 11.22 | 12.60 | 11.00 |
+| step nearest the input P1dB (dBm) | -17.51 | -15.01 | -17.51 |
+| gain drop at that step (dB) | 0.83 | 0.87 | 1.19 |
+| stage 1 drop (dB) | 0.36 | 0.19 | 0.56 |
+| stage 2 drop (dB) | 0.97 | 1.22 | 1.40 |
+| Q1 Vce, mean at the smallest drive (V) | 1.284 | 1.284 | 1.271 |
+| Q1 Vce, least at the step (V) | 1.073 | 1.041 | 1.047 |
+| Q2 Vce, mean at the smallest drive (V) | 1.276 | 1.276 | 1.265 |
+| Q2 Vce, least at the step (V) | 0.978 | 0.886 | 0.928 |
+| B1 shift (mV) | -0.33 | -0.32 | -0.28 |
+| B2 shift (mV) | -4.89 | -5.81 | -7.35 |
+| Q1 mean collector current (mA), rise (%) | 4.90, +3.2 | 4.91, +3.2 | 4.86, +2.9 |
+| Q2 mean collector current (mA), rise (%) | 12.71, +11.8 | 13.26, +16.3 | 13.07, +17.3 |
+| Q1 current swing | 0.60 | 0.58 | 0.57 |
+| Q2 current swing | 1.08 | 1.12 | 1.17 |
+
+Q2 compresses first on both cores and at both corners. Its drop at the P1dB step is 2.5 to 6.4 times Q1's, and its collector current swing has reached 1.08 to 1.17 of its mean, so Q2's current is cut off over part of each period. Neither transistor comes near saturation at P1dB, because the least Vce is still 0.88 V or more on Q2 and 1.04 V or more on Q1, against about 1.28 V with no drive. Q1's least Vce falls to 0.27 to 0.42 V only at 0 dBm of drive (compression_14.dat of the same runs). As the drive rises, the base-emitter junction rectifies, so Q2's mean current rises by 12 to 17 % while B2 falls by 5 to 7 mV. Q1's mean current rises by about 3 % and B1 moves by less than 0.4 mV.
+
+Both cores draw the same bias at the smallest drive (Q1 4.75 and 4.76 mA, Q2 11.37 and 11.40 mA, from the mean currents and their rise), so each stage has the same transconductance, and its voltage gain follows its load. On the extracted core stage 1 gains 1.46 dB more and stage 2 1.38 dB more, while the passive parts (the input step-up to B1, the Cis divider and the output network together, which is the small-signal gain less 6.02 dB and both stage gains) give 3.0 dB less. Q2 therefore works into a load 1.17 times higher on the extracted core. Since Q2 compresses when its current swing meets its bias, the higher load gives more output power at the same current, which is about 1.4 dB of the 2.2 dB. Stage 1 adds less of the drop on the extracted core (0.19 against 0.36 dB), because B1 receives a smaller share of the input (Q1's current swing is 0.58 of its mean at a 2.5 dB stronger input, against 0.60).
+
+The extracted netlist of `make pex` holds 20.2 fF of wiring from C2 to ground, 13.1 fF from B2, 9.1 fF from B1 and 5.4 fF from C1, smaller couplings between the RF nodes (1.2 fF from B1 to E1, 1.4 fF from C1 to E1 and 0.3 fF from B2 to C2 among them), and 124 fF and 188 fF from VC1 and VC2 to ground and VDD. These were added as capacitors between the same nodes to a copy of the compression bench and run with `signoff sim` on a copy of signoff/yerdar_schematic.toml at fast on the schematic core. The results are given in the following table.
+
+| capacitance added to the schematic core | output P1dB (dBm) | input P1dB (dBm) | gain (dB) | stage 1 gain (dB) | stage 2 gain (dB) |
+|---|---|---|---|---|---|
+| none (build/cmp_fast_sch) | 0.07 | -16.81 | 17.89 | 10.39 | 11.22 |
+| C2 to ground | 0.72 | -16.20 | 17.92 | 10.12 | 11.72 |
+| B1, C1, B2 and C2 to ground | 1.05 | -15.39 | 17.44 | 11.33 | 11.72 |
+| every capacitance among the RF nodes and ground | 1.36 | -14.76 | 17.12 | 11.60 | 11.93 |
+| the same and VC1 and VC2 to ground and VDD | 1.81 | -14.69 | 17.49 | 11.76 | 12.30 |
+| extracted core (build/cmp_fast_ext) | 2.26 | -14.48 | 17.74 | 11.85 | 12.60 |
+
+The capacitance at C2 alone raises Q2's gain by 0.5 dB and the output P1dB by 0.65 dB, which fits a collector node that choke 2 now tunes nearer resonance, so Q2's load rises. The capacitance of the RF nodes and the collector feeds together accounts for 1.7 of the 2.2 dB, and the smaller capacitances to the bias and clamp nets, not added here, leave the other 0.45 dB. The specification states the input compression row on the schematic core, which has none of this capacitance, so at fast its input P1dB is 2.3 dB below the drawn core's.
