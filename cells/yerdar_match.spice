@@ -18,15 +18,15 @@
 *------------------------------------------------------------------------------
 * Element values
 *------------------------------------------------------------------------------
-.param c_stub_in   = 25f
-.param l_input     = 100p
-.param l_emitter   = 26p
-.param l_choke1    = 59p
-.param l_inter     = 5.4p
-.param l_emitter2  = 7.3p
-.param l_choke2    = 25p
-.param l_output    = 16p
-.param c_stub_out  = 115f
+.param c_stub_in   = 26f
+.param l_input     = 102p
+.param l_emitter   = 27.4p
+.param l_choke1    = 57p
+.param l_inter     = 5.6p
+.param l_emitter2  = 7.7p
+.param l_choke2    = 23.6p
+.param l_output    = 16.5p
+.param c_stub_out  = 108f
 
 *------------------------------------------------------------------------------
 * Input open stub and line

@@ -14,7 +14,7 @@
 * Each emitter coil's Q = 15 loss resistor (2 pi 76.5 GHz L / 15, with L
 * from the match cell) also sits in its stage's emitter in DC, so the mirror's
 * reference is given the same drop.
-.param stage1_re  = 0.8332
+.param stage1_re  = 0.8780
 
 * Vbe step from the reference to its copy at 1/100 of the stage current:
 * Vt ln(100/n) at 27 C, plus 42 mV because the reference runs hotter.
@@ -27,7 +27,7 @@
 .param stage2_n   = 8
 .param stage2_ie  = 1.75m
 .param stage2_ic  = 14m
-.param stage2_re  = 0.2339
+.param stage2_re  = 0.2467
 .param stage2_step = 107.42m
 
 *------------------------------------------------------------------------------
