@@ -6,7 +6,7 @@ rf.md  Failures met in the RF path and its benches
 
 # RF design notes
 
-Q1 (four emitters, 6 mA) is matched to 50 ohm by a 78 pH series line alone, because its 25 pH emitter coil brings Re(Zin) up to about 45 ohm, between 50 ohm and Re(Zopt) (about 75 ohm at the slow corner). Choke 1 (85 pH) and a 550 fF Cis couple it to Q2 (eight emitters, 14 mA), and choke 2 (25 pH) with a 15 pH line and a 130 fF stub match Q2 to the load. The input stub (3 fF) and the interstage coil (5 pH) came out of the sizing as near-zero trims. The failures below were met while sizing the match on the sparam, noise and compression benches, and each is fixed in the cells and benches as they stand. Every figure in this note is from ngspice on schematic transistors, either a sizing run of scratch decks or `signoff sim` of the bench it names, made while the cells were changing. Sections 2 and 3 quote those sizing runs, so some of their figures differ slightly from the final ones. The final figures of the current cells are those of the README's results table, from `signoff run`. Sections 10 to 13 name the core, extracted or schematic, behind each of their figures.
+Q1 (six emitters, 6 mA) is matched to 50 ohm by a 26 fF stub at RFIN and a 102 pH series line, with a 27.4 pH emitter coil. Choke 1 (57 pH), a 5.6 pH interstage coil and a 122 fF Cis couple it to Q2 (eight emitters, 14 mA), whose emitter returns to ground through a 7.7 pH coil at the core's port E2. Choke 2 (23.6 pH) with a 16.5 pH line and a 108 fF stub match Q2 to the load. Sections 1 to 11 describe the match as it stood when each failure was met, and section 14 the change to the present one. Every figure in this note is from ngspice, either a sizing run of scratch decks or `signoff sim` of the bench it names, made while the cells were changing. The final figures of the current cells are those of the README's results table, from `signoff run`. Sections 10 to 14 name the core, extracted or schematic, behind each of their figures.
 
 ## 1. Gain peak below the band
 
@@ -155,3 +155,42 @@ The extracted netlist of `make pex` holds 20.2 fF of wiring from C2 to ground, 1
 | extracted core (build/cmp_fast_ext) | 2.26 | -14.48 | 17.74 | 11.85 | 12.60 |
 
 The capacitance at C2 alone raises Q2's gain by 0.5 dB and the output P1dB by 0.65 dB, which fits a collector node that choke 2 now tunes nearer resonance, so Q2's load rises. The capacitance of the RF nodes and the collector feeds together accounts for 1.7 of the 2.2 dB, and the smaller capacitances to the bias and clamp nets, not added here, leave the other 0.45 dB. The specification states the input compression row on the schematic core, which has none of this capacitance, so at fast its input P1dB is 2.3 dB below the drawn core's.
+
+## 14. Gain held over the corners and crossings
+
+The fifth corners (slow_fast_passives on the extracted core, fast_slow_passives on the schematic core) showed a gain that followed the devices' raw values. With the match of section 11 the schematic core's S21 ran from 9.20 dB at slow_fast_passives to 19.80 dB at fast_slow_passives, where the input P1dB was -18.35 dBm against the specification's -17 dBm. The figures of this section come from scratch decks that wrap the cells with each corner's model sections (one .sp run from 60 to 90 GHz and one .noise run at 76.5 GHz, losses sized at 76.5 GHz), and a copy of the compression bench for the input P1dB, none of them committed.
+
+Each part of the spread was taken by moving one model section at a time on the schematic core. The results are given in the following table, as the least S21 from 76 to 77 GHz.
+
+| change from the corner on the left | S21 before (dB) | S21 after (dB) |
+|---|---|---|
+| tt, HBTs to bcs | 14.94 | 17.89 |
+| tt, HBTs to wcs | 14.94 | 12.14 |
+| tt, to -40 C with the bias at ptat 0.7768 | 14.94 | 15.94 |
+| tt, to 125 C with the bias at ptat 1.3265 | 14.94 | 13.28 |
+| fast, MIMs to wcs | 17.77 | 19.32 |
+| fast, resistors to wcs | 17.77 | 18.21 |
+| fast, Cis alone held at its typical value, MIMs to wcs | 18.40 | 18.88 |
+
+The HBT corner alone moves the gain by about 3 dB either way and temperature by 1 to 1.7 dB. Between fast and fast_slow_passives the MIMs give 1.55 dB, 1.1 dB of it through Cis, whose 96 fF tuned the interstage, and the resistors 0.44 dB, almost all through the 200 ohm rppd across choke 1, which loads the interstage less at wcs.
+
+Three attempts were recorded.
+
+1. The 200 ohm rppd across choke 1 was drawn as rsil instead, whose temperature coefficient (+3100 ppm/K against +170 ppm/K) loads the interstage more at -40 C and less at 125 C. S21 at fast_slow_passives fell only from 19.80 to 19.35 dB, and the noise figure at slow_fast_passives stayed at 7.09 dB on the schematic core. A 150 ohm rsil brought 18.49 dB at the cost of 7.25 dB.
+2. The load across choke 1 was removed, which gives back its 5 % of the added noise but raises the gain by 2.5 dB, and Q2 was degenerated instead. An emitter coil of 9 pH gave 17.36 dB at fast_slow_passives and 9.06 dB at slow_fast_passives with the noise figure unchanged at 6.71 dB there, because the second stage's gain no longer sets the first stage's noise share. A 4 ohm emitter resistor gave a similar gain but 0.24 dB more noise, and its 56 mV drop, which mirror 2 cannot copy through Rx, took the output P1dB from +1.8 to -2.7 dBm.
+3. Q1 was enlarged at the same 6 mA, to lower its current density towards its noise optimum. Five emitters lowered the noise figure by 0.32 dB at tt and 0.37 dB at slow_fast_passives, six by 0.15 dB more, and seven or eight gave nothing further while S21 fell. A 4 kohm base resistor for Q1 instead of 2 kohm gave 0.1 dB more. Q1's NFmin at tt is now 2.08 dB (nfmin1_db of `signoff sim signoff/yerdar.toml device --corner tt --samples 0`), against 2.29 dB with four emitters.
+
+The design combines the last two: Q2's emitter leaves the core at the new port E2 and returns through a 7.7 pH coil in the match cell, Q1 has six emitters at 1 mA each with a 4 kohm base resistor, and nothing loads choke 1. Q2's degeneration leaves the output P1dB at its bias-limited level while lowering the gain, so the input P1dB rises with it. The match was then sized again by a scratch search over its nine elements on the extracted core, holding S21 at least 9.5 dB, S11 and S22 below -12.5 and -11.5 dB, the peak above 72 GHz, the noise figure at most 3.65 dB at tt and 5.75 dB at slow and slow_fast_passives, and the schematic core's gain at fast_slow_passives at most 17.8 dB. The scratch decks gave the following figures for the extracted core as drawn now.
+
+| corner | S21 least (dB) | S11 largest (dB) | S22 largest (dB) | S21 peak (GHz) | NF (dB) |
+|---|---|---|---|---|---|
+| tt | 13.59 | -15.47 | -16.28 | 73.5 | 3.70 |
+| slow | 9.68 | -18.55 | -16.64 | 72.0 | 5.73 |
+| cold | 12.38 | -15.75 | -18.42 | 72.5 | 3.47 |
+| fast | 16.51 | -12.63 | -14.84 | 75.0 | 2.45 |
+| slow_fast_passives | 9.58 | -16.24 | -12.71 | 74.5 | 5.81 |
+| fast_slow_passives | 16.79 | -15.29 | -19.27 | 72.5 | 2.39 |
+
+The in-band S21 now spans 6.9 dB over the five corners of the extracted configuration, against 8.2 dB before, and 7.2 dB with fast_slow_passives, against 9.1 dB. The aim of 6 dB is not reached, because Q1's gain still follows its fT, which only feedback around the first stage would take out, at a cost in noise. On the schematic core at fast_slow_passives the input P1dB is -15.18 dBm with 17.02 dB of gain and an output P1dB of +0.83 dBm (`signoff sim signoff/yerdar_schematic.toml compression --corner fast_slow_passives --samples 0`).
+
+Note that the extraction gives capacitance only. Q2's emitter strap from the transistor to the E2 pin (Metal3 to Metal5, 9.8 um wide and 12.8 um long) is about 3.8 pH by a flat-strip estimate, and Q1's E1 strap and the collector straps carry inductance of their own. The lumped coils of the match cell stand for each whole path, so a drawn match that replaces them must count the core's straps in its coils.
