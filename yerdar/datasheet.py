@@ -1149,7 +1149,7 @@ def write_markdown(sheet, runs_root, out):
     # plots
     text.append("## 5. Plots")
     text.append("Every curve below is read from the yerdar configuration's run folders, on the "
-                "extracted core inside the lumped match cell, at the four corners.")
+                "extracted core inside the lumped match cell, at the configuration's corners.")
     captions = [
         ("5.1 S21", "s21.png",
          f"S21 from {ghz(FIXED_FMIN_HZ)} to {ghz(FIXED_FMAX_HZ)} GHz is shown below "

@@ -1,6 +1,6 @@
 # Yerdar 76 to 77 GHz low-noise amplifier
 
-Yerdar is a single-ended low-noise amplifier for the receive channel of an automotive radar chip, on IHP SG13G2. It takes the antenna's signal at RFIN and drives a 50 ohm mixer input at RFOUT. Two common-emitter npn13G2 stages give the gain, and Q1's emitter returns to ground through a small coil so that one source impedance serves both noise and S11. Each base is biased by an HBT current mirror through a series rppd resistor. Each collector is fed through a choke from a collector clamp, in which a divider and a diode-connected replica drive an sg13_hv NMOS source follower. The clamp holds every HBT's collector-emitter voltage below 1.4 V while the IP runs from the chip's 3.0 to 3.6 V rail, and the replica's feed is a copy of the mirror's reference current, so a stage without bias leaves its collector low. Lines and coils are lumped models with a Q of 15. There is no logic in Yerdar, because bias and enable are static pins, so no logic bench, flow or logic fault applies.
+Yerdar is a single-ended low-noise amplifier for the receive channel of an automotive radar chip, on IHP SG13G2. It takes the antenna's signal at RFIN and drives a 50 ohm mixer input at RFOUT. Two common-emitter npn13G2 stages give the gain. Q1's emitter returns to ground through a small coil so that one source impedance serves both noise and S11, and Q2's emitter through another, which degenerates the second stage so that the gain depends less on the HBTs' fT over the corners. Each base is biased by an HBT current mirror through a series rppd resistor. Each collector is fed through a choke from a collector clamp, in which a divider and a diode-connected replica drive an sg13_hv NMOS source follower. The clamp holds every HBT's collector-emitter voltage below 1.4 V while the IP runs from the chip's 3.0 to 3.6 V rail, and the replica's feed is a copy of the mirror's reference current, so a stage without bias leaves its collector low. Lines and coils are lumped models with a Q of 15. There is no logic in Yerdar, because bias and enable are static pins, so no logic bench, flow or logic fault applies.
 
 ## 1. Block diagram
 
@@ -12,8 +12,8 @@ Yerdar is a single-ended low-noise amplifier for the receive channel of an autom
                         choke 1                                   choke 2
                           |                                          |
 RFIN--[line, stub]--Cin--B1--Q1--C1--[interstage coil]--Cis--B2--Q2--C2--Cout--[line, stub]--RFOUT
-                      |      |                            |
-                     Rb1    E1--Le1--VSS                 Rb2
+                      |      |                            |      |
+                     Rb1    E1--Le1--VSS                 Rb2    E2--Le2--VSS
                       |                                   |
                  [mirror 1]--IB1                     [mirror 2]--IB2
                       |                                   |

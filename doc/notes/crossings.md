@@ -36,16 +36,28 @@ Every crossing holds both collector-emitter rows, with 88 mV of margin at the wo
 
 ## 3. RF path
 
-The sparam, noise and zout benches were run on the extracted core after the match was centred on the band (run folders build/crossings/BENCH.NAME, on the cells of the commit that centres the gain on the band). The results are given in the following table, against the specification's limits of at least 8 dB for S21, at most -10 dB for S11, at most 7 dB for the noise figure, and K and mu above 1.
+The sparam and noise benches were run on the extracted core of the present design, with Q2's emitter coil, at the crossings that signoff/yerdar.toml does not hold, each with `signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 --out build/crossings/BENCH.NAME`. The results are given in the following table, against the specification's limits of at least 8 dB for S21, at most -10 dB for S11, at most 7 dB for the noise figure, and K and mu above 1, and the project's margins of at most -11 dB for S11, at most -10 dB for S22 and at most 6.0 dB for the noise figure.
 
-| crossing | S21 min (dB) | S11 max (dB) | NF (dB) | K min | mu min | S21 peak (GHz) | zout min (ohm) |
+| crossing | S21 min (dB) | S11 max (dB) | S22 max (dB) | NF (dB) | K min | mu min | S21 peak (GHz) |
 |---|---|---|---|---|---|---|---|
-| fast_hot_low | 15.23 | -13.56 | 4.87 | 5.82 | 1.0061 | 71.9 | 0.155 |
-| fast_hot_high | 15.55 | -13.57 | 4.88 | 5.84 | 1.0060 | 71.9 | 0.155 |
-| slow_cold_high | 13.26 | -12.99 | 4.09 | 4.08 | 1.0105 | 71.9 | 0.142 |
-| slow_fast_passives | 9.51 | -14.37 | 6.95 | 9.58 | 1.0044 | 71.9 | 0.161 |
-| fast_slow_passives | 18.62 | -13.14 | 2.77 | 2.61 | 1.0113 | 71.7 | 0.138 |
+| fast_hot_low | 14.24 | -15.28 | -13.37 | 4.13 | 4.46 | 1.0080 | 71.9 |
+| fast_hot_high | 14.51 | -15.09 | -13.51 | 4.13 | 4.49 | 1.0079 | 74.7 |
+| slow_cold_high | 12.59 | -15.59 | -18.87 | 3.47 | 3.52 | 1.0117 | 71.9 |
+| fast_slow_passives | 16.79 | -15.29 | -19.27 | 2.39 | 2.72 | 1.0120 | 71.9 |
 
-Every crossing meets these rows, and S21 peaks inside 70 to 85 GHz at each of them. The noise figure at slow_fast_passives is the thinnest figure, 0.05 dB under its limit, against 6.68 dB at the locked slow corner.
+Every crossing meets these rows and margins, and S21 peaks inside 70 to 85 GHz at each of them. With the locked corners, the in-band S21 of the extracted core runs from slow_fast_passives to fast_slow_passives (the README's results table and this table), and the crossings lie inside that range.
 
-The loops bench, whose transient takes about ten minutes a corner on the extracted core, was run at the two fast crossings only, where the gain is highest. The largest kick ratio was 0.0045 at fast_hot_low and 0.030 at fast_slow_passives (at B2), against the project's limit of 0.1. The compression bench was not run at the crossings.
+The zout and loops benches were not run again at the crossings for the present design. Before Q2's emitter coil, zout held at least 0.138 ohm and the largest kick ratio was 0.030 at the crossings (fast_hot_low and fast_slow_passives for the kicks). The clamps did not change, and the kick ratios at the locked corners are in the README's results table.
+
+## 4. Input compression
+
+The compression bench was run on the schematic core, where the specification states the row, at the crossings that signoff/yerdar_schematic.toml does not hold, each with `signoff sim benches/crossings.toml compression --corner NAME --samples 0 --schematic --out build/crossings/compression_sch.NAME`. The results are given in the following table, against the specification's -17 dBm and the project's margin of -16 dBm.
+
+| crossing | input P1dB (dBm) | output P1dB (dBm) | small-signal gain (dB) |
+|---|---|---|---|
+| fast_hot_low | -11.41 | 1.23 | 13.64 |
+| fast_hot_high | -10.70 | 2.12 | 13.82 |
+| slow_cold_high | -12.12 | -0.41 | 12.71 |
+| slow_fast_passives | -7.90 | -0.04 | 8.86 |
+
+Every crossing holds both. The least input P1dB of all combinations is at fast_slow_passives, a locked corner of signoff/yerdar_schematic.toml.
