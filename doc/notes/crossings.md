@@ -22,17 +22,17 @@ The crossings are listed in the following table.
 
 ## 2. Bias and collector window
 
-The vce, ramp and idle benches were run on the schematic core, before the core was drawn (run folders build/cross/BENCH_NAME). The vce bench sweeps VDD from 3.0 to 3.6 V at every corner, so its largest Vce always includes 3.6 V. The results are given in the following table, against the specification's 1.4 V for both collector-emitter rows.
+The vce and ramp benches were run on the extracted core of the present design, each with `signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 --out build/crossings/BENCH.NAME`. The vce bench sweeps VDD from 3.0 to 3.6 V at every corner, so its largest Vce always includes 3.6 V, and the ramp bench runs at the crossing's own supply. The results are given in the following table, against the specification's 1.4 V for both collector-emitter rows.
 
-| crossing | vce_dc_max_v | vce_absent_max_v | vcb_min_v | ramp vce_max_v | idd_ma | ic1_ma | ic2_ma |
-|---|---|---|---|---|---|---|---|
-| fast_hot_low | 1.263 | 1.213 | 0.210 | 1.076 | 28.83 | 7.94 | 18.62 |
-| fast_hot_high | 1.263 | 1.213 | 0.210 | 1.312 | 29.64 | 8.17 | 18.88 |
-| slow_cold_high | 1.279 | 0.978 | 0.102 | 1.293 | 17.67 | 4.71 | 10.96 |
-| slow_fast_passives | 1.277 | 1.092 | 0.161 | 1.191 | 28.50 | 7.98 | 18.20 |
-| fast_slow_passives | 1.267 | 1.102 | 0.127 | 1.289 | 17.75 | 4.72 | 11.11 |
+| crossing | vce_dc_max_v | vce_absent_max_v | vcb_min_v | ramp vce_max_v |
+|---|---|---|---|---|
+| fast_hot_low | 1.259 | 1.214 | 0.205 | 1.040 |
+| fast_hot_high | 1.259 | 1.214 | 0.205 | 1.261 |
+| slow_cold_high | 1.276 | 0.978 | 0.098 | 1.276 |
+| slow_fast_passives | 1.271 | 1.093 | 0.155 | 1.198 |
+| fast_slow_passives | 1.265 | 1.103 | 0.124 | 1.266 |
 
-Every crossing holds both collector-emitter rows, with 88 mV of margin at the worst (the EN toggle at fast_hot_high). Vcb of Q1 and Q2 stays positive. The supply current exceeds 24 mA at the 125 C crossings, because the bench's reference currents are PTAT, and the specification states the supply current at the typical corner only. Q2 carries 2.36 mA per emitter at fast_hot_high, inside the card's 3 mA.
+Every crossing holds both collector-emitter rows, with 124 mV of margin at the worst (the DC window at slow_cold_high), and Vcb of Q1 and Q2 stays positive. The idle bench was not run again at the crossings. Before the core was drawn it gave a supply current above 24 mA at the 125 C crossings (28.8 and 29.6 mA), because the bench's reference currents are PTAT, and the specification states the supply current at the typical corner only.
 
 ## 3. RF path
 
