@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from yerdar.datasheet import (DatasheetError, Entry, read_sweeps, read_table, read_values,
+from yerdar.datasheet import (DatasheetError, Entry, bench_folder, read_sweeps, read_table, read_values,
                               sweep_table, worst)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -101,3 +101,31 @@ def test_missing_run_fails(tmp_path):
     assert result.returncode == 1
     assert f"{tmp_path / 'runs' / 'yerdar' / 'report.json'} is missing" in result.stderr
     assert not (tmp_path / "doc").exists()
+
+
+#------------------------------------------------------------------------------
+# Run folders of corners whose names share a beginning
+#------------------------------------------------------------------------------
+
+class FakeRun:
+    def __init__(self, folder, corners):
+        self.folder = folder
+        self._corners = corners
+
+    def corners(self):
+        return self._corners
+
+
+@pytest.mark.parametrize("order", [("slow", "slow_fast_passives"), ("slow_fast_passives", "slow")])
+def test_bench_folder_with_longer_corner(tmp_path, order):
+    for name in ("slow_vdd_3.6", "slow_fast_passives_vdd_3.6", "slow_sample_1"):
+        (tmp_path / "spec" / "ramp" / name).mkdir(parents=True)
+    run = FakeRun(tmp_path, list(order))
+    assert bench_folder(run, "ramp", "slow").name == "slow_vdd_3.6"
+    assert bench_folder(run, "ramp", "slow_fast_passives").name == "slow_fast_passives_vdd_3.6"
+
+
+def test_bench_folder_missing(tmp_path):
+    (tmp_path / "spec" / "ramp" / "slow_fast_passives_vdd_3.6").mkdir(parents=True)
+    with pytest.raises(DatasheetError, match="missing"):
+        bench_folder(FakeRun(tmp_path, ["slow", "slow_fast_passives"]), "ramp", "slow")

@@ -422,8 +422,11 @@ def bench_folder(run, bench, corner):
     exact = root / corner
     if exact.is_dir():
         return exact
+    # A longer corner name can begin with this one (slow_fast_passives, slow).
+    longer = [other for other in run.corners() if other != corner and other.startswith(corner)]
     found = [path for path in sorted(root.glob(f"{corner}_*"))
-             if path.is_dir() and not path.name.startswith(f"{corner}_sample_")]
+             if path.is_dir() and not path.name.startswith(f"{corner}_sample_")
+             and not any(path.name.startswith(f"{other}_") for other in longer)]
     if len(found) != 1:
         fail(f"{exact} is missing" if not found else
              f"{root}: {len(found)} run folders for corner {corner}")

@@ -22,39 +22,41 @@ RFIN--[line, stub]--Cin--B1--Q1--C1--[interstage coil]--Cis--B2--Q2--C2--Cout--[
 
 ## 2. Results
 
-The figures below are from `signoff run` of the three configurations on 2026-12-23, by `.ci/run` in a clean clone of commit 7a1ae75. They equal those of the runs of 2026-12-22, since no circuit or drawn shape has changed since. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression row is also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states it. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout; its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). The two model rows come from the model bench, which builds the Verilog-A model from that corner's block runs on the extracted core and compares it with the transistor LNA. Each row is judged at every corner, and both collector-emitter rows run at 3.6 V. The results are listed in the following table.
+The figures below are from `signoff run` of the three configurations on 2026-12-23, by `.ci/run` in a clean clone of commit c3e2319 with an empty HOME (rc 0 in 61 minutes, while other runs shared the machine). The commits after it change documents, the pending list's wording, the datasheet generator's reading of run folders and the crossings configuration, and no cell, bench of a signed-off configuration or drawn shape. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression rows are also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states them. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout. Its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). The two model rows come from the model bench, which builds the Verilog-A model from that corner's block runs on the extracted core and compares it with the transistor LNA. Each row is judged at every corner of its configuration, and both collector-emitter rows run at 3.6 V. The fifth corner is slow_fast_passives (sfp) on the extracted core and fast_slow_passives (fsp) on the schematic core. The results are listed in the following table.
 
-| row | limit | tt | slow | cold | fast | source, bench |
-|---|---|---|---|---|---|---|
-| S21, least in 76 to 77 GHz | at least 8 dB | 14.49 | 10.11 | 13.03 | 17.73 | extracted, sparam |
-| S21 peak frequency | 70 to 85 GHz | 71.9 | 71.1 | 71.8 | 74.3 | extracted, sparam |
-| noise figure at 76.5 GHz | at most 7 dB | 4.35 | 6.68 | 4.10 | 2.91 | extracted, noise |
-| S11, largest in 76 to 77 GHz | at most -10 dB | -13.4 | -15.7 | -13.1 | -11.5 | extracted, sparam |
-| S22, largest in 76 to 77 GHz | not a row | -9.8 | -9.8 | -8.6 | -10.3 | extracted, sparam |
-| input P1dB at 76.5 GHz | at least -17 dBm | -13.18 | -9.94 | -13.48 | -16.81 | schematic, compression |
-| input P1dB at 76.5 GHz | at least -17 dBm | -11.31 | -9.03 | -11.55 | -14.48 | extracted, compression |
-| Rollett K, 0.1 to 150 GHz | above 1 | 4.71 | 7.73 | 4.10 | 3.52 | extracted, sparam |
-| mu, 0.1 to 150 GHz | above 1 | 1.0081 | 1.0068 | 1.0106 | 1.0075 | extracted, sparam |
-| largest DC Vce at 3.6 V | at most 1.4 V | 1.272 | 1.247 | 1.279 | 1.284 | extracted, vce |
-| largest Vce through the ramp to 3.6 V | at most 1.4 V | 1.272 | 1.253 | 1.279 | 1.285 | extracted, ramp |
-| supply current | at most 24 mA | 22.30 | | | | extracted, idle |
-| clamp output resistance, least | at least 0 ohm | 0.148 | 0.119 | 0.142 | 0.196 | schematic clamp, zout |
-| kick ringing ratio, largest | at most 0.1 | 0.005 | 0.008 | 0.015 | 0.013 | extracted, loops |
-| S21 over 30 mismatch samples, least | at least 8 dB | 13.94 | | | | extracted, sparam |
-| model S21 error at 76.5 GHz | at most 1 dB | 0.0042 | 0.0122 | 0.0050 | 0.0081 | model against extracted, model |
-| model S21 at 76.5 GHz | at least 8 dB | 14.61 | 10.22 | 13.16 | 17.80 | model, model |
+| row | limit | tt | slow | cold | fast | fifth corner | source, bench |
+|---|---|---|---|---|---|---|---|
+| S21, least in 76 to 77 GHz | at least 8 dB | 13.59 | 9.68 | 12.38 | 16.51 | 9.58 (sfp) | extracted, sparam |
+| S21 peak frequency | 70 to 85 GHz | 71.9 | 71.8 | 71.9 | 74.9 | 71.9 (sfp) | extracted, sparam |
+| noise figure at 76.5 GHz | at most 7 dB, margin 6.0 dB, design 3.8 dB at tt | 3.70 | 5.73 | 3.47 | 2.45 | 5.81 (sfp) | extracted, noise |
+| S11, largest in 76 to 77 GHz | at most -10 dB, margin -11 dB | -15.5 | -18.5 | -15.7 | -12.6 | -16.2 (sfp) | extracted, sparam |
+| S22, largest in 76 to 77 GHz | at most -10 dB (project's row) | -16.3 | -16.6 | -18.4 | -14.8 | -12.7 (sfp) | extracted, sparam |
+| input P1dB at 76.5 GHz | at least -17 dBm, margin -16 dBm | -11.57 | -8.19 | -12.10 | -15.04 | -15.18 (fsp) | schematic, compression |
+| input P1dB at 76.5 GHz | at least -17 dBm, margin -16 dBm | -9.62 | -7.27 | -9.99 | -12.40 | -7.24 (sfp) | extracted, compression |
+| Rollett K, 0.1 to 150 GHz | above 1 | 3.96 | 6.02 | 3.51 | 3.00 | 6.46 (sfp) | extracted, sparam |
+| mu, 0.1 to 150 GHz | above 1 | 1.0099 | 1.0081 | 1.0118 | 1.0095 | 1.0055 (sfp) | extracted, sparam |
+| largest DC Vce at 3.6 V | at most 1.4 V | 1.268 | 1.243 | 1.276 | 1.277 | 1.271 (sfp) | extracted, vce |
+| largest Vce through the ramp to 3.6 V | at most 1.4 V | 1.269 | 1.256 | 1.276 | 1.278 | 1.272 (sfp) | extracted, ramp |
+| supply current | at most 24 mA | 22.14 | | | | | extracted, idle |
+| clamp output resistance, least | at least 0 ohm | 0.148 | 0.119 | 0.142 | 0.196 | 0.161 (sfp) | schematic clamp, zout |
+| kick ringing ratio, largest | at most 0.1 | 0.006 | 0.009 | 0.015 | 0.012 | 0.006 (sfp) | extracted, loops |
+| S21 over 30 mismatch samples, least | at least 8 dB | 13.00 | | | | | extracted, sparam |
+| model S21 error at 76.5 GHz | at most 1 dB | 0.0111 | 0.0071 | 0.0074 | 0.0090 | 0.0028 (sfp) | model against extracted, model |
+| model S21 at 76.5 GHz | at least 8 dB | 13.66 | 9.75 | 12.47 | 16.56 | 9.62 (sfp) | model, model |
 
-The gain moves by 7.6 dB from the slow to the fast corner. The stretch rows at tt are met on the extracted core (S21 of 14.49 dB against 12 dB and a noise figure of 4.35 dB against 5.5 dB), and the sigma of S21 at 76.5 GHz over the 30 mismatch samples is 0.22 dB. Three rows have thin margins: the input P1dB at fast on the schematic core (0.19 dB), the noise figure at slow (0.32 dB) and S11 at fast (1.5 dB). The planted clamp fault (the replica's drain cut from its gate in the schematic and the layout) raises VC and fails the vce_dc row, and the planted layout fault (the wire from mirror 1's base resistor to Q1 left out) fails lvs. The planted model fault (mirror 2's reference with four emitters) is not caught by the model's own S21 row: Q2's current falls only to 27 to 58 % of its own, and the model's S21, which follows the transistors' within 0.013 dB, stays at 9.7 dB or more (doc/notes/model.md, section 5). It stands in `signoff/pending` as a listed miss, so signoff/yerdar.toml ends in SIGNOFF OPEN. The same slip takes S11 at fast above -10 dB on the transistors and is caught there by a second fault entry. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS. The crossings of the corners are recorded in doc/notes/crossings.md.
+Every row and every margin row is met at every corner. The in-band S21 runs from 9.58 dB at slow_fast_passives to 16.51 dB at fast, a range of 6.93 dB over the five corners, against 8.2 dB before Q2's emitter coil and an aim of 6 dB, which is not met (RF design notes, section 14). The stretch rows at tt are met on the extracted core (S21 of 13.59 dB against 12 dB and a noise figure of 3.70 dB against 5.5 dB), and the sigma of S21 at 76.5 GHz over the 30 mismatch samples is 0.33 dB. The thinnest margins are the noise figure at slow_fast_passives (0.19 dB inside 6.0 dB), the noise figure at tt (0.10 dB inside 3.8 dB) and the input P1dB at fast_slow_passives on the schematic core (0.82 dB inside -16 dBm).
+
+The planted clamp fault (the replica's drain cut from its gate in the schematic and the layout) raises VC and fails the vce_dc row (2.03 to 2.15 V), and the planted layout fault (the wire from mirror 1's base resistor to Q1 left out) fails lvs. The planted model fault (mirror 2's reference with four emitters) is not caught by the model's own S21 row: Q2's current falls only to 29 to 59 % of its own, and the model's S21, which follows the transistors' within 0.02 dB, stays at 9.36 dB or more. It stands in `signoff/pending` as a listed miss, so signoff/yerdar.toml ends in SIGNOFF OPEN. The same slip takes S11 at fast to -9.28 dB on the transistors and is caught there by a second fault entry. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS. The crossings of the corners are recorded in doc/notes/crossings.md.
 
 ### 2.1 Layout
 
-The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 318 by 162 um (51,516 um2, the area_um2 figure of `signoff run signoff/yerdar_core.toml`), under the plan's 0.06 mm2. The RF row runs along the top edge, where the RF ports leave towards the match cell, each mirror hangs below its stage with its reference abutting the RF transistor, and the clamps sit at the bottom with the replica beside the follower. The picture below is made by layout/plot.py from the drawn GDS.
+The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 318 by 162 um (51,516 um2, the area_um2 figure of `signoff run signoff/yerdar_core.toml`), under the plan's 0.06 mm2. The RF row runs along the top edge, where the RF ports leave towards the match cell, each mirror hangs below its stage with its reference abutting the RF transistor, and the clamps sit at the bottom with the replica beside the follower. Q2's emitter leaves on a wide strap to the E2 pin on the top edge. The script reads every size from the cells, and a changed size in a copy of the cells is drawn, matched and extracted with no edit to it (tests/test_layout_sizes.py). The picture below is made by layout/plot.py from the drawn GDS.
 
 ![Drawn core](doc/layout.png)
 
 ### 2.2 Model
 
-model/yerdar_lna.va is a behavioural model of the whole LNA, compiled by OpenVAF. Each stage is its Y-matrix at 76.5 GHz over the pins that the match cell meets, with its transconductance lagging by one pole and driven through a tanh fitted to the stage's own compression point, and the match cell's lines, stubs and coils carry their Q of 15. The model bench takes every parameter from block runs at the corner on the extracted core and from the match cell's element values, never from the LNA's S21 (doc/notes/model.md). `make sweeps` runs the long compression sweep (-40 to +5 dBm at 71, 76.5 and 82 GHz) and the two-tone sweep (tones 10 MHz apart at 76.5 GHz) on the model at every corner, and records them in doc/sweeps/model_sweeps.md. At 76.5 GHz the model's input P1dB runs from -16.4 dBm (fast) to -8.1 dBm (slow) and its input IP3 from -7.4 to 1.1 dBm.
+model/yerdar_lna.va is a behavioural model of the whole LNA, compiled by OpenVAF. Each stage is its Y-matrix at 76.5 GHz over the pins that the match cell meets, with its transconductance lagging by one pole and driven through a tanh fitted to the stage's own compression point, and the match cell's lines, stubs and coils carry their Q of 15. The model bench takes every parameter from block runs at the corner on the extracted core and from the match cell's element values, never from the LNA's S21 (doc/notes/model.md). `make sweeps` runs the long compression sweep (-40 to +5 dBm at 71, 76.5 and 82 GHz) and the two-tone sweep (tones 10 MHz apart at 76.5 GHz) on the model at every corner, and records them in doc/sweeps/model_sweeps.md. Q2's emitter coil is a branch of the model, as Q1's is, and stage 2 is driven between I2 and E2. The sweeps were made again for the present design at the five corners of signoff/yerdar.toml (`make sweeps`, 2026-12-23). At 76.5 GHz the model's input P1dB runs from -14.2 dBm (fast) to -6.8 dBm (slow) and its input IP3 from -4.7 to 2.6 dBm.
 
 ### 2.3 Datasheet
 
@@ -62,7 +64,7 @@ doc/datasheet.md is written by `make datasheet` from the sign-off runs' tables a
 
 ### 2.4 Release
 
-`signoff run --release` was run on each configuration on 2026-12-23. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS (work tree at commit 99b175f, whose cells, layout and benches are those of section 2). signoff/yerdar.toml ends in SIGNOFF FAIL (work tree at commit 7a1ae75): every one of its 16 spec items passes, but the release bars allow nothing open, and the model fault, not caught by model_gain, is open. Yerdar is therefore not released.
+`signoff run --release` was last run on 2026-12-23 on the design before Q2's emitter coil, where signoff/yerdar.toml ended in SIGNOFF FAIL because the model fault, not caught by model_gain, is open. That fault is still open in the present design, so Yerdar is not released, and the release run was not repeated.
 
 ## 3. Setting up and running
 

@@ -14,7 +14,7 @@ The pins are listed in the following table, in the order of the yerdar_lna subci
 | RFOUT | output    | RF output to the 50 ohm mixer input, AC coupled        |
 | VDD   | supply    | supply, 3.0 to 3.6 V                                   |
 | VSS   | ground    | ground and substrate                                   |
-| IB1   | input     | stage 1 mirror reference, 1.50 mA into the pin at 27 C |
+| IB1   | input     | stage 1 mirror reference, 1.00 mA into the pin at 27 C |
 | IB2   | input     | stage 2 mirror reference, 1.75 mA into the pin at 27 C |
 | EN    | input     | enable, high enables the amplifier                     |
 
@@ -24,12 +24,13 @@ The reference currents into IB1 and IB2 are proportional to absolute temperature
 
 The amplifier is specified for a supply of 3.0 to 3.6 V and a temperature of -40 to 125 C. Every row is judged at the corners in the following table, taken from the specification's limits. Passive and HBT models without a named corner are typical.
 
-| corner | process | VDD (V) | temperature (C) | resistors | capacitors | HBT | ptat   | IB1 (mA) | IB2 (mA) |
-|--------|---------|---------|-----------------|-----------|------------|-----|--------|----------|----------|
-| tt     | tt      | 3.3     | 27              | typ       | typ        | typ | 1      | 1.50     | 1.75     |
-| slow   | ss      | 3.0     | 125             | wcs       | wcs        | wcs | 1.3265 | 1.99     | 2.32     |
-| cold   | ss      | 3.0     | -40             | wcs       | wcs        | wcs | 0.7768 | 1.17     | 1.36     |
-| fast   | ff      | 3.6     | -40             | bcs       | bcs        | bcs | 0.7768 | 1.17     | 1.36     |
+| corner             | process | VDD (V) | temperature (C) | resistors | capacitors | HBT | ptat   | IB1 (mA) | IB2 (mA) |
+|--------------------|---------|---------|-----------------|-----------|------------|-----|--------|----------|----------|
+| tt                 | tt      | 3.3     | 27              | typ       | typ        | typ | 1      | 1.00     | 1.75     |
+| slow               | ss      | 3.0     | 125             | wcs       | wcs        | wcs | 1.3265 | 1.33     | 2.32     |
+| cold               | ss      | 3.0     | -40             | wcs       | wcs        | wcs | 0.7768 | 0.78     | 1.36     |
+| fast               | ff      | 3.6     | -40             | bcs       | bcs        | bcs | 0.7768 | 0.78     | 1.36     |
+| slow_fast_passives | ss      | 3.0     | 125             | bcs       | bcs        | wcs | 1.3265 | 1.33     | 2.32     |
 
 ## 3. Electrical characteristics
 
@@ -53,51 +54,58 @@ Every row of the sign-off tables is listed in the following table with its value
 
 | row            | parameter                                                                                   | limit                   | unit | tt     | worst  | at                      | source                      | status               |
 |----------------|---------------------------------------------------------------------------------------------|-------------------------|------|--------|--------|-------------------------|-----------------------------|----------------------|
-| `s21_tt`       | S21, least value across 76 to 77 GHz, typical corner                                        | at least 8              | dB   | 14.49  | 14.49  | tt                      | extracted, yerdar           | met                  |
-| `s21`          | S21, least value across 76 to 77 GHz                                                        | at least 8              | dB   | 14.49  | 10.11  | slow                    | extracted, yerdar           | met                  |
-| `nf`           | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K                                | at most 7               | dB   | 4.35   | 6.68   | slow                    | extracted, yerdar           | met                  |
-| `s11`          | S11, largest value across 76 to 77 GHz                                                      | at most -10             | dB   | -13.35 | -11.45 | fast                    | extracted, yerdar           | met                  |
-| `ip1db`        | input 1 dB compression point at 76.5 GHz                                                    | at least -17            | dBm  | -11.31 | -14.48 | fast                    | extracted, yerdar           | met                  |
-| `ip1db`        | input 1 dB compression point at 76.5 GHz                                                    | at least -17            | dBm  | -13.18 | -16.81 | fast                    | schematic, yerdar_schematic | met on the schematic |
-| `k`            | Rollett K, least value from 0.1 to 150 GHz, above 1                                         | at least 1              |      | 4.7074 | 3.5240 | fast                    | extracted, yerdar           | met                  |
-| `mu`           | Edwards-Sinsky mu, least value from 0.1 to 150 GHz, above 1                                 | at least 1              |      | 1.0081 | 1.0068 | slow                    | extracted, yerdar           | met                  |
-| `vce_dc`       | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | at most 1.4             | V    | 1.272  | 1.284  | fast vdd=3.6            | extracted, yerdar           | met                  |
-| `vce_ramp`     | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | at most 1.4             | V    | 1.272  | 1.285  | fast vdd=3.6            | extracted, yerdar           | met                  |
-| `idd`          | supply current from VDD, bench reference currents excluded                                  | at most 24              | mA   | 22.30  | 22.30  | tt                      | extracted, yerdar           | met                  |
-| `s21_mismatch` | S21 across 76 to 77 GHz in each of 30 fixed-seed mismatch samples                           | at least 8              | dB   | 13.94  | 13.94  | tt sample 21            | extracted, yerdar           | met                  |
-| `model_s21`    | magnitude of the Verilog-A model's S21 error against the transistors at 76.5 GHz            | at most 1               | dB   | 0.00   | 0.01   | slow                    | model, yerdar               | met on the schematic |
-| `nf_stretch`   | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K, stretch goal                  | at most 5.5             | dB   | 4.35   | 4.35   | tt                      | extracted, yerdar           | met (stretch)        |
-| `s21_stretch`  | S21, least value across 76 to 77 GHz, stretch goal                                          | at least 12             | dB   | 14.49  | 14.49  | tt                      | extracted, yerdar           | met (stretch)        |
-| `s21_spread`   | sigma of S21 at 76.5 GHz over mismatch, for the four-channel array that follows             | none                    | dB   | 0.22   | 0.22   | tt, sigma of 30 samples | extracted, yerdar           | measured (stretch)   |
-| `s21_peak`     | frequency of the largest S21 from 0.1 to 150 GHz                                            | at least 70, at most 85 | GHz  | 71.9   | 71.1   | slow                    | extracted, yerdar           | met                  |
-| `model_gain`   | S21 of the Verilog-A model at 76.5 GHz, from that corner's block runs                       | at least 8              | dB   | 14.61  | 10.22  | slow                    | model, yerdar               | met on the schematic |
+| `s21_tt`       | S21, least value across 76 to 77 GHz, typical corner                                        | at least 8              | dB   | 13.59  | 13.59  | tt                      | extracted, yerdar           | met                  |
+| `s21`          | S21, least value across 76 to 77 GHz                                                        | at least 8              | dB   | 13.59  | 9.58   | slow_fast_passives      | extracted, yerdar           | met                  |
+| `nf`           | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K                                | at most 7               | dB   | 3.70   | 5.81   | slow_fast_passives      | extracted, yerdar           | met                  |
+| `s11`          | S11, largest value across 76 to 77 GHz                                                      | at most -10             | dB   | -15.47 | -12.63 | fast                    | extracted, yerdar           | met                  |
+| `ip1db`        | input 1 dB compression point at 76.5 GHz                                                    | at least -17            | dBm  | -9.62  | -12.40 | fast                    | extracted, yerdar           | met                  |
+| `ip1db`        | input 1 dB compression point at 76.5 GHz, schematic transistors                             | at least -17            | dBm  | -11.57 | -15.18 | fast_slow_passives      | schematic, yerdar_schematic | met on the schematic |
+| `k`            | Rollett K, least value from 0.1 to 150 GHz, above 1                                         | at least 1              |      | 3.9600 | 2.9951 | fast                    | extracted, yerdar           | met                  |
+| `mu`           | Edwards-Sinsky mu, least value from 0.1 to 150 GHz, above 1                                 | at least 1              |      | 1.0099 | 1.0055 | slow_fast_passives      | extracted, yerdar           | met                  |
+| `vce_dc`       | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | at most 1.4             | V    | 1.268  | 1.276  | fast vdd=3.6            | extracted, yerdar           | met                  |
+| `vce_ramp`     | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | at most 1.4             | V    | 1.269  | 1.278  | fast vdd=3.6            | extracted, yerdar           | met                  |
+| `idd`          | supply current from VDD, bench reference currents excluded                                  | at most 24              | mA   | 22.14  | 22.14  | tt                      | extracted, yerdar           | met                  |
+| `s21_mismatch` | S21 across 76 to 77 GHz in each of 30 fixed-seed mismatch samples                           | at least 8              | dB   | 13.00  | 13.00  | tt sample 11            | extracted, yerdar           | met                  |
+| `model_s21`    | magnitude of the Verilog-A model's S21 error against the transistors at 76.5 GHz            | at most 1               | dB   | 0.01   | 0.01   | tt                      | model, yerdar               | met on the schematic |
+| `nf_stretch`   | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K, stretch goal                  | at most 5.5             | dB   | 3.70   | 3.70   | tt                      | extracted, yerdar           | met (stretch)        |
+| `s21_stretch`  | S21, least value across 76 to 77 GHz, stretch goal                                          | at least 12             | dB   | 13.59  | 13.59  | tt                      | extracted, yerdar           | met (stretch)        |
+| `s21_spread`   | sigma of S21 at 76.5 GHz over mismatch, for the four-channel array that follows             | none                    | dB   | 0.33   | 0.33   | tt, sigma of 30 samples | extracted, yerdar           | measured (stretch)   |
+| `s21_peak`     | frequency of the largest S21 from 0.1 to 150 GHz                                            | at least 70, at most 85 | GHz  | 71.9   | 71.8   | slow                    | extracted, yerdar           | met                  |
+| `nf_margin`    | noise figure at 76.5 GHz, 1 dB inside the specification's 7 dB                              | at most 6               | dB   | 3.70   | 5.81   | slow_fast_passives      | extracted, yerdar           | met                  |
+| `nf_design`    | noise figure at 76.5 GHz, typical corner                                                    | at most 3.8             | dB   | 3.70   | 3.70   | tt                      | extracted, yerdar           | met                  |
+| `ip1db_margin` | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm           | at least -16            | dBm  | -9.62  | -12.40 | fast                    | extracted, yerdar           | met                  |
+| `ip1db_margin` | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm           | at least -16            | dBm  | -11.57 | -15.18 | fast_slow_passives      | schematic, yerdar_schematic | met on the schematic |
+| `s11_margin`   | S11, largest value across 76 to 77 GHz, 1 dB inside the specification's -10 dB              | at most -11             | dB   | -15.47 | -12.63 | fast                    | extracted, yerdar           | met                  |
+| `s22`          | S22, largest value across 76 to 77 GHz, so that the mixer sees 50 ohm                       | at most -10             | dB   | -16.28 | -12.71 | slow_fast_passives      | extracted, yerdar           | met                  |
+| `model_gain`   | S21 of the Verilog-A model at 76.5 GHz, from that corner's block runs                       | at least 8              | dB   | 13.66  | 9.62   | slow_fast_passives      | model, yerdar               | met on the schematic |
 | `zout`         | least real part of each clamp's output impedance at VC, 0.1 to 150 GHz                      | at least 0              | ohm  | 0.148  | 0.119  | slow                    | schematic, yerdar           | met on the schematic |
-| `kick`         | ringing 1 to 2 ns after a 1 ps kick at VC1, VC2, C1 or B2, against its first peak           | at most 0.1             |      | 0.0050 | 0.0148 | cold                    | extracted, yerdar           | met                  |
+| `kick`         | ringing 1 to 2 ns after a 1 ps kick at VC1, VC2, C1 or B2, against its first peak           | at most 0.1             |      | 0.0055 | 0.0147 | cold                    | extracted, yerdar           | met                  |
 
 ### 3.2 S-parameters by corner
 
 The sparam bench's figures at each corner are listed in the following table (yerdar configuration, post.log of each corner, 2026-12-23). The S21 and S11 columns are taken across 76 to 77 GHz, K and mu from 0.1 to 150 GHz. S22 is not a row of the specification.
 
-| corner | S21 least (dB) | S21 at 76.5 GHz (dB) | S21 peak (GHz) | S11 largest (dB) | S22 largest (dB) | K least | mu least |
-|--------|----------------|----------------------|----------------|------------------|------------------|---------|----------|
-| tt     | 14.49          | 14.60                | 71.9           | -13.35           | -9.79            | 4.7074  | 1.0081   |
-| slow   | 10.11          | 10.24                | 71.1           | -15.66           | -9.82            | 7.7253  | 1.0068   |
-| cold   | 13.03          | 13.16                | 71.8           | -13.05           | -8.61            | 4.0964  | 1.0106   |
-| fast   | 17.73          | 17.81                | 74.3           | -11.45           | -10.32           | 3.5240  | 1.0074   |
+| corner             | S21 least (dB) | S21 at 76.5 GHz (dB) | S21 peak (GHz) | S11 largest (dB) | S22 largest (dB) | K least | mu least |
+|--------------------|----------------|----------------------|----------------|------------------|------------------|---------|----------|
+| tt                 | 13.59          | 13.65                | 71.9           | -15.47           | -16.28           | 3.9600  | 1.0099   |
+| slow               | 9.68           | 9.76                 | 71.8           | -18.55           | -16.64           | 6.0231  | 1.0081   |
+| cold               | 12.38          | 12.46                | 71.9           | -15.75           | -18.42           | 3.5086  | 1.0118   |
+| fast               | 16.51          | 16.55                | 74.9           | -12.63           | -14.84           | 2.9951  | 1.0095   |
+| slow_fast_passives | 9.58           | 9.62                 | 71.9           | -16.24           | -12.71           | 6.4560  | 1.0055   |
 
-The least S21 in the band is 10.11 dB at slow and 17.73 dB at fast, a range of 7.62 dB from the slow to the fast corner.
+The least S21 in the band runs from 9.58 dB at slow_fast_passives to 16.51 dB at fast, a range of 6.93 dB over the corners, against the design's aim of at most 6 dB, which is not met.
 
 ### 3.3 Collector-emitter voltage
 
 The largest collector-emitter voltage of any npn13G2 is listed in the following table against the limit of 1.4 V. The vce_dc and vce_ramp rows run at VDD = 3.6 V at every corner, and vce_core runs the core alone at each corner's own supply.
 
-| row        | parameter                                                                                   | tt    | slow  | cold    | fast  | source                 |
-|------------|---------------------------------------------------------------------------------------------|-------|-------|---------|-------|------------------------|
-| `vce_dc`   | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | 1.272 | 1.247 | 1.279   | 1.284 | extracted, yerdar      |
-| `vce_ramp` | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | 1.272 | 1.253 | 1.279   | 1.285 | extracted, yerdar      |
-| `vce_core` | largest collector-emitter voltage of Q1 and Q2 on the core alone                            | 1.172 | 1.033 | not run | 1.287 | extracted, yerdar_core |
+| row        | parameter                                                                                   | tt    | slow  | cold    | fast  | slow_fast_passives | source                 |
+|------------|---------------------------------------------------------------------------------------------|-------|-------|---------|-------|--------------------|------------------------|
+| `vce_dc`   | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | 1.268 | 1.243 | 1.276   | 1.276 | 1.271              | extracted, yerdar      |
+| `vce_ramp` | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | 1.269 | 1.256 | 1.276   | 1.278 | 1.272              | extracted, yerdar      |
+| `vce_core` | largest collector-emitter voltage of Q1 and Q2 on the core alone                            | 1.169 | 1.030 | not run | 1.281 | not run            | extracted, yerdar_core |
 
-The yerdar_core configuration has no cold corner, because it runs the typical corner and the two extremes, so vce_core is not run there.
+The yerdar_core configuration has no cold and slow_fast_passives corner, because it runs the typical corner and the two extremes, so vce_core is not run there.
 
 ### 3.4 Supply current
 
@@ -105,13 +113,13 @@ The supply current from VDD with EN high and with EN low is listed in the follow
 
 | corner | EN high (mA) | EN low (uA) |
 |--------|--------------|-------------|
-| tt     | 22.30        | 1345        |
+| tt     | 22.14        | 1345        |
 
-The idle bench is not run at slow, cold and fast, because the specification states the supply current at the typical corner and 3.3 V.
+The idle bench is not run at slow, cold, fast and slow_fast_passives, because the specification states the supply current at the typical corner and 3.3 V.
 
 ### 3.5 Mismatch
 
-Over 30 fixed-seed mismatch samples at tt, the least S21 across 76 to 77 GHz is 13.94 dB (tt sample 21), and the sigma of S21 at 76.5 GHz is 0.22 dB (extracted, yerdar, 2026-12-23).
+Over 30 fixed-seed mismatch samples at tt, the least S21 across 76 to 77 GHz is 13.00 dB (tt sample 11), and the sigma of S21 at 76.5 GHz is 0.33 dB (extracted, yerdar, 2026-12-23).
 
 ### 3.6 Layout
 
@@ -123,10 +131,10 @@ Each planted fault is applied to a copy of the project, and must fail the check 
 
 | fault                       | configuration | must fail         | result     | as reported                                                                                                                                                                                                                                                                                                                                             |
 |-----------------------------|---------------|-------------------|------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `clamp_replica_open`        | yerdar        | `spec:vce_dc`     | caught     | caught by spec:vce_dc: 2.2032 V (at most 1.4) at fast vdd=3.6; 4 values from 2.0369 to 2.2032, 4 outside                                                                                                                                                                                                                                                |
+| `clamp_replica_open`        | yerdar        | `spec:vce_dc`     | caught     | caught by spec:vce_dc: 2.15197 V (at most 1.4) at fast vdd=3.6; 5 values from 2.0277 to 2.152, 5 outside                                                                                                                                                                                                                                                |
 | `model_mirror_emitters`     | yerdar        | `spec:model_gain` | not caught | no item of spec:model_gain went from pass to fail; see build/signoff/yerdar/faults/model_mirror_emitters                                                                                                                                                                                                                                                |
-| `model_mirror_emitters_s11` | yerdar        | `spec:s11`        | caught     | caught by spec:s11: -9.33952 dB (at most -10) at fast; 4 values from -14.547 to -9.3395, 1 outside                                                                                                                                                                                                                                                      |
-| `layout_base_wire`          | yerdar_core   | `lvs`             | caught     | caught by lvs:yerdar_core: 41 nets in the layout, 40 in the schematic; unmatched nets of the layout: well@(23.335,147.53) (1 cap_cmim bottom plate, 1 npn13g2 base), net@(33.2,143.4) (1 rppd end); unmatched nets of the schematic: b1 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end), b2 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end) |
+| `model_mirror_emitters_s11` | yerdar        | `spec:s11`        | caught     | caught by spec:s11: -9.27845 dB (at most -10) at fast; 5 values from -16.932 to -9.2784, 1 outside                                                                                                                                                                                                                                                      |
+| `layout_base_wire`          | yerdar_core   | `lvs`             | caught     | caught by lvs:yerdar_core: 42 nets in the layout, 41 in the schematic; unmatched nets of the layout: well@(19.635,147.53) (1 cap_cmim bottom plate, 1 npn13g2 base), net@(33.2,143.4) (1 rppd end); unmatched nets of the schematic: b1 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end), b2 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end) |
 
 The yerdar_schematic configuration lists no planted fault.
 
@@ -134,26 +142,26 @@ The yerdar_schematic configuration lists no planted fault.
 
 The long compression and two-tone sweeps run on the Verilog-A model, not on transistors, so every figure in the following table is a model figure. They are read from doc/sweeps/model_sweeps.csv, whose first line reads "Generated by python3 -m yerdar.sweeps (make sweeps); do not edit.". A point whose sweep failed is given as failed.
 
-| sweep       | frequency (GHz) | figure                        | unit | tt     | slow  | cold   | fast   |
-|-------------|-----------------|-------------------------------|------|--------|-------|--------|--------|
-| compression | 71              | small-signal gain             | dB   | 14.84  | 10.79 | 13.73  | 17.55  |
-| compression | 71              | input 1 dB compression point  | dBm  | -13.37 | -9.48 | -13.65 | -17.65 |
-| compression | 71              | output 1 dB compression point | dBm  | 0.47   | 0.31  | -0.93  | -1.10  |
-| compression | 71              | saturated output power        | dBm  | 6.57   | 6.15  | 5.10   | 5.08   |
-| compression | 76.5            | small-signal gain             | dB   | 14.59  | 10.21 | 13.14  | 17.78  |
-| compression | 76.5            | input 1 dB compression point  | dBm  | -11.88 | -8.12 | -12.02 | -16.40 |
-| compression | 76.5            | output 1 dB compression point | dBm  | 1.72   | 1.09  | 0.12   | 0.38   |
-| compression | 76.5            | saturated output power        | dBm  | 7.48   | 6.60  | 5.84   | 6.27   |
-| compression | 82              | small-signal gain             | dB   | 13.28  | 8.87  | 11.73  | 16.62  |
-| compression | 82              | input 1 dB compression point  | dBm  | -10.52 | -7.16 | -10.81 | -14.77 |
-| compression | 82              | output 1 dB compression point | dBm  | 1.76   | 0.72  | -0.08  | 0.84   |
-| compression | 82              | saturated output power        | dBm  | 7.28   | 6.03  | 5.45   | 6.46   |
-| twotone     | 76.5            | input third-order intercept   | dBm  | -2.75  | 1.08  | -2.87  | -7.35  |
-| twotone     | 76.5            | output third-order intercept  | dBm  | 11.78  | 11.22 | 10.20  | 10.37  |
+| sweep       | frequency (GHz) | figure                        | unit | tt     | slow  | cold   | fast   | slow_fast_passives |
+|-------------|-----------------|-------------------------------|------|--------|-------|--------|--------|--------------------|
+| compression | 71              | small-signal gain             | dB   | 13.65  | 9.90  | 12.72  | 16.21  | 9.24               |
+| compression | 71              | input 1 dB compression point  | dBm  | -11.56 | -8.19 | -12.17 | -15.71 | -8.03              |
+| compression | 71              | output 1 dB compression point | dBm  | 1.09   | 0.70  | -0.45  | -0.51  | 0.20               |
+| compression | 71              | saturated output power        | dBm  | 6.39   | 6.03  | 4.93   | 4.68   | 5.57               |
+| compression | 76.5            | small-signal gain             | dB   | 13.66  | 9.74  | 12.46  | 16.55  | 9.62               |
+| compression | 76.5            | input 1 dB compression point  | dBm  | -9.94  | -6.78 | -10.44 | -14.20 | -6.83              |
+| compression | 76.5            | output 1 dB compression point | dBm  | 2.71   | 1.96  | 1.02   | 1.36   | 1.78               |
+| compression | 76.5            | saturated output power        | dBm  | 7.82   | 7.00  | 6.21   | 6.47   | 6.93               |
+| compression | 82              | small-signal gain             | dB   | 12.78  | 8.91  | 11.48  | 15.76  | 9.07               |
+| compression | 82              | input 1 dB compression point  | dBm  | -8.46  | -5.64 | -9.02  | -12.45 | -5.59              |
+| compression | 82              | output 1 dB compression point | dBm  | 3.33   | 2.27  | 1.46   | 2.32   | 2.48               |
+| compression | 82              | saturated output power        | dBm  | 8.21   | 7.14  | 6.40   | 7.23   | 7.38               |
+| twotone     | 76.5            | input third-order intercept   | dBm  | -0.48  | 2.64  | -0.98  | -4.74  | 2.55               |
+| twotone     | 76.5            | output third-order intercept  | dBm  | 13.13  | 12.33 | 11.42  | 11.76  | 12.13              |
 
 ## 5. Plots
 
-Every curve below is read from the yerdar configuration's run folders, on the extracted core inside the lumped match cell, at the four corners.
+Every curve below is read from the yerdar configuration's run folders, on the extracted core inside the lumped match cell, at the configuration's corners.
 
 ### 5.1 S21
 
