@@ -6,7 +6,7 @@ layout.md  Failures met while drawing the core
 
 # Layout design notes
 
-The core is drawn by layout/yerdar_core.py from the kit's PCells, and checked by `signoff run signoff/yerdar_core.toml` (DRC, LVS and extraction) and `signoff extract signoff/yerdar_core.toml`. The failures below were met while drawing it, and each is fixed in the script as it stands, except the short Rx of section 9.4, which only the cells can fix.
+The core is drawn by layout/yerdar_core.py from the kit's PCells, and checked by `signoff run signoff/yerdar_core.toml` (DRC, LVS and extraction) and `signoff extract signoff/yerdar_core.toml`. The failures below were met while drawing it, and each is fixed in the script as it stands. The short Rx of section 9.4 was fixed in the mirror cell.
 
 ## 1. Via stacks off the grid
 
@@ -86,7 +86,7 @@ Mirror 1's resistors are drawn at the lengths in the following table, all 1 um w
 | RREF | 96.03 um | 5 segments of 19.21 um |
 | RB | 15.30 um | 15.30 um |
 | REMIT | 7.17 um | 7.17 um |
-| RX | 200 um wide, 0.115 um long | not drawable (section 9.4) |
+| RX | 200 um wide, 0.115 um long at a 0.5 ohm floor | 0.5 um at the 1 ohm floor (section 9.4) |
 
 ### 9.1 Collector stack wider than its box
 
@@ -98,7 +98,7 @@ Two places drew one via array over another, which DRC reports as vias of the wro
 
 ### 9.3 Checks on the drawn core
 
-The cells as they stand cannot be drawn (section 9.4). Every check below was therefore run on a copy of the project in which mirror 1's Rx is floored at 1.0 ohm instead of 0.5 ohm, the one change from the cells, which gives it the rppd's least length of 0.5 um at 200 um wide. The runs and their results are listed in the following table (2026-12-23).
+Every check below was run on a copy of the project in which mirror 1's Rx is floored at 1.0 ohm instead of 0.5 ohm, which gives it the rppd's least length of 0.5 um at 200 um wide. The cells now carry that floor (section 9.4), so the copy equals them. The runs and their results are listed in the following table (2026-12-23).
 
 | run | result |
 |---|---|
@@ -125,4 +125,4 @@ C2's capacitance to VSS falls mainly because Q2's emitter is no longer VSS. Two 
 
 ### 9.4 Rx below the rppd's least length
 
-Mirror 1's Rx is max(4.5 - 6 x 0.8332, 0.5) = 0.5 ohm, which the mirror's formula turns into an rppd 200 um wide and 0.115 um long. The kit's rppd is at least 0.5 um long (its PCell prints "Length < 0.5" and draws 0.5 um, and DRC's Rppd.e asks for a SalBlock at least 0.5 um long). Drawn anyway, the core fails the match with "xmirror1/XRX is rppd W=200 L=0.11539 in the schematic and W=200 L=0.5 in the layout". Parallel and series copies cannot help, because the match compares the merged width and length. The script now stops on an Rx shorter than 0.5 um, so `make layout`, `signoff run signoff/yerdar_core.toml` and both cases of tests/test_layout_sizes.py fail on the cells as they stand. At 200 um wide, the least Rx that can be drawn is 1.0 ohm. A floor of 0.5 ohm would need Rx 400 um wide, twice what the mirror's floor plan holds.
+Mirror 1's Rx is max(4.5 - 6 x 0.8332, 0.5) = 0.5 ohm, which the mirror's formula turns into an rppd 200 um wide and 0.115 um long. The kit's rppd is at least 0.5 um long (its PCell prints "Length < 0.5" and draws 0.5 um, and DRC's Rppd.e asks for a SalBlock at least 0.5 um long). Drawn anyway, the core fails the match with "xmirror1/XRX is rppd W=200 L=0.11539 in the schematic and W=200 L=0.5 in the layout". Parallel and series copies cannot help, because the match compares the merged width and length. The script now stops on an Rx shorter than 0.5 um. At 200 um wide, the least Rx that can be drawn is 1.0 ohm, and a floor of 0.5 ohm would need Rx 400 um wide, twice what the mirror's floor plan holds, so the mirror cell now floors Rx at 1.0 ohm. Mirror 1's n re of 5.3 ohm already exceeds the 4.5 ohm that Rx makes up for, so Rx sits at its floor and Q1 runs about 1 % below its nominal current (ic1_error_pct of the idle bench, -1.3 % at tt).

@@ -53,4 +53,4 @@ The long sweeps (`make sweeps`) are recorded in doc/sweeps/model_sweeps.md. At 7
 
 ## 5. The model fault
 
-The planted fault gives mirror 2's reference four times its emitters, in the schematic and the layout alike (tests/faults/model_mirror_emitters.patch). It is not caught by the model's own S21 row. Q2's collector current falls only to 41 % at tt, 58 % at slow, 39 % at cold and 27 % at fast, because the drop of Q2's base current across its 2 kohm base resistor falls with the current and gives back most of the reference's smaller Vbe. The model's S21 follows the transistors' within 0.013 dB and falls by 0.5 to 3.7 dB, to 12.79, 9.72, 11.34 and 14.15 dB, so it stays above 8 dB at every corner (`signoff sim` of the model bench on a patched copy, 2026-12-23). The fault stands as a listed miss in signoff/pending. The same slip takes S11 at fast to -9.6 dB at 76.5 GHz on the transistors, which fails s11, and a second fault entry with the same patch checks that.
+The planted fault gives mirror 2's reference four times its emitters, in the schematic and the layout alike (tests/faults/model_mirror_emitters.patch). It is not caught by the model's own S21 row. With Q2's emitter coil in place, Q2's collector current falls only to 42 % at tt, 59 % at slow, 40 % at cold, 29 % at fast and 56 % at slow_fast_passives, because the drop of Q2's base current across its 2 kohm base resistor falls with the current and gives back most of the reference's smaller Vbe. The model's S21 follows the transistors' within 0.02 dB and falls to 12.78, 9.60, 11.43, 14.77 and 9.36 dB, so it stays above 8 dB at every corner (the fault check of `signoff run signoff/yerdar.toml` in a clean clone of commit c3e2319, 2026-12-23). The fault stands as a listed miss in signoff/pending. The same slip takes S11 at fast to -9.28 dB on the transistors, which fails s11, and a second fault entry with the same patch checks that.
