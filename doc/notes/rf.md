@@ -105,6 +105,22 @@ The elements that cost most on the extracted core are listed in the following ta
 
 Within Q1 at tt on the extracted core, the collector shot noise (ic) is 23.5 % of the added noise and the three base resistances (rb, rbi and rbp) 24.4 %, with re at 5.7 % and ib at 2.1 %. At slow_fast_passives the base resistances fall to 16.5 % and ic rises to 25.6 %. Q2's base resistances give 12.4 % at tt and 14.7 % at slow_fast_passives, against 6.5 % and 12.0 % for its collector shot noise. These come from the sub-source lists of noise_shares.txt in build/noise_tt and build/noise_sfp.
 
+The tables above are of the match of section 11, before Q2's emitter coil. The present design (section 14) gives the following shares on the extracted core, from the noise bench of `signoff run signoff/yerdar.toml` in a clean clone of commit c3e2319 (2026-12-23), with the noise figure at 3.70 dB at tt and 5.81 dB at slow_fast_passives.
+
+| group | tt share | cost | slow_fast_passives share | cost |
+|---|---|---|---|---|
+| Q1 | 63.05 | 1.948 | 59.50 | 2.509 |
+| Q2 | 17.61 | 0.462 | 25.43 | 0.902 |
+| input | 11.89 | 0.307 | 7.49 | 0.247 |
+| base1 | 1.21 | 0.030 | 0.82 | 0.026 |
+| interstage | 3.55 | 0.089 | 3.23 | 0.105 |
+| base2 | 0.31 | 0.008 | 0.27 | 0.009 |
+| Q2's emitter coil | 0.15 | 0.004 | 0.13 | 0.004 |
+| output | 1.37 | 0.034 | 2.12 | 0.069 |
+| clamps | 0.86 | 0.021 | 1.01 | 0.032 |
+
+Without the load across choke 1 the interstage's cost fell from 0.23 to 0.09 dB at tt, the larger Q1 and its 4 kohm base resistor lowered the LNA's noise figure with Q1's share rising as the others fell, and Q2's cost fell from 0.67 to 0.46 dB at tt and from 1.29 to 0.90 dB at slow_fast_passives, because the first stage now gains more before it.
+
 ## 13. Compression on the schematic and extracted cores
 
 At the fast corner the extracted core's output P1dB is 2.2 dB above the schematic core's at nearly the same gain. The compression bench now writes the collectors, bases and Q1's emitter and both collector currents at every power step, and yerdar/compression_post.py reports them at the step nearest the input P1dB against the smallest drive (-35 dBm). Each stage's voltage gain is the ratio of the fundamentals at its collector and base (C1 over B1, C2 over B2), and its drop is the fall of that ratio from the smallest drive. A collector current's swing is its fundamental over its mean. The figures come from the following commands. The extracted run took about 18 minutes and the schematic runs under a minute each.
