@@ -55,3 +55,12 @@ A failed `let` in an ngspice control block keeps the vector's earlier value, so 
 ## 12. Divider lengths shadowed by the kit's rppd
 
 When the divider's lengths were first written as expressions of the shared ratio, with a head length named lhead, the vce bench at tt moved from 1.2723 V to 1.2755 V and VC with the bias absent by 21 mV (`signoff sim signoff/yerdar.toml vce --corner tt --samples 0`). The kit's rppd subcircuit has a parameter lhead of its own, and ngspice evaluated the instance's length with the kit's value. The clamp's parameters now have names that no kit subcircuit uses (divider_length, divider_head), and the same run gives 1.2722 V again.
+
+## 13. Mirror ratios written into the benches
+
+The idle bench held the mirror ratios 4 and 8 as numbers to turn the references into expected collector currents, and the device bench ran npn13G2 transistors of 4 and 8 emitters at 6 and 14 mA. With Q1 at six emitters, the idle bench's ic1_error_pct would have judged the new mirror against the old ratio, and the device bench measured a transistor that the core no longer holds. The idle bench now takes both ratios from stage1_n and stage2_n through two sources, and the device bench includes cells/yerdar_params.spice and takes each stage's emitters and current from it.
+
+## 14. Negative Rx length
+
+At six emitters of 0.878 ohm, n re (5.27 ohm) exceeds the 4.5 ohm that mirror 1's Rx makes up to, and the mirror's formula gave Rx a negative length. ngspice stopped on it with a segmentation fault rather than an error message. Rx is now max(4.5 - n re, 1.0) ohm, where 1.0 ohm is the least rppd that can be drawn at 200 um wide (layout design notes, section 9.4).
+

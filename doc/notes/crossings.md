@@ -61,3 +61,7 @@ The compression bench was run on the schematic core, where the specification sta
 | slow_fast_passives | -7.90 | -0.04 | 8.86 |
 
 Every crossing holds both. The least input P1dB of all combinations is at fast_slow_passives, a locked corner of signoff/yerdar_schematic.toml.
+
+## 5. Corner names that share a beginning
+
+The datasheet finds a bench's run folder at a corner by the corner's name at the folder name's start. The vce and ramp folders carry the supply as well (slow_vdd_3.6), so the pattern slow_* was used, and it also matched slow_fast_passives_vdd_3.6. The slow corner's collector figures could then have come from the fifth corner's run. The script now leaves out the folders of every longer corner name that begins with the one asked for, and its tests give it folders of both corners.

@@ -121,6 +121,8 @@ The tables above are of the match of section 11, before Q2's emitter coil. The p
 
 Without the load across choke 1 the interstage's cost fell from 0.23 to 0.09 dB at tt, the larger Q1 and its 4 kohm base resistor lowered the LNA's noise figure with Q1's share rising as the others fell, and Q2's cost fell from 0.67 to 0.46 dB at tt and from 1.29 to 0.90 dB at slow_fast_passives, because the first stage now gains more before it.
 
+The first noise run with Q2's emitter coil stopped in yerdar/noise_post.py on the element xlna.xmatch.remitter2, which fell in no group. The script refuses an element outside every group, so the coil's share could not be dropped from the sum without a message. A group for the coil (emitter2 in the script, Q2's emitter coil in the table) was added.
+
 ## 13. Compression on the schematic and extracted cores
 
 At the fast corner the extracted core's output P1dB is 2.2 dB above the schematic core's at nearly the same gain. The compression bench now writes the collectors, bases and Q1's emitter and both collector currents at every power step, and yerdar/compression_post.py reports them at the step nearest the input P1dB against the smallest drive (-35 dBm). Each stage's voltage gain is the ratio of the fundamentals at its collector and base (C1 over B1, C2 over B2), and its drop is the fall of that ratio from the smallest drive. A collector current's swing is its fundamental over its mean. The figures come from the following commands. The extracted run took about 18 minutes and the schematic runs under a minute each.
@@ -194,9 +196,9 @@ Three attempts were recorded.
 
 1. The 200 ohm rppd across choke 1 was drawn as rsil instead, whose temperature coefficient (+3100 ppm/K against +170 ppm/K) loads the interstage more at -40 C and less at 125 C. S21 at fast_slow_passives fell only from 19.80 to 19.35 dB, and the noise figure at slow_fast_passives stayed at 7.09 dB on the schematic core. A 150 ohm rsil brought 18.49 dB at the cost of 7.25 dB.
 2. The load across choke 1 was removed, which gives back its 5 % of the added noise but raises the gain by 2.5 dB, and Q2 was degenerated instead. An emitter coil of 9 pH gave 17.36 dB at fast_slow_passives and 9.06 dB at slow_fast_passives with the noise figure unchanged at 6.71 dB there, because the second stage's gain no longer sets the first stage's noise share. A 4 ohm emitter resistor gave a similar gain but 0.24 dB more noise. In the six-emitter design a 3 ohm emitter resistor, whose 42 mV drop mirror 2 cannot copy through Rx, took the output P1dB at fast_slow_passives to -2.7 dBm, against +1.8 dBm with a 9.1 pH coil.
-3. Q1 was enlarged at the same 6 mA, to lower its current density towards its noise optimum. Five emitters lowered the noise figure by 0.32 dB at tt and 0.37 dB at slow_fast_passives, six by 0.13 to 0.15 dB more, and seven or eight gave nothing further while S21 fell. A 4 kohm base resistor for Q1 instead of 2 kohm gave 0.1 dB more. Q1's NFmin at tt is now 2.08 dB (nfmin1_db of `signoff sim signoff/yerdar.toml device --corner tt --samples 0`), against 2.29 dB with four emitters.
+3. Q1 was enlarged at the same 6 mA, to lower its current density towards its noise optimum. Five emitters lowered the noise figure by 0.32 dB at tt and 0.37 dB at slow_fast_passives, six by 0.13 to 0.15 dB more, and seven or eight gave nothing further while S21 fell. A 4 kohm base resistor for Q1 instead of 2 kohm gave 0.1 dB more. Q1's NFmin at tt is now 2.08 dB (nfmin1_db of `signoff sim signoff/yerdar.toml device --corner tt --samples 0 --schematic`), against 2.29 dB with four emitters.
 
-The design combines the last two: Q2's emitter leaves the core at the new port E2 and returns through a 7.7 pH coil in the match cell, Q1 has six emitters at 1 mA each with a 4 kohm base resistor, and nothing loads choke 1. Q2's degeneration leaves the output P1dB at its bias-limited level while lowering the gain, so the input P1dB rises with it. The match was then sized again by a scratch search over its nine elements on the extracted core, holding S21 at least 9.5 dB, S11 and S22 below -12.5 and -11.5 dB, the peak above 72 GHz, the noise figure at most 3.65 dB at tt and 5.75 dB at slow and slow_fast_passives, and the schematic core's gain at fast_slow_passives at most 17.8 dB. The scratch decks gave the following figures for the extracted core as drawn now.
+The design combines the last two: Q2's emitter leaves the core at the new port E2 and returns through a 7.7 pH coil in the match cell, Q1 has six emitters at 1 mA each with a 4 kohm base resistor, and nothing loads choke 1. Q2's degeneration leaves the output P1dB at its bias-limited level while lowering the gain, so the input P1dB rises with it. The match was then sized again by a scratch search over its nine elements on the extracted core, aiming at S21 of at least 9.8 dB, S11 and S22 below -12.5 and -11.5 dB, the peak from 72.5 to 82 GHz, the noise figure at most 3.62 dB at tt and 5.75 dB at slow and slow_fast_passives, and the schematic core's gain at fast_slow_passives at most 17.8 dB. The point kept misses two of those aims slightly (S21 9.58 dB at slow_fast_passives, and the peak at 72.0 GHz at slow), and the noise figure at tt came out at 3.70 dB. The scratch decks gave the following figures for the extracted core as drawn now.
 
 | corner | S21 least (dB) | S11 largest (dB) | S22 largest (dB) | S21 peak (GHz) | NF (dB) |
 |---|---|---|---|---|---|
