@@ -9,7 +9,10 @@ Yerdar LNA compression
 .include ../cells/yerdar_core.spice
 .include ../cells/yerdar_lna.spice
 
-.option method=gear reltol=1e-4
+* KLU solves the extracted core's matrix in a quarter of Sparse's time, with
+* the same waveforms. It stays out of .sp and .noise decks, where its
+* operating point fails.
+.option method=gear reltol=1e-4 klu
 
 *------------------------------------------------------------------------------
 * LNA and bias

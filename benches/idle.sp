@@ -26,9 +26,12 @@ rload  rfout 0      50
 vratio1 ratio1 0    {stage1_n}
 vratio2 ratio2 0    {stage2_n}
 
+* KLU solves the extracted core's matrix in a quarter of Sparse's time, with
+* the same waveforms. It stays out of .sp and .noise decks, where its
+* operating point fails.
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 
 * The reference currents return through ground, so VDD's current excludes them.
 let bias1 = @ib1[dc]

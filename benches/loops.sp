@@ -29,6 +29,11 @@ ikickvc2 0        xlna.vc2        pulse(0 0 200p 0.1p 0.1p 1p 1)
 ikickc1  0        xlna.c1         pulse(0 0 200p 0.1p 0.1p 1p 1)
 ikickb2  0        xlna.xcore.b2   pulse(0 0 200p 0.1p 0.1p 1p 1)
 
+* KLU solves the extracted core's matrix in a quarter of Sparse's time, with
+* the same waveforms. It stays out of .sp and .noise decks, where its
+* operating point fails.
+.option klu
+
 .control
 set num_threads=1
 

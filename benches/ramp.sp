@@ -23,11 +23,14 @@ ven    en    vdd    dc 0              pwl(0 0 2u 0 2.002u {-vdd} 3u {-vdd} 3.002
 rsrc   rfin  0      50
 rload  rfout 0      50
 
+* KLU solves the extracted core's matrix in a quarter of Sparse's time, with
+* the same waveforms. It stays out of .sp and .noise decks, where its
+* operating point fails.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 
 let bias1  = @ib1[dc]
 let bias2  = @ib2[dc]
