@@ -32,6 +32,11 @@ vsrc   src   0      dc 0  ac 1
 rsrc   src   rfin   50  noisy=0
 rload  rfout 0      50  noisy=0
 
+* Newton from the initial guess never converges on the extracted core, and
+* its 100 iterations cost two thirds of the run, so every operating point
+* starts with gmin stepping. KLU would be faster still, but breaks .noise.
+.option noopiter
+
 .control
 set num_threads=1
 
