@@ -10,9 +10,9 @@ Yerdar LNA compression
 .include ../cells/yerdar_lna.spice
 
 * KLU solves the extracted core's matrix in a quarter of Sparse's time, with
-* the same waveforms. It stays out of .sp and .noise decks, where its
-* operating point fails.
-.option method=gear reltol=1e-4 klu
+* the same waveforms. Its operating point found a singular matrix at
+* slow_fast_passives until every node got 1 Tohm to ground (rshunt).
+.option method=gear reltol=1e-4 klu rshunt=1e12
 
 *------------------------------------------------------------------------------
 * LNA and bias

@@ -27,11 +27,11 @@ vratio1 ratio1 0    {stage1_n}
 vratio2 ratio2 0    {stage2_n}
 
 * KLU solves the extracted core's matrix in a quarter of Sparse's time, with
-* the same waveforms. It stays out of .sp and .noise decks, where its
-* operating point fails.
+* the same waveforms. Its operating point found a singular matrix at
+* slow_fast_passives until every node got 1 Tohm to ground (rshunt).
 .control
 set num_threads=1
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4 klu rshunt=1e12
 
 * The reference currents return through ground, so VDD's current excludes them.
 let bias1 = @ib1[dc]

@@ -30,9 +30,9 @@ ikickc1  0        xlna.c1         pulse(0 0 200p 0.1p 0.1p 1p 1)
 ikickb2  0        xlna.xcore.b2   pulse(0 0 200p 0.1p 0.1p 1p 1)
 
 * KLU solves the extracted core's matrix in a quarter of Sparse's time, with
-* the same waveforms. It stays out of .sp and .noise decks, where its
-* operating point fails.
-.option klu
+* the same waveforms. Its operating point found a singular matrix at
+* slow_fast_passives until every node got 1 Tohm to ground (rshunt).
+.option klu rshunt=1e12
 
 .control
 set num_threads=1

@@ -24,13 +24,13 @@ rsrc   rfin  0      50
 rload  rfout 0      50
 
 * KLU solves the extracted core's matrix in a quarter of Sparse's time, with
-* the same waveforms. It stays out of .sp and .noise decks, where its
-* operating point fails.
+* the same waveforms. Its operating point found a singular matrix at
+* slow_fast_passives until every node got 1 Tohm to ground (rshunt).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 klu
+option method=gear reltol=1e-4 klu rshunt=1e12
 
 let bias1  = @ib1[dc]
 let bias2  = @ib2[dc]

@@ -29,10 +29,12 @@ ib2   0     ib2    {stage2_ie*ptat}
 v1    rfin  0      dc 0  ac 1  portnum=1  z0=50
 v2    rfout 0      dc 0  ac 0  portnum=2  z0=50
 
-* KLU takes a third of Sparse's time on the extracted core and gives the same
-* S-parameters, but its operating point converges only at reltol=1e-4. Each
-* segment solves the operating point again, so most of the time is there.
-.option klu reltol=1e-4
+* Newton from the initial guess never converges on the extracted core, and
+* its 100 iterations cost half of each segment's operating point, so every
+* operating point starts with gmin stepping. KLU was a little faster but
+* failed the operating point at slow_fast_passives and in one mismatch
+* sample.
+.option noopiter
 
 .control
 set num_threads=1
