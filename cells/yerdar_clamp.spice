@@ -2,32 +2,36 @@
 * yerdar_clamp.spice  Collector clamp with replica follower
 *==============================================================================
 
-.subckt yerdar_clamp VDD VC FEED ENB VSS ic=6m
+.subckt yerdar_clamp VDD VC FEED ENB VSS ic=6m ratio={divider_k}
 
 *------------------------------------------------------------------------------
 * Sizes
 *------------------------------------------------------------------------------
-* Follower and replica use the same finger, 100 against 1, so that the replica
-* fed with ic/100 has the follower's current density (20 uA/um at 27 C).
-.param finger = {ic*0.05/100}
-.param wfol   = {100*finger}
-.param wpmos  = {ic*2e-3}
-.param wsink  = {ic*1e-3}
-.param wcas   = {ic*8e-3}
-.param rshunt = {1.05e3/ic}
+* The replica is one finger fed with ic/100 and the follower 100 times as
+* wide, so both run at 20 uA/um at 27 C. The follower is drawn as 10 fingers
+* each 10 times the replica's, because Magic extracts every finger as its own
+* device. The wide finger needs 41 to 70 mV more Vgs at tt, which the clamp's
+* ratio makes up.
+.param finger  = {ic*0.05/100}
+.param fingers = 10
+.param wfol    = {100*finger}
+.param wpmos   = {ic*2e-3}
+.param wsink   = {ic*1e-3}
+.param wcas    = {ic*8e-3}
+.param rshunt  = {1.05e3/ic}
 
 *------------------------------------------------------------------------------
 * Divider
 *------------------------------------------------------------------------------
-* M at divider_k VDD, cascode tap T at 0.50 VDD, 5.5 kohm in all. rppd is
+* M at ratio VDD, cascode tap T at 0.50 VDD, 5.5 kohm in all. rppd is
 * 260 ohm/sq on w + 12 nm, with 35 ohm in each head at w = 2 um. The kit's
 * rppd has parameters of its own (lhead among them) that shadow a caller's
 * of the same name, hence the long names.
 .param divider_length = {5.5e3*2.012u/260}
 .param divider_head   = {35*2.012u/260}
 XRTOP   VDD   T     VSS   rppd  w=2u  l={0.5*divider_length - divider_head}
-XRMID   T     M     VSS   rppd  w=2u  l={(0.5 - divider_k)*divider_length - divider_head}
-XRBOT   M     VSS   VSS   rppd  w=2u  l={divider_k*divider_length - divider_head}
+XRMID   T     M     VSS   rppd  w=2u  l={(0.5 - ratio)*divider_length - divider_head}
+XRBOT   M     VSS   VSS   rppd  w=2u  l={ratio*divider_length - divider_head}
 
 *------------------------------------------------------------------------------
 * Feed cascode and leak
@@ -62,8 +66,8 @@ XMNSNK  M     N     VSS   VSS   sg13_hv_nmos  w={wsink}  l=1u
 *------------------------------------------------------------------------------
 XMREP   G     G     M     VSS   sg13_hv_nmos  w={finger}  l=0.45u
 +       as={finger*0.3u}  ad={finger*0.3u}  ps={2*finger + 0.6u}  pd={2*finger + 0.6u}
-XMFOL   VDD   G     VC    VSS   sg13_hv_nmos  w={wfol}  l=0.45u  ng=100
-+       as={wfol*0.3u}  ad={wfol*0.3u}  ps={2*wfol + 60u}  pd={2*wfol + 60u}
+XMFOL   VDD   G     VC    VSS   sg13_hv_nmos  w={wfol}  l=0.45u  ng={fingers}
++       as={wfol*0.3u}  ad={wfol*0.3u}  ps={2*wfol + fingers*0.6u}  pd={2*wfol + fingers*0.6u}
 
 * The leak's 2 uA is mirrored into G as well. Without a path around the
 * replica it would hold G a Vgs above M with the bias absent, and the follower,

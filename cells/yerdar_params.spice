@@ -38,3 +38,12 @@
 .param stage1_rb  = 4k
 .param stage2_rb  = 2k
 .param divider_k  = 0.355
+
+* Each follower's fingers are 10 times as wide as its replica's, and the kit's
+* sg13_hv_nmos needs more Vgs at a wide finger than at a narrow one at the
+* same current per um (70.3 mV at 30 against 3 um, 41.6 mV at 70 against
+* 7 um, at tt and 3.6 V). Each clamp's ratio lifts M by that offset less the
+* replica's body effect, which lifts its gate by a further 13 %, so that VC
+* stays where equal fingers put it.
+.param divider_k1 = {divider_k + 62.0m/3.6}
+.param divider_k2 = {divider_k + 36.5m/3.6}

@@ -523,18 +523,26 @@ def clamp(x0, y0, cell):
         model(cell.device(name), "cap_cmim")
         fixed(cell.device(name), "w", side)
         fixed(cell.device(name), "l", side)
-    for name, length, fingers in (("XMCAS", 0.45, 1), ("XMREP", 0.45, 1), ("XMFOL", 0.45, 100),
+    for name, length, fingers in (("XMCAS", 0.45, 1), ("XMREP", 0.45, 1), ("XMFOL", 0.45, None),
                                   ("XMOFF", 0.45, 1), ("XMNDIO", 1.0, 1), ("XMNSNK", 1.0, 1),
                                   ("XMPDIO", 1.0, 1), ("XMPREP", 1.0, 1), ("XMPSNK", 1.0, 1)):
         model(cell.device(name), "sg13_hv_pmos" if name.startswith("XMP") else "sg13_hv_nmos")
         fixed(cell.device(name), "l", length)
-        fixed_count(cell.device(name), "ng", fingers)
+        if fingers is not None:
+            fixed_count(cell.device(name), "ng", fingers)
     fixed(cell.device("XMOFF"), "w", 10.0)
 
-    # Each mirror's devices are drawn alike, and the follower as 100 fingers
-    # of the replica's width.
+    # The follower lies on its side, its fingers along the row above the
+    # resistors, with the replica in line beyond its right gate bar.
     finger = microns(cell.device("XMREP")["w"])
-    fixed(cell.device("XMFOL"), "w", 100 * finger)
+    follower = cell.device("XMFOL")
+    fingers = follower.get("ng", 1)
+    if fingers != int(fingers) or not 2 <= fingers <= 10:
+        raise LayoutError(f"{follower.name} has ng = {fingers:g}, but the floor plan "
+                          f"holds 2 to 10 fingers")
+    fingers = int(fingers)
+    wide = snap(microns(follower["w"]) / fingers)
+    within(follower.name + " w / ng", wide, 5.0, 70.0)
     wpmos = microns(cell.device("XMPDIO")["w"])
     for name in ("XMPREP", "XMPSNK"):
         fixed(cell.device(name), "w", wpmos)
@@ -564,7 +572,7 @@ def clamp(x0, y0, cell):
 
     width, height = 145.0, 78.0
     base = 16.0
-    active = 73.6 - finger
+    active = 65.0
     vdd_bar = (active - 4.5, active - 1.5)
     tracks = {"VSS":  (0.0, 2.0),  "FEED": (2.4, 4.4),  "ENB": (4.8, 6.8),
               "T":    (7.2, 8.0),  "P":    (8.4, 9.2),  "N":   (9.6, 10.4),
@@ -625,35 +633,63 @@ def clamp(x0, y0, cell):
     # Follower and replica
     #--------------------------------------------------------------------------
 
-    place("nmosHV", 46.0, active, w=um(100 * finger), l="0.45u", ng=100)
-    replica_x = 46.0 + 100 * 0.83 + 0.3 + 0.54
-    place("nmosHV", replica_x, active, w=um(finger), l="0.45u", ng=1)
+    # The follower's right end is fixed, and its fingers grow to the left.
+    right = 118.0
+    left = right - wide
+    top_gate = active + 0.83 * (fingers - 1) + 0.79
+    place("nmosHV", right, active, rotation=90, w=um(fingers * wide), l="0.45u", ng=fingers)
 
-    for index in range(101):
-        x = 46.15 + 0.83 * index
+    # Replica in line with the middle finger, one gate bar further right
+    row = active + 0.83 * ((fingers - 1) // 2)
+    replica = right + 1.2
+    place("nmosHV", replica + finger, row, rotation=90, w=um(finger), l="0.45u", ng=1)
+
+    # Both devices in one thick-oxide region (TGO.e)
+    top.shapes(layout.layer(44, 0)).insert(pya.DBox(
+        x0 + left - 0.52, y0 + active - 0.27,
+        x0 + replica + finger + 0.52, y0 + active + 0.83 * fingers + 0.57))
+
+    # Sources and drains strapped on Metal2 along every strip, then taken to
+    # VC above and the VDD bar below on alternate Metal3 columns
+    strips = [active + 0.15 + 0.83 * index for index in range(fingers + 1)]
+    for y in strips:
+        via_box("Metal1", "Metal2", left + 0.2, y - 0.15, right - 0.2, y + 0.15)
+    pairs = max(1, round(wide / 6.0))
+    pitch = wide / (2 * pairs)
+    column = min(1.5, snap(pitch - 0.6))
+    for index in range(2 * pairs):
+        centre = snap(left + pitch * (index + 0.5))
+        x1, x2 = centre - column / 2, centre + column / 2
         if index % 2 == 0:
-            via_box("Metal1", "Metal2", x - 0.15, active, x + 0.15, active + finger)
-            box("Metal2", x - 0.2, active, x + 0.2, 75.0)
-            via_box("Metal2", "Metal3", x - 0.15, 75.2, x + 0.15, 77.8)
+            box("Metal3", x1, active, x2, 75.0)
+            taps = strips[0::2]
         else:
-            via_box("Metal1", "Metal3", x - 0.15, active, x + 0.15, active + finger)
-            box("Metal3", x - 0.2, vdd_bar[1] - 0.1, x + 0.2, active + finger - 0.3)
+            box("Metal3", x1, vdd_bar[1] - 0.1, x2, strips[-2] + 0.15)
+            taps = strips[1::2]
+        for y in taps:
+            via_box("Metal2", "Metal3", x1, y - 0.15, x2, y + 0.15)
 
-    # gate bar
-    box("GatPoly", 46.34, active - 0.9, replica_x + 0.79, active - 0.18)
-    for index in range(101):
-        x = 46.565 + 0.83 * index if index < 100 else replica_x + 0.565
-        box("Cont", x - 0.08, active - 0.62, x + 0.08, active - 0.46)
-    box("Metal1", 46.3, active - 0.9, replica_x + 2.4, active - 0.35)
+    # gate bars at both ends
+    for bar in (left - 0.9, right + 0.18):
+        box("GatPoly", bar, active + 0.34, bar + 0.72, top_gate)
+        for index in range(fingers):
+            y = active + 0.565 + 0.83 * index
+            box("Cont", bar + 0.28, y - 0.08, bar + 0.44, y + 0.08)
+    box("Metal1", left - 0.9, active - 1.0, left - 0.35, top_gate)
+    box("Metal1", right + 0.35, active - 1.0, right + 0.9, top_gate)
 
-    # replica diode and source
-    box("Metal1", replica_x + 0.83, active - 0.5, replica_x + 1.13, active + finger)
-    box("Metal1", replica_x, active, replica_x + 0.3, active + finger)
-    riser(replica_x + 0.15, active + 0.3, "M")
-    riser(replica_x + 2.1, active - 0.62, "G")
+    # G under the follower, from the left bar to the right one and down
+    box("Metal2", left - 0.775, active - 0.95, right + 0.775, active - 0.65)
+    via("Metal1", "Metal2", left - 0.625, active - 0.8)
+    riser(right + 0.625, active - 0.8, "G")
+
+    # replica gate, diode and source
+    box("GatPoly", right + 0.85, row + 0.34, replica - 0.1, row + 0.79)
+    box("Metal1", right + 0.35, row, replica + 0.3, row + 0.3)
+    box("Metal1", replica + finger - 0.3, row + 0.83, replica + finger + 0.9, row + 1.13)
+    riser(replica + finger + 0.6, row + 0.98, "M")
 
     # VC and VDD bars
-    box("Metal2", 45.9, 75.0, 129.4, 78.0)
     box("Metal3", 45.6, 75.0, width, 78.0)
     box("Metal3", 42.3, vdd_bar[0], 129.5, vdd_bar[1])
     box("Metal3", 42.3, vdd_bar[0], 44.8, height)

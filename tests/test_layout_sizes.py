@@ -82,11 +82,12 @@ def test_divider_ratio(tmp_path):
          ".param divider_k  = 0.355", ".param divider_k  = 0.330")
     netlist = draw_and_extract(folder)
 
+    # Clamp 1's ratio sits 62.0 mV / 3.6 V above the shared one.
     clamp = schematic(folder).instance("xclamp1")
     middle = clamp.device("XRMID")["l"]
     lower = clamp.device("XRBOT")["l"]
-    assert middle == pytest.approx(6.96e-6, rel=2e-3)
-    assert lower == pytest.approx(13.77e-6, rel=2e-3)
+    assert middle == pytest.approx(6.232e-6, rel=2e-3)
+    assert lower == pytest.approx(14.507e-6, rel=2e-3)
 
     drawn = between(netlist, "rppd", "xclamp1_t", "xclamp1_m")
     assert sum(device["l"] for device in drawn) == pytest.approx(middle, rel=1e-3)
@@ -116,3 +117,36 @@ def test_interstage_and_load(tmp_path):
     assert len(load) == 1
     assert load[0]["l"] == pytest.approx(72.6e-6, rel=1e-3)
     assert load[0]["w"] == pytest.approx(0.5e-6, rel=1e-3)
+
+
+def followers(netlist, output):
+    """Widths of the extracted fingers between VDD and one clamp's output."""
+    found = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if "sg13_hv_nmos" in words[1:] and {words[1], words[3]} == {"VDD", output}:
+            sizes = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+            found.append(spice_number(sizes["w"]))
+    return found
+
+
+def test_follower_fingers(tmp_path):
+    folder = project(tmp_path)
+    netlist = draw_and_extract(folder)
+
+    # ten wide fingers a follower, against one narrow replica
+    assert followers(netlist, "VC1") == pytest.approx([30e-6] * 10, rel=1e-3)
+    assert followers(netlist, "VC2") == pytest.approx([70e-6] * 10, rel=1e-3)
+    for index, width in ((1, 3e-6), (2, 7e-6)):
+        replica = between(netlist, "sg13_hv_nmos", f"xclamp{index}_m", f"xclamp{index}_g")
+        assert [device["w"] for device in replica] == pytest.approx([width], rel=1e-3)
+
+
+def test_follower_too_wide(tmp_path):
+    folder = project(tmp_path)
+    edit(folder / "cells" / "yerdar_clamp.spice",
+         ".param fingers = 10", ".param fingers = 5")
+    run = subprocess.run([tool("make"), "layout"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "xclamp2/XMFOL w / ng is 140 um" in run.stdout + run.stderr
+    assert not (folder / "build" / "layout" / "yerdar_core.gds").exists()
