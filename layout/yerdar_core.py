@@ -537,9 +537,10 @@ def clamp(x0, y0, cell):
     finger = microns(cell.device("XMREP")["w"])
     follower = cell.device("XMFOL")
     fingers = follower.get("ng", 1)
-    if fingers != int(fingers) or not 2 <= fingers <= 10:
+    # An even count puts a source strip at both edges, on the VC columns.
+    if fingers != int(fingers) or fingers % 2 or not 2 <= fingers <= 10:
         raise LayoutError(f"{follower.name} has ng = {fingers:g}, but the floor plan "
-                          f"holds 2 to 10 fingers")
+                          f"holds an even count of 2 to 10 fingers")
     fingers = int(fingers)
     wide = snap(microns(follower["w"]) / fingers)
     within(follower.name + " w / ng", wide, 5.0, 70.0)

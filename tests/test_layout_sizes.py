@@ -142,11 +142,15 @@ def test_follower_fingers(tmp_path):
         assert [device["w"] for device in replica] == pytest.approx([width], rel=1e-3)
 
 
-def test_follower_too_wide(tmp_path):
+@pytest.mark.parametrize("fingers, message", [
+    ("4", "xclamp1/XMFOL w / ng is 75 um"),
+    ("5", "xclamp1/XMFOL has ng = 5"),
+])
+def test_follower_not_drawn(tmp_path, fingers, message):
     folder = project(tmp_path)
     edit(folder / "cells" / "yerdar_clamp.spice",
-         ".param fingers = 10", ".param fingers = 5")
+         ".param fingers = 10", f".param fingers = {fingers}")
     run = subprocess.run([tool("make"), "layout"], cwd=folder, capture_output=True, text=True)
     assert run.returncode != 0
-    assert "xclamp2/XMFOL w / ng is 140 um" in run.stdout + run.stderr
+    assert message in run.stdout + run.stderr
     assert not (folder / "build" / "layout" / "yerdar_core.gds").exists()
