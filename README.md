@@ -103,6 +103,7 @@ The design files are listed in the following table.
 | `benches/` | plain ngspice testbenches, one a figure group, and the decks of the model bench and the model sweeps |
 | `model/` | yerdar_lna.va, the Verilog-A model, compiled by OpenVAF |
 | `yerdar/` | measurement code (Touchstone reader, Rollett K and mu, P1dB fit and stage figures, noise shares, budget), the model bench and sweeps, the datasheet generator, and the reader of the cells' parameters and device sizes that the layout script draws from |
+| `sizing/` | the follower finger offset deck and its configuration, run by hand with `signoff sim` outside CI |
 | `signoff/` | the three sign-off configurations (yerdar, yerdar_core, yerdar_schematic), the locked limits and the pending list |
 | `doc/` | the datasheet (generated), the model sweeps (generated, in doc/sweeps), the design review table, design notes (bias, RF, loops, crossings, layout, model) and the layout picture |
 | `tests/faults/` | the planted faults, each a patch that the fault check applies to a copy |

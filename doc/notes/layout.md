@@ -14,7 +14,7 @@ A via stack centred on a box whose edges lay on the 5 nm grid put some of its me
 
 ## 2. Via stacks wider than their box
 
-The kit's via_stack PCell widens its pitch from 0.41 to 0.48 um once an array has four rows and four columns, so a column count worked out at 0.41 um drew metal past its box. In the clamp's first cut this shorted VDD to VC. The mirror's stack helper now counts its columns at the pitch that the PCell will use, and the clamp's follower takes one narrow via column per strip.
+The kit's via_stack PCell widens its pitch from 0.41 to 0.48 um once an array has four rows and four columns, so a column count worked out at 0.41 um drew metal past its box. In the clamp's first cut this shorted VDD to VC. The mirror's stack helper now counts its columns at the pitch that the PCell will use, and the clamp's follower takes one row of vias along each strip.
 
 ## 3. LVS size check and ln()
 
@@ -67,7 +67,7 @@ DRC and LVS were run by `signoff run signoff/yerdar_core.toml --only drc,lvs` on
 | 9 | 0.355 | unchanged | unchanged | unchanged | rppd 4 by 4.5 um, along the row | rppd 0.5 by 9 um | unchanged |
 | 10 | 0.355 | unchanged | unchanged | unchanged | rsil 0.5 by 105 um, along the row | unchanged | unchanged |
 
-With the cells unchanged the script draws the same shapes as before (the XOR of the two GDS files is empty) and `signoff extract` writes the same netlist, byte for byte. tests/test_layout_sizes.py draws and extracts one copy with divider_k at 0.330 and one with a 400 fF Cis and a 1 kohm rsil Rload1, and checks the extracted lengths and sizes against the cells.
+With the cells unchanged the script draws the same shapes as before (the XOR of the two GDS files is empty) and `signoff extract` writes the same netlist, byte for byte. tests/test_layout_sizes.py draws and extracts one copy with divider_k at 0.330 and one with a 400 fF Cis and a 1 kohm rsil Rload1, and checks the extracted lengths and sizes against the cells. It also checks the followers' extracted fingers (section 10).
 
 ## 8. Fault copies drawn at once
 
@@ -126,3 +126,26 @@ C2's capacitance to VSS falls mainly because Q2's emitter is no longer VSS. Two 
 ### 9.4 Rx below the rppd's least length
 
 Mirror 1's Rx is max(4.5 - 6 x 0.8332, 0.5) = 0.5 ohm, which the mirror's formula turns into an rppd 200 um wide and 0.115 um long. The kit's rppd is at least 0.5 um long (its PCell prints "Length < 0.5" and draws 0.5 um, and DRC's Rppd.e asks for a SalBlock at least 0.5 um long). Drawn anyway, the core fails the match with "xmirror1/XRX is rppd W=200 L=0.11539 in the schematic and W=200 L=0.5 in the layout". Parallel and series copies cannot help, because the match compares the merged width and length. The script now stops on an Rx shorter than 0.5 um. At 200 um wide, the least Rx that can be drawn is 1.0 ohm, and a floor of 0.5 ohm would need Rx 400 um wide, twice what the mirror's floor plan holds, so the mirror cell now floors Rx at 1.0 ohm. Mirror 1's n re of 5.3 ohm already exceeds the 4.5 ohm that Rx makes up for, so Rx sits at its floor and Q1 runs about 1 % below its nominal current (ic1_error_pct of the idle bench, -1.3 % at tt).
+
+## 10. Wide-finger followers
+
+Each clamp's follower is drawn as 10 fingers of 30 um (clamp 1) or 70 um (clamp 2), the width and finger count of XMFOL in the cell, so the extracted core holds 47 sg13_hv_nmos instances instead of 227. The choice of sizes and the divider ratios that go with them are given in the bias design notes, section 13.
+
+A finger of 70 um does not fit upright in the clamp's 78 um, so the follower lies on its side in the row above the resistors (y = 65.0 to 73.6 um in the clamp), with its right end fixed at x = 118 um and its fingers growing to the left. Every source and drain strip is strapped on Metal2 along its length. Metal3 columns cross the straps, alternately tapping the sources and running up to the VC bar and tapping the drains and running down to the VDD bar, two columns per 6 um of finger (10 in clamp 1 and 24 in clamp 2). Each gate is contacted at both ends, where the kit's model assumes it (ngcon=2), and the two gate bars meet on a Metal2 line under the follower that drops to the G track. The replica lies in line with the middle finger beyond the right gate bar, in the same orientation, with its gate joined to that bar, its drain strapped to it on Metal1 and its source dropped to the M track. One thick-oxide box covers both devices (TGO.e).
+
+The script reads the follower's finger count (an even number from 2 to 10) and finger width (5 to 70 um) from the cell and stops on any other. The checks in the following table were run on commit 5258aa8.
+
+| run | result |
+|---|---|
+| `make layout`, `signoff run signoff/yerdar_core.toml` | SIGNOFF PASS, DRC clean and LVS matched at the first drawing, the layout fault caught by lvs, vce_core 1.2746 V |
+| the same, area_um2 | 51,516 um2, as before |
+| `signoff extract signoff/yerdar_core.toml` | 10 fingers of 30 um between VDD and VC1, 10 of 70 um between VDD and VC2, one replica of 3 and one of 7 um |
+| `python3 -m pytest -q` | 269 passed |
+| each planted fault's patch, `git apply --check` and `patch -p1 --dry-run` | applies without offset or fuzz |
+| clamp_replica_open applied, `make layout`, `signoff extract signoff/yerdar_core.toml`, vce bench at tt | matched, vce_dc_max_v 2.093 V |
+| model_mirror_emitters applied, the same drawing and extraction | matched |
+| layout_base_wire applied, the same | no match (B1 split from RB's far end) |
+
+The clamp fault's patch now cuts the Metal1 strap from the replica's drain to the right gate bar. tests/test_layout_sizes.py checks the extracted fingers of both followers and replicas, and that a copy with 4 fingers (clamp 1's 75 um wide) or with 5 stops the script before any GDS is written.
+
+Note that the extraction carries no wire or gate resistance. By the kit's sheet resistance of GatPoly (7 ohm per square), a 70 um finger contacted at both ends puts about 9 ohm of distributed gate resistance in series with clamp 2's follower and a 30 um finger about 4 ohm in clamp 1's, against less than 0.4 ohm for the 100 narrow fingers. This is an estimate, not simulated, and neither the zout nor the loops bench sees it.
