@@ -1,6 +1,6 @@
 Yerdar model block runs
 *==============================================================================
-* model_blocks.sp  Each stage's Y-matrix and compression at 76.5 GHz
+* model_blocks.sp  Each stage's Y-matrix at 71, 76.5 and 82 GHz
 *==============================================================================
 * yerdar.model_bench puts the corner's header, the cells, the bias settings
 * and the coils' DC resistances (r_choke1, r_choke2, r_emitter, r_emitter2)
@@ -85,18 +85,23 @@ echo "i_ib2 $&iib2" >> blocks_bias.txt
 *------------------------------------------------------------------------------
 * Y-matrices, one port driven at a time
 *------------------------------------------------------------------------------
-echo "column row re im" > blocks_y.txt
+echo "frequency column row re im" > blocks_y.txt
 setplot const
 let column = 1
 while column le 9
   alter vport$&column acmag = 1
-  ac lin 1 76.5G 76.5G
+  ac lin 3 71G 82G
   let row = 1
   while row le 9
     let current = -i(vport$&row)
-    let part_re = real(current)
-    let part_im = imag(current)
-    echo "$&column $&row $&part_re $&part_im" >> blocks_y.txt
+    let point = 0
+    while point lt 3
+      let hz = real(frequency[point])
+      let part_re = real(current[point])
+      let part_im = imag(current[point])
+      echo "$&hz $&column $&row $&part_re $&part_im" >> blocks_y.txt
+      let point = point + 1
+    end
     let row = row + 1
   end
   setplot const

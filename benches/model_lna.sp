@@ -1,10 +1,10 @@
 Yerdar model comparison, transistor LNA
 *==============================================================================
-* model_lna.sp  S21 of the LNA on transistors at 76.5 GHz
+* model_lna.sp  S21 of the LNA on transistors from 71 to 82 GHz
 *==============================================================================
 * yerdar.model_bench puts the corner's header, the cells, the bias settings
 * and the LNA's top cell ahead of this deck. The losses are sized at
-* 76.5 GHz, as in the sparam bench.
+* 76.5 GHz, as in the sparam bench. The grid's step of 0.5 GHz holds 76.5 GHz.
 
 *------------------------------------------------------------------------------
 * LNA and bias
@@ -26,11 +26,18 @@ v2    rfout 0      dc 0  ac 0  portnum=2  z0=50
 set num_threads=1
 option numdgt=10
 
-sp lin 1 76.5G 76.5G
+sp lin 23 71G 82G
 let s21_db = db(s_2_1)
 let s11_db = db(s_1_1)
-echo "s21_db $&s21_db" > lna_s21.txt
-echo "s11_db $&s11_db" >> lna_s21.txt
+echo "frequency s21_db s11_db" > lna_band.txt
+let point = 0
+while point lt length(frequency)
+  let hz = real(frequency[point])
+  let gain = s21_db[point]
+  let match = s11_db[point]
+  echo "$&hz $&gain $&match" >> lna_band.txt
+  let point = point + 1
+end
 .endc
 
 .end

@@ -1,6 +1,6 @@
 Yerdar model comparison, Verilog-A model
 *==============================================================================
-* model_sp.sp  S21 of the compiled model at 76.5 GHz
+* model_sp.sp  S21 of the compiled model from 71 to 82 GHz
 *==============================================================================
 * yerdar.model_bench puts the corner's header, the bias settings and the
 * model card yerdar_lna_fit ahead of this deck, and compiles the model into
@@ -32,13 +32,20 @@ option numdgt=10
 
 op
 let idd = -i(vdd)
-echo "idd $&idd" > model_s21.txt
+echo "idd $&idd" > model_idd.txt
 
-sp lin 1 76.5G 76.5G
+sp lin 23 71G 82G
 let s21_db = db(s_2_1)
 let s11_db = db(s_1_1)
-echo "s21_db $&s21_db" >> model_s21.txt
-echo "s11_db $&s11_db" >> model_s21.txt
+echo "frequency s21_db s11_db" > model_band.txt
+let point = 0
+while point lt length(frequency)
+  let hz = real(frequency[point])
+  let gain = s21_db[point]
+  let match = s11_db[point]
+  echo "$&hz $&gain $&match" >> model_band.txt
+  let point = point + 1
+end
 .endc
 
 .end

@@ -8,9 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from yerdar import model
+from yerdar.compression import p1db
 from yerdar.model import ModelError
 
 CARD  = "yerdar_lna_fit.model"
@@ -19,8 +18,12 @@ TITLE = {"model_blocks": "Yerdar model block runs",
          "model_compression": "Yerdar model stage compression",
          "model_lna": "Yerdar model comparison, transistor LNA",
          "model_sp": "Yerdar model comparison, Verilog-A model",
+         "model_check": "Yerdar model check, transistor LNA at the model's P1dB",
          "model_tone": "Yerdar model long compression sweep",
          "model_twotone": "Yerdar model two-tone sweep"}
+
+# Small-signal power of the check, the compression bench's first step
+PIN_SMALL = -35.0
 
 
 def environment(name):
@@ -81,38 +84,38 @@ def compile_model(root, run):
 # Bench
 #------------------------------------------------------------------------------
 
+def step_count(path):
+    """Number of power steps that a deck's 'compose powers values' line holds."""
+    found = re.search(r"^compose\s+powers\s+values\s+(.+)$", path.read_text(), re.MULTILINE)
+    if not found:
+        raise ModelError(f"{path} holds no 'compose powers values' line")
+    return len(found.group(1).split())
+
+
 def build(root, run, header, netlist):
     """Block runs, then the model card; returns the parameters."""
     match = model.read_match(Path(netlist).read_text())
     params = root/"cells"/"yerdar_params.spice"
+    lna = root/"cells"/"yerdar_lna.spice"
     feeds = [f".param r_choke1   = {model.loss_resistance(match['l_choke1']):.9g}",
              f".param r_choke2   = {model.loss_resistance(match['l_choke2']):.9g}",
              f".param r_emitter  = {model.loss_resistance(match['l_emitter']):.9g}",
              f".param r_emitter2 = {model.loss_resistance(match['l_emitter2']):.9g}"]
-    includes = [header, netlist, params]
 
-    blocks = deck(root, run, "model_blocks", includes, feeds)
+    blocks = deck(root, run, "model_blocks", [header, netlist, params], feeds)
     simulate(run, blocks, ["blocks_bias.txt", "blocks_y.txt"])
-    compression = deck(root, run, "model_compression", includes, feeds)
-    simulate(run, compression, ["blocks_compression.dat"])
-
     bias = model.read_pairs(run/"blocks_bias.txt", model.BIAS_NAMES + ("i_ib1", "i_ib2"))
-    admittances = model.read_admittances(run/"blocks_y.txt")
+    frequencies, admittances = model.read_admittances(run/"blocks_y.txt")
 
-    data = np.loadtxt(run/"blocks_compression.dat", skiprows=1, ndmin=2)
-    if data.shape[1] != 5:
-        raise ModelError("blocks_compression.dat must hold time and four voltages")
-    found = re.search(r"^\.param\s+settle\s*=\s*(\S+)", compression.read_text(), re.MULTILINE)
-    if not found:
-        raise ModelError(f"{compression} sets no settle time")
-    settle = model.spice_number(found.group(1))
-    peaks = {}
-    for stage, (vin, vout) in {1: (1, 2), 2: (3, 4)}.items():
-        amplitude, gain = model.gain_curve(data[:, 0], data[:, vin], data[:, vout],
-                                           model.F0, settle)
-        peaks[stage] = model.compression_peak(amplitude, gain)
+    # each stage's compression inside the LNA
+    compression = deck(root, run, "model_compression", [header, netlist, params, lna])
+    names = [f"stage_{index}.dat" for index in range(step_count(compression))]
+    simulate(run, compression, names)
+    steps = [model.read_step(run/name) for name in names]
+    peaks = {stage: model.compression_peak(*model.stage_curve(steps, stage))
+             for stage in (1, 2)}
 
-    values = model.model_parameters(match, admittances, bias, peaks,
+    values = model.model_parameters(match, frequencies, admittances, bias, peaks,
                                     model.tanh_compression_peak())
 
     # ngspice leaves a parameter that the card does not set at its default
@@ -124,16 +127,33 @@ def build(root, run, header, netlist):
 
 
 def compare(root, run, header, netlist):
-    """S21 of the model and of the transistor LNA at 76.5 GHz."""
+    """S21 of the model and of the transistor LNA from 71 to 82 GHz."""
     params = root/"cells"/"yerdar_params.spice"
     lna = deck(root, run, "model_lna", [header, netlist, params, root/"cells"/"yerdar_lna.spice"])
-    simulate(run, lna, ["lna_s21.txt"])
+    simulate(run, lna, ["lna_band.txt"])
     fitted = deck(root, run, "model_sp", [header, params, run/CARD])
-    simulate(run, fitted, ["model_s21.txt"])
+    simulate(run, fitted, ["model_idd.txt", "model_band.txt"])
 
-    transistors = model.read_pairs(run/"lna_s21.txt", ("s21_db", "s11_db"))
-    behavioural = model.read_pairs(run/"model_s21.txt", ("s21_db", "s11_db", "idd"))
-    return transistors, behavioural
+    transistors = model.read_band(run/"lna_band.txt")
+    behavioural = model.read_band(run/"model_band.txt")
+    idd = model.read_pairs(run/"model_idd.txt", ("idd",))["idd"]
+    return transistors, behavioural, idd
+
+
+def check(root, run, header, netlist):
+    """The model's input P1dB, and the transistors' compression at it."""
+    params = root/"cells"/"yerdar_params.spice"
+    tone = [f".param ftone = {model.F0:.6e}", f".csparam ftone = {model.F0:.6e}"]
+    sweep = deck(root, run, "model_tone", [header, params, run/CARD], tone)
+    simulate(run, sweep, [f"tone_{index:02d}.dat" for index in range(len(model.TONE_POWERS))])
+    pin, pout = model.tone_sweep(run, model.F0)
+    ip1db = p1db(pin, pout).ip1db_dbm
+
+    powers = [f".csparam pin_small = {PIN_SMALL:.6f}", f".csparam pin_model = {ip1db:.6f}"]
+    lna = deck(root, run, "model_check", [header, netlist, params, root/"cells"/"yerdar_lna.spice"],
+               powers)
+    simulate(run, lna, ["check_0.dat", "check_1.dat"])
+    return ip1db, model.compression_at(run/"check_0.dat", run/"check_1.dat")
 
 
 def main():
@@ -143,7 +163,8 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
 
     values, bias, peaks = build(root, run, header, netlist)
-    transistors, behavioural = compare(root, run, header, netlist)
+    transistors, behavioural, idd = compare(root, run, header, netlist)
+    ip1db, compression = check(root, run, header, netlist)
 
     # stage figures, for the record
     print(f"ic1_ma = {bias['ic1']*1e3:.6g}")
@@ -152,15 +173,19 @@ def main():
     print(f"vsat2_v = {values['s2_vsat']:.6g}")
     print(f"peak1_v = {peaks[1]:.6g}")
     print(f"peak2_v = {peaks[2]:.6g}")
-    print(f"idd_model_ma = {behavioural['idd']*1e3:.6g}")
-    print(f"s11_model_db = {behavioural['s11_db']:.6g}")
-    print(f"s11_lna_db = {transistors['s11_db']:.6g}")
+    print(f"idd_model_ma = {idd*1e3:.6g}")
+    print(f"s11_model_db = {model.at_point(behavioural[0], behavioural[2]):.6g}")
+    print(f"s11_lna_db = {model.at_point(transistors[0], transistors[2]):.6g}")
 
     # the comparison
-    error = abs(behavioural["s21_db"] - transistors["s21_db"])
-    print(f"s21_model_db = {behavioural['s21_db']:.6g}")
-    print(f"s21_lna_db = {transistors['s21_db']:.6g}")
-    print(f"s21_error_db = {error:.6g}")
+    s21_model = model.at_point(behavioural[0], behavioural[1])
+    s21_lna = model.at_point(transistors[0], transistors[1])
+    print(f"s21_model_db = {s21_model:.6g}")
+    print(f"s21_lna_db = {s21_lna:.6g}")
+    print(f"s21_error_db = {abs(s21_model - s21_lna):.6g}")
+    print(f"s21_band_error_db = {model.band_error(transistors[:2], behavioural[:2]):.6g}")
+    print(f"ip1db_model_dbm = {ip1db:.6g}")
+    print(f"compression_at_model_p1db_db = {compression:.6g}")
 
 
 if __name__ == "__main__":

@@ -11,12 +11,11 @@ from pathlib import Path
 
 import numpy as np
 
-from yerdar.compression import dbm_delivered, fundamental, p1db
-from yerdar.model import ModelError
+from yerdar.compression import dbm_delivered, p1db
+from yerdar.model import TONE_POWERS, ModelError, read_waveform, tone_sweep
 from yerdar.model_bench import deck, simulate
 
 FREQUENCIES = (71e9, 76.5e9, 82e9)
-TONE_POWERS = np.arange(-40, 6, 1.0)
 PAIR_POWERS = np.arange(-40, -19, 5.0)
 TONE1, TONE2 = 76.495e9, 76.505e9
 WINDOW      = 100e-9
@@ -59,30 +58,16 @@ def run_deck(root, folder, bench, lines, outputs):
     simulate(folder, deck(root, folder, bench, [], lines), outputs)
 
 
-def read_waveform(path, columns):
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as failure:
-        raise ModelError(f"{path}: {failure}") from None
-    if data.shape[1] != columns or len(data) < 64:
-        raise ModelError(f"{path}: expected {columns} columns of a whole run")
-    return data
-
-
 #------------------------------------------------------------------------------
 # Figures
 #------------------------------------------------------------------------------
 
 def compression_figures(folder, frequency):
     """Input and output P1dB and the largest output power of one tone sweep."""
-    pin, pout = [], []
-    for index, power in enumerate(TONE_POWERS):
-        data = read_waveform(folder/f"tone_{index:02d}.dat", 3)
-        pin.append(power)
-        pout.append(dbm_delivered(fundamental(data[:, 0], data[:, 2], frequency)))
+    pin, pout = tone_sweep(folder, frequency)
     point = p1db(pin, pout)
     return {"ip1db_dbm": point.ip1db_dbm, "op1db_dbm": point.op1db_dbm,
-            "psat_dbm": float(max(pout)), "gain_db": point.gain_db}, np.array(pin), np.array(pout)
+            "psat_dbm": float(max(pout)), "gain_db": point.gain_db}, pin, pout
 
 
 def tone_amplitudes(time, voltage, frequencies):
