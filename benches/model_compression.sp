@@ -2,8 +2,9 @@ Yerdar model stage compression
 *==============================================================================
 * model_compression.sp  Both stages driven inside the LNA at 76.5 GHz
 *==============================================================================
-* yerdar.model_bench puts the corner's header, the cells, the bias settings
-* and the LNA's top cell ahead of this deck. The LNA is driven from 50 ohm at
+* yerdar.model_bench puts the corner's header, the cells, the bias settings,
+* the LNA's top cell and the range of steps to run (first and last, as
+* .csparam) ahead of this deck. The LNA is driven from 50 ohm at
 * RFIN and loaded with 50 ohm, so each stage works between the match cell's
 * networks and the other stage, as in use. Each power step starts from the
 * operating point and settles for 400 ps, as in the compression bench, so the
@@ -39,13 +40,15 @@ set wr_vecnames
 option numdgt=10
 
 * The first step is the small-signal reference. The others are 4 dB apart,
-* from below stage 2's 1 dB point at fast to above stage 1's at slow.
+* from below stage 2's 1 dB point at fast to above stage 1's at slow. The
+* strongest steps take the longest, so the bench runs them only while a stage
+* is not yet 1 dB down.
 compose powers values (-35) (-19) (-15) (-11) (-7) (-3) 1 5
 let period   = 1/76.5e9
 let settle   = 400e-12
 let step     = period/64
 let stop     = settle + 8*period
-let index    = 0
+let index    = first
 let mark     = -1
 
 save v(src) v(rfout) v(mark) v(xlna.rfi) v(xlna.e1) v(xlna.c1) v(xlna.i2) v(xlna.e2)
@@ -53,7 +56,7 @@ save v(src) v(rfout) v(mark) v(xlna.rfi) v(xlna.e1) v(xlna.c1) v(xlna.i2) v(xlna
 
 * A failed run leaves the previous plot current, which holds an older mark.
 * Its file then gets a line that the model bench refuses.
-while index lt length(powers)
+while index le last
   let power = powers[index]
   let amplitude = sqrt(8*50*1e-3*10^(power/10))
   alter @vsrc[sin] = [ 0 $&amplitude 76.5e9 ]

@@ -551,3 +551,9 @@ def test_tone_sweep_reads_each_power(tmp_path):
     (tmp_path/"tone_02.dat").write_text("run 2 failed\n")
     with pytest.raises(ModelError):
         model.tone_sweep(tmp_path, model.F0, powers)
+
+
+def test_compressed_only_past_1_db():
+    assert not model.compressed([6.0, 6.4, 5.5, 5.01])
+    assert model.compressed([6.0, 6.4, 5.5, 4.99])
+    assert not model.compressed([6.0])

@@ -267,6 +267,14 @@ def stage_curve(steps, stage, f0=F0):
     return peaks, gains
 
 
+def compressed(gains, reference=1):
+    """Whether the gain has fallen 1 dB below its first points' mean."""
+    gains = np.asarray(gains, dtype=float)
+    if len(gains) <= reference:
+        return False
+    return bool(np.any(gains[reference:] <= gains[:reference].mean() - 1))
+
+
 def compression_peak(peaks, gains, reference=1):
     """Drive peak at which the gain is 1 dB below its first points' mean.
 

@@ -25,6 +25,9 @@ TITLE = {"model_blocks": "Yerdar model block runs",
 # Small-signal power of the check, the compression bench's first step
 PIN_SMALL = -35.0
 
+# Stage compression steps run at once; the rest one at a time while needed
+FIRST_BATCH = 6
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -37,7 +40,7 @@ def environment(name):
 # Decks
 #------------------------------------------------------------------------------
 
-def deck(root, run, bench, includes, lines=()):
+def deck(root, run, bench, includes, lines=(), name=None):
     """The bench's deck behind its includes, written into the run folder."""
     source = (root/"benches"/f"{bench}.sp").read_text().splitlines()
     if not source or source[0].strip() != TITLE[bench]:
@@ -46,7 +49,7 @@ def deck(root, run, bench, includes, lines=()):
     text += [f".include {path}" for path in includes]
     text += list(lines)
     text += source[1:]
-    path = run/f"{bench}.sp"
+    path = run/f"{name or bench}.sp"
     path.write_text("\n".join(text) + "\n")
     return path
 
@@ -107,13 +110,23 @@ def build(root, run, header, netlist):
     bias = model.read_pairs(run/"blocks_bias.txt", model.BIAS_NAMES + ("i_ib1", "i_ib2"))
     frequencies, admittances = model.read_admittances(run/"blocks_y.txt")
 
-    # each stage's compression inside the LNA
-    compression = deck(root, run, "model_compression", [header, netlist, params, lna])
-    names = [f"stage_{index}.dat" for index in range(step_count(compression))]
-    simulate(run, compression, names)
-    steps = [model.read_step(run/name) for name in names]
-    peaks = {stage: model.compression_peak(*model.stage_curve(steps, stage))
-             for stage in (1, 2)}
+    # each stage's compression inside the LNA, stopping once both are 1 dB down
+    includes = [header, netlist, params, lna]
+    count = step_count(root/"benches"/"model_compression.sp")
+    first, last = 0, min(FIRST_BATCH, count) - 1
+    steps = []
+    while True:
+        name = "model_compression" if first == 0 else f"model_compression_{first}"
+        compression = deck(root, run, "model_compression", includes,
+                           [f".csparam first = {first}", f".csparam last = {last}"], name)
+        outputs = [f"stage_{index}.dat" for index in range(first, last + 1)]
+        simulate(run, compression, outputs)
+        steps += [model.read_step(run/output) for output in outputs]
+        curves = {stage: model.stage_curve(steps, stage) for stage in (1, 2)}
+        if all(model.compressed(gains) for _, gains in curves.values()) or last == count - 1:
+            break
+        first = last = last + 1
+    peaks = {stage: model.compression_peak(*curves[stage]) for stage in (1, 2)}
 
     values = model.model_parameters(match, frequencies, admittances, bias, peaks,
                                     model.tanh_compression_peak())
