@@ -88,19 +88,26 @@ crossings: layout
 
 MODEL_RUN = build/model/run.$(CORNER)/spec/model/$(CORNER)
 
+# The card and the model are kept even when a row of the bench is missed, so
+# that the sweeps can still run on them, and the row's verdict is returned.
 model: layout
 	@mkdir -p build/model/$(CORNER)
 	signoff sim signoff/yerdar.toml model --corner $(CORNER) --samples 0 \
-	  --out build/model/run.$(CORNER)
-	cp $(MODEL_RUN)/yerdar_lna_fit.model $(MODEL_RUN)/yerdar_lna.osdi build/model/$(CORNER)/
+	  --out build/model/run.$(CORNER); status=$$?; \
+	cp $(MODEL_RUN)/yerdar_lna_fit.model $(MODEL_RUN)/yerdar_lna.osdi build/model/$(CORNER)/ \
+	  || exit 1; exit $$status
 
 # Outside CI. The long compression and two-tone sweeps on the model at every
 # corner, recorded in doc/sweeps.
+# A corner whose model bench misses a row is still swept, and the target
+# then fails.
 sweeps:
-	@for corner in $(CORNERS); do \
-	  $(MAKE) --no-print-directory model CORNER=$$corner || exit 1; \
-	done
-	$(PYTHON) -m yerdar.sweeps --models build/model --out doc/sweeps $(CORNERS)
+	@status=0; \
+	for corner in $(CORNERS); do \
+	  $(MAKE) --no-print-directory model CORNER=$$corner || status=1; \
+	done; \
+	$(PYTHON) -m yerdar.sweeps --models build/model --out doc/sweeps $(CORNERS) || status=1; \
+	exit $$status
 
 #------------------------------------------------------------------------------
 # Datasheet

@@ -10,6 +10,10 @@ Yerdar model check, transistor LNA at the model's P1dB
 .option method=gear reltol=1e-4
 .option klu
 
+* KLU's operating point gave every node NaN at slow_fast_passives. 1e12 ohm
+* from every node to ground clears it and moves the gains by under 1e-6 dB.
+.option rshunt=1e12
+
 *------------------------------------------------------------------------------
 * LNA and bias
 *------------------------------------------------------------------------------
