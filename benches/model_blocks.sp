@@ -8,7 +8,9 @@ Yerdar model block runs
 * fixture, open or shorted at 76.5 GHz. They stand in for the match cell,
 * whose coils only feed the collectors and the emitters in DC.
 
-.option method=gear reltol=1e-4
+* Newton from the initial guess never converges on the extracted core and
+* costs most of each operating point, so gmin stepping comes first.
+.option method=gear reltol=1e-4 noopiter
 
 *------------------------------------------------------------------------------
 * Core and bias

@@ -22,6 +22,9 @@ ib2   0     ib2    {stage2_ie*ptat}
 v1    rfin  0      dc 0  ac 1  portnum=1  z0=50
 v2    rfout 0      dc 0  ac 0  portnum=2  z0=50
 
+* gmin stepping first, as in the S-parameter bench
+.option noopiter
+
 .control
 set num_threads=1
 option numdgt=10

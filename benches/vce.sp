@@ -22,8 +22,9 @@ ib2    0     ib2    {stage2_ie*ptat}
 rsrc   rfin  0      50
 rload  rfout 0      50
 
-* carries the clamps' divider ratio into the control block
-vratio ratio 0      {divider_k}
+* carry the clamps' divider ratios into the control block
+vratio1 ratio1 0    {divider_k1}
+vratio2 ratio2 0    {divider_k2}
 
 .control
 set num_threads=1
@@ -80,8 +81,8 @@ foreach case 1 2 3
   let checked = top + 0*vecmax(probes) + 0*sweep[12]
   set top_$case = "$&checked"
 
-  let error1 = vecmax(abs(v(xlna.xcore.xclamp1_m) - v(ratio)*sweep))
-  let error2 = vecmax(abs(v(xlna.xcore.xclamp2_m) - v(ratio)*sweep))
+  let error1 = vecmax(abs(v(xlna.xcore.xclamp1_m) - v(ratio1)*sweep))
+  let error2 = vecmax(abs(v(xlna.xcore.xclamp2_m) - v(ratio2)*sweep))
   let error  = (error1 + error2 + abs(error1 - error2))/2
   set error_$case = "$&error"
 

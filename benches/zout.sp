@@ -24,7 +24,7 @@ venb1a   enb1a    0        0
 xmirror1 ib1a     base1a   feed1a   enb1a    0        yerdar_mirror
 +        n={stage1_n}  rb={stage1_rb}  ie={stage1_ie}  re={stage1_re}  step={stage1_step}
 xq1a     vcol     base1a   0        0        npn13G2  Nx={stage1_n}
-xclamp1  vdd      vc1a     feed1a   enb1a    0        yerdar_clamp   ic={stage1_ic}
+xclamp1  vdd      vc1a     feed1a   enb1a    0        yerdar_clamp   ic={stage1_ic}  ratio={divider_k1}
 isink1a  vc1a     0        {stage1_ic*ptat}
 iprobe1  0        vc1a     dc 0  ac 1
 
@@ -40,7 +40,7 @@ venb2a   enb2a    0        0
 xmirror2 ib2a     base2a   feed2a   enb2a    0        yerdar_mirror
 +        n={stage2_n}  rb={stage2_rb}  ie={stage2_ie}  re={stage2_re}  step={stage2_step}
 xq2a     vcol     base2a   0        0        npn13G2  Nx={stage2_n}
-xclamp2  vdd      vc2a     feed2a   enb2a    0        yerdar_clamp   ic={stage2_ic}
+xclamp2  vdd      vc2a     feed2a   enb2a    0        yerdar_clamp   ic={stage2_ic}  ratio={divider_k2}
 isink2a  vc2a     0        {stage2_ic*ptat}
 iprobe2  0        vc2a     dc 0  ac 1
 

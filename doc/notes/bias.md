@@ -34,7 +34,7 @@ With the bias absent, VC sat at 1.32 V, 40 mV above M. The 2 uA leak from FEED p
 
 ## 7. Replica and follower geometry
 
-The first follower used fingers of 10 um against a single 3 um replica, and the difference in finger width alone put VC 25 mV below M. The follower was then drawn as 100 fingers of the replica's own width. Magic extracts each finger as a device of its own, so the two followers made 200 of the extracted core's 227 sg13_hv_nmos instances, and each follower is now 10 fingers ten times the replica's width, with the width offset taken into each clamp's divider ratio (section 13).
+The first follower used fingers of 10 um against a single 3 um replica, and the difference in finger width alone put VC 25 mV below M. The follower was then drawn as 100 fingers of the replica's own width. Magic extracts each finger as a device of its own, so the two followers made 200 of the extracted core's 227 sg13_hv_nmos instances, and each follower is now 10 fingers ten times the replica's width, with the width offset taken into each clamp's divider ratio (section 15).
 
 ## 8. Copy headroom at the slow corner
 
