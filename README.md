@@ -56,7 +56,7 @@ The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 31
 
 ### 2.2 Model
 
-model/yerdar_lna.va is a behavioural model of the whole LNA, compiled by OpenVAF. Each stage is its Y-matrix at 76.5 GHz over the pins that the match cell meets, with its transconductance lagging by one pole and driven through a tanh fitted to the stage's own compression point, and the match cell's lines, stubs and coils carry their Q of 15. The model bench takes every parameter from block runs at the corner on the extracted core and from the match cell's element values, never from the LNA's S21 (doc/notes/model.md). `make sweeps` runs the long compression sweep (-40 to +5 dBm at 71, 76.5 and 82 GHz) and the two-tone sweep (tones 10 MHz apart at 76.5 GHz) on the model at every corner, and records them in doc/sweeps/model_sweeps.md. Q2's emitter coil is a branch of the model, as Q1's is, and stage 2 is driven between I2 and E2. The sweeps were made again for the present design at the five corners of signoff/yerdar.toml (`make sweeps`, 2026-12-23). At 76.5 GHz the model's input P1dB runs from -14.2 dBm (fast) to -6.8 dBm (slow) and its input IP3 from -4.7 to 2.6 dBm.
+model/yerdar_lna.va is a behavioural model of the whole LNA, compiled by OpenVAF. Each stage is its Y-matrix over the pins that the match cell meets, fitted at 71, 76.5 and 82 GHz as G + jwC and a lag at the stage's own pole. Its transconductance lags by that pole and is driven through a tanh fitted to the stage's own 1 dB point inside the LNA. The match cell's lines, stubs and coils carry their Q of 15. The model bench takes every parameter from block runs at the corner on the extracted core and from the match cell's element values, never from the LNA's S21, and checks the model's S21 from 71 to 82 GHz and the transistors' compression at the model's own input P1dB (doc/notes/model.md). `make sweeps` runs the long compression sweep (-40 to +5 dBm at 71, 76.5 and 82 GHz) and the two-tone sweep (tones 10 MHz apart at 76.5 GHz) on the model at every corner, and records them in doc/sweeps/model_sweeps.md. Q2's emitter coil is a branch of the model, as Q1's is, and stage 2 is driven between I2 and E2. The sweeps were made again with the stages fitted inside the LNA at the five corners of signoff/yerdar.toml (`make sweeps` at commit 289f3f0, 2026-12-23). At 76.5 GHz the model's input P1dB runs from -13.0 dBm (fast) to -6.1 dBm (slow) and its input IP3 from -3.5 to 3.3 dBm. The model's P1dB lies 1.15 and 1.00 dB above the transistors' at slow and slow_fast_passives, where model_compression is missed (signoff/pending).
 
 ### 2.3 Datasheet
 
