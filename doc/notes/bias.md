@@ -104,7 +104,7 @@ The run times at tt are listed in the following table, each from `/usr/bin/time`
 
 The ramp and idle transients gain little, so most of their time is spent elsewhere than in the followers' fingers.
 
-Note that the zout bench places both clamps with their default ratio, divider_k, so its clamps run with M 62.0 and 36.5 mV below the core's and VC lower by about the offset. The vce bench's m_error_v compares both M nodes with divider_k VDD, so it now reads 61 to 62 mV, which is the lift of clamp 1 and not an error of the sink mirror.
+The zout bench first placed both clamps with the default ratio, divider_k, so its clamps ran with M 62.0 and 36.5 mV below the core's, and the vce bench's m_error_v compared both M nodes with divider_k VDD and read 61 to 62 mV, the lift of clamp 1 rather than an error of the sink mirror. Both benches now give each clamp its own ratio, and m_error_v reads 4.0 mV at tt (`signoff sim signoff/yerdar.toml vce --corner tt --samples 0`, commit 34ded54).
 
 ### 15.1 Lift without the body effect
 
