@@ -11,8 +11,10 @@ Yerdar LNA compression
 
 * KLU solves the extracted core's matrix in a quarter of Sparse's time, with
 * the same waveforms. Its operating point found a singular matrix at
-* slow_fast_passives until every node got 1 Tohm to ground (rshunt).
-.option method=gear reltol=1e-4 klu rshunt=1e12
+* slow_fast_passives on the extracted core and at slow on the schematic
+* core. A gmin of 1e-11 S clears both, where 1 Tohm from every node to
+* ground (rshunt) cleared only the first.
+.option method=gear reltol=1e-4 klu gmin=1e-11
 
 *------------------------------------------------------------------------------
 * LNA and bias
