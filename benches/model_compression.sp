@@ -46,8 +46,9 @@ option numdgt=10
 * The first step is the small-signal reference. The others are 4 dB apart,
 * from below stage 2's 1 dB point at fast to above stage 1's at slow. The
 * strongest steps take the longest, so the bench runs them only while a stage
-* is not yet 1 dB down.
-compose powers values (-35) (-19) (-15) (-11) (-7) (-3) 1 5
+* is not yet 1 dB down. The two above 5 dBm serve a stage degenerated far
+* beyond its design, which the emitter coil fault makes of stage 2.
+compose powers values (-35) (-19) (-15) (-11) (-7) (-3) 1 5 9 13
 let period   = 1/76.5e9
 let settle   = 400e-12
 let step     = period/64

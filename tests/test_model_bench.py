@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_step_count_of_the_stage_deck():
-    assert model_bench.step_count(ROOT/"benches"/"model_compression.sp") == 8
+    assert model_bench.step_count(ROOT/"benches"/"model_compression.sp") == 10
     assert model_bench.FIRST_BATCH < 8
 
 
