@@ -188,7 +188,7 @@ The first cut was read as netlists and waveforms (the ramp and the kicks at the 
 5. Review of the drawn core and the model
 -----------------------------------------
 
-The landed design was run again in a clean clone, and its cells, benches, layout script, extracted netlist, model and datasheet were read. Outside CI, the noise bench was run on the schematic core, ngspice's .sp noise parameters were taken at 76.5 GHz on both cores, and the compression bench was run at the passive crossing. Its cases are listed in the following table. DR24, DR27 and DR29 concern the model and the CI time, and are taken up after the gain is held, so their cover is not built yet and they stand in ``signoff/pending`` or in this table as open.
+The landed design was run again in a clean clone, and its cells, benches, layout script, extracted netlist, model and datasheet were read. Outside CI, the noise bench was run on the schematic core, ngspice's .sp noise parameters were taken at 76.5 GHz on both cores, and the compression bench was run at the passive crossing. Its cases are listed in the following table. DR24, DR27, DR29 and DR33 concern the model and the CI time, and were taken up after the gain was held.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +202,8 @@ The landed design was run again in a clean clone, and its cells, benches, layout
    * - DR24
      - The model fault (mirror 2's reference with four emitters) is not caught. The reference's base resistor of n Rb gives back most of its larger Vbe step, so Q2 keeps 27 to 58 % of its current and the model's S21 stays above 8 dB.
      - a required fault is missing, release blocked
-     - Open. The entry stays as a listed miss and the mirror is not weakened. A second circuit fault in a block that feeds the model (a mistyped Cis in the schematic and the layout alike) is to fail model_gain.
-     - signoff's fault check on model_gain (not built yet)
+     - The entry stays as a listed miss and the mirror is not weakened. A second circuit fault types Q2's emitter coil in the match cell, whose elements the model reads, as 77 pH instead of 7.7 pH, and the model's S21 falls to 2.0 to 5.7 dB. A mistyped Cis was tried first and moved the model's S21 at slow_fast_passives only to 9.23 dB at the least width that the floor plan holds, and a mistyped divider ratio (0.255) to 7.88 dB (behavioural model notes, section 6).
+     - signoff's fault check on model_gain (model_emitter_coil caught at every corner, and model_mirror_emitters a listed miss) in the clean-clone .ci/run of commit dfcbf73
    * - DR25
      - The re-centring bought the band with noise: 4.35 dB at tt and 6.95 dB at slow_fast_passives on the extracted core, while Q1's own NFmin was 2.29 dB.
      - costs the noise row's margin
@@ -217,8 +217,8 @@ The landed design was run again in a clean clone, and its cells, benches, layout
    * - DR27
      - The model is compared at 76.5 GHz only, and its input P1dB differs from the extracted core's by up to 1.9 dB, because each stage's compression is fitted between 50 ohm ports.
      - a system simulation would trust a wrong model
-     - Open. The model bench is to print the band error and the transistors' compression at the model's own P1dB, as rows at every corner.
-     - model bench (not built yet)
+     - Each stage's Y-matrix is fitted at 71, 76.5 and 82 GHz and its compression inside the LNA. The band error is at most 0.012 dB, and the transistors' compression at the model's own P1dB is 0.87 to 1.24 dB except at slow (1.28 dB), where stage 1's gain falls while Q2 compresses. That row stands in signoff/pending after three recorded fits (behavioural model notes, section 4).
+     - model bench, rows model_band and model_compression at every corner, in the clean-clone .ci/run of commit dfcbf73
    * - DR28
      - The layout script restated the schematic's resistor formulas and divider ratio, so every size change was drawn by hand twice, and the layout notes wrongly said that the match does not compare resistor bodies.
      - a change to the core is drawn by hand twice
@@ -227,10 +227,15 @@ The landed design was run again in a clean clone, and its cells, benches, layout
    * - DR29
      - CI takes 44 to 51 minutes against the 30 that the specification aims at, mostly in the loops and compression transients on the extracted core.
      - CI past its aim
-     - Open.
-     - a clean-clone .ci/run (not within 30 minutes yet)
+     - The transients solve with KLU (with a gmin of 1e-11 S or 1 Tohm at every node, without which its operating point failed at some corners), the .sp and .noise operating points start with gmin stepping, the followers are drawn as ten wide fingers (47 extracted sg13_hv_nmos instead of 227) with the width offset in each clamp's divider ratio, and the model's stage compression stops once both stages are 1 dB down. Every check and figure was kept. The tt run's length was not met again on the present design (loops took 927 s at tt and 900 to 1072 s elsewhere in the run of commit ac61e95), so its cause is not known (inner loop notes, section 7).
+     - the clean-clone .ci/run of commit dfcbf73 took 15 minutes
    * - DR30
      - The input compression row was never run at the crossings. At fast transistors with slow passives the schematic core gave -18.35 dBm against -17 dBm, and at the opposite crossing the noise figure was 6.95 dB.
      - blocks ip1db at a combination the specification's ranges allow
      - Each configuration holds its binding crossing as a fifth locked corner. The MIMs' and resistors' share of the spread was taken (RF design notes, section 14), the load across choke 1 was removed, and Q2 is degenerated by a 7.7 pH emitter coil at the new core port E2.
      - compression on the schematic core and noise on the extracted core at those corners (rows ip1db and nf), and doc/notes/crossings.md for the crossings that no configuration holds
+   * - DR33
+     - A compression row of 0.5 to 1.5 dB at the model's own P1dB accepts P1dB errors of about -2.4 to +2 dB on the fast corner's curve, so the 1.9 dB error of the 50 ohm fit would pass it.
+     - the row cannot fail on the error it was written for
+     - The row model_compression holds 0.7 to 1.25 dB, about 1 dB of P1dB either way.
+     - model bench, row model_compression, in the clean-clone .ci/run of commit dfcbf73

@@ -22,31 +22,43 @@ RFIN--[line, stub]--Cin--B1--Q1--C1--[interstage coil]--Cis--B2--Q2--C2--Cout--[
 
 ## 2. Results
 
-The figures below are from `signoff run` of the three configurations on 2026-12-23, by `.ci/run` in a clean clone of commit c3e2319 with an empty HOME (rc 0 in 61 minutes, while other runs shared the machine). The commits after it change documents, the pending list's wording, the datasheet generator's reading of run folders and the crossings configuration, and no cell, bench of a signed-off configuration or drawn shape. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression rows are also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states them. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout. Its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). The two model rows come from the model bench, which builds the Verilog-A model from that corner's block runs on the extracted core and compares it with the transistor LNA. Each row is judged at every corner of its configuration, and both collector-emitter rows run at 3.6 V. The fifth corner is slow_fast_passives (sfp) on the extracted core and fast_slow_passives (fsp) on the schematic core. The results are listed in the following table.
+The figures below are from `signoff run` of the three configurations on 2026-12-23, by `.ci/run` in a clean clone of commit dfcbf73 with an empty HOME, which ended with rc 0 in 15 minutes on 8 cores. The commit after it changes documents only. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression rows are also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states them. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout. Its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). The four model rows come from the model bench, which builds the Verilog-A model from that corner's block runs on the extracted core and compares it with the transistor LNA. Each row is judged at every corner of its configuration, and both collector-emitter rows run at 3.6 V. The fifth corner is slow_fast_passives (sfp) on the extracted core and fast_slow_passives (fsp) on the schematic core. The results are listed in the following table.
 
 | row | limit | tt | slow | cold | fast | fifth corner | source, bench |
 |---|---|---|---|---|---|---|---|
-| S21, least in 76 to 77 GHz | at least 8 dB | 13.59 | 9.68 | 12.38 | 16.51 | 9.58 (sfp) | extracted, sparam |
-| S21 peak frequency | 70 to 85 GHz | 71.9 | 71.8 | 71.9 | 74.9 | 71.9 (sfp) | extracted, sparam |
-| noise figure at 76.5 GHz | at most 7 dB, margin 6.0 dB, design 3.8 dB at tt | 3.70 | 5.73 | 3.47 | 2.45 | 5.81 (sfp) | extracted, noise |
-| S11, largest in 76 to 77 GHz | at most -10 dB, margin -11 dB | -15.5 | -18.5 | -15.7 | -12.6 | -16.2 (sfp) | extracted, sparam |
-| S22, largest in 76 to 77 GHz | at most -10 dB (project's row) | -16.3 | -16.6 | -18.4 | -14.8 | -12.7 (sfp) | extracted, sparam |
-| input P1dB at 76.5 GHz | at least -17 dBm, margin -16 dBm | -11.57 | -8.19 | -12.10 | -15.04 | -15.18 (fsp) | schematic, compression |
-| input P1dB at 76.5 GHz | at least -17 dBm, margin -16 dBm | -9.62 | -7.27 | -9.99 | -12.40 | -7.24 (sfp) | extracted, compression |
-| Rollett K, 0.1 to 150 GHz | above 1 | 3.96 | 6.02 | 3.51 | 3.00 | 6.46 (sfp) | extracted, sparam |
+| S21, least in 76 to 77 GHz | at least 8 dB | 13.39 | 9.56 | 12.21 | 16.22 | 9.35 (sfp) | extracted, sparam |
+| S21 peak frequency | 70 to 85 GHz | 71.9 | 71.9 | 71.9 | 75.7 | 75.3 (sfp) | extracted, sparam |
+| noise figure at 76.5 GHz | at most 7 dB, margin 6.0 dB, design 3.8 dB at tt | 3.71 | 5.75 | 3.49 | 2.47 | 5.83 (sfp) | extracted, noise |
+| S11, largest in 76 to 77 GHz | at most -10 dB, margin -11 dB | -15.2 | -18.3 | -15.5 | -12.3 | -16.0 (sfp) | extracted, sparam |
+| S22, largest in 76 to 77 GHz | at most -10 dB (project's row) | -14.9 | -15.5 | -17.3 | -13.4 | -11.6 (sfp) | extracted, sparam |
+| input P1dB at 76.5 GHz | at least -17 dBm, margin -16 dBm | -11.57 | -8.17 | -12.09 | -15.07 | -15.21 (fsp) | schematic, compression |
+| input P1dB at 76.5 GHz | at least -17 dBm, margin -16 dBm | -9.69 | -7.26 | -10.10 | -12.55 | -7.21 (sfp) | extracted, compression |
+| Rollett K, 0.1 to 150 GHz | above 1 | 4.19 | 6.35 | 3.73 | 3.22 | 6.87 (sfp) | extracted, sparam |
 | mu, 0.1 to 150 GHz | above 1 | 1.0099 | 1.0081 | 1.0118 | 1.0095 | 1.0055 (sfp) | extracted, sparam |
-| largest DC Vce at 3.6 V | at most 1.4 V | 1.268 | 1.243 | 1.276 | 1.277 | 1.271 (sfp) | extracted, vce |
-| largest Vce through the ramp to 3.6 V | at most 1.4 V | 1.269 | 1.256 | 1.276 | 1.278 | 1.272 (sfp) | extracted, ramp |
+| largest DC Vce at 3.6 V | at most 1.4 V | 1.268 | 1.252 | 1.269 | 1.269 | 1.279 (sfp) | extracted, vce |
+| largest Vce through the ramp to 3.6 V | at most 1.4 V | 1.268 | 1.256 | 1.269 | 1.270 | 1.279 (sfp) | extracted, ramp |
 | supply current | at most 24 mA | 22.14 | | | | | extracted, idle |
-| clamp output resistance, least | at least 0 ohm | 0.148 | 0.119 | 0.142 | 0.196 | 0.161 (sfp) | schematic clamp, zout |
-| kick ringing ratio, largest | at most 0.1 | 0.006 | 0.009 | 0.015 | 0.012 | 0.006 (sfp) | extracted, loops |
-| S21 over 30 mismatch samples, least | at least 8 dB | 13.00 | | | | | extracted, sparam |
-| model S21 error at 76.5 GHz | at most 1 dB | 0.0111 | 0.0071 | 0.0074 | 0.0090 | 0.0028 (sfp) | model against extracted, model |
-| model S21 at 76.5 GHz | at least 8 dB | 13.66 | 9.75 | 12.47 | 16.56 | 9.62 (sfp) | model, model |
+| clamp output resistance, least | at least 0 ohm | 0.150 | 0.119 | 0.143 | 0.197 | 0.163 (sfp) | schematic clamp, zout |
+| kick ringing ratio, largest | at most 0.1 | 0.006 | 0.008 | 0.015 | 0.012 | 0.005 (sfp) | extracted, loops |
+| S21 over 30 mismatch samples, least | at least 8 dB | 12.81 | | | | | extracted, sparam |
+| model S21 error at 76.5 GHz | at most 1 dB | 0.0015 | 0.0050 | 0.0015 | 0.0017 | 0.0009 (sfp) | model against extracted, model |
+| model S21 at 76.5 GHz | at least 8 dB | 13.45 | 9.62 | 12.28 | 16.25 | 9.37 (sfp) | model, model |
+| model S21 error, largest from 71 to 82 GHz | at most 1 dB | 0.0034 | 0.0052 | 0.0101 | 0.0030 | 0.0116 (sfp) | model against extracted, model |
+| transistors' compression at the model's input P1dB | 0.7 to 1.25 dB | 0.952 | 1.284 (missed) | 1.025 | 0.868 | 1.240 (sfp) | extracted at the model's P1dB, model |
 
-Every row and every margin row is met at every corner. The in-band S21 runs from 9.58 dB at slow_fast_passives to 16.51 dB at fast, a range of 6.93 dB over the five corners, against 8.2 dB before Q2's emitter coil and an aim of 6 dB, which is not met (RF design notes, section 14). The stretch rows at tt are met on the extracted core (S21 of 13.59 dB against 12 dB and a noise figure of 3.70 dB against 5.5 dB), and the sigma of S21 at 76.5 GHz over the 30 mismatch samples is 0.33 dB. The thinnest margins are the noise figure at slow_fast_passives (0.19 dB inside 6.0 dB), the noise figure at tt (0.10 dB inside 3.8 dB) and the input P1dB at fast_slow_passives on the schematic core (0.82 dB inside -16 dBm).
+Every row and every margin row is met at every corner except model_compression at slow, which stands in `signoff/pending` after three recorded fits (doc/notes/model.md, section 4). The in-band S21 runs from 9.35 dB at slow_fast_passives to 16.22 dB at fast, a range of 6.87 dB over the five corners, against an aim of 6 dB, which is not met (RF design notes, section 14). The followers drawn as ten wide fingers cost 0.20 dB of S21 at tt and 0.23 dB at slow_fast_passives against the run of commit c3e2319 (inner loop notes, section 7). The stretch rows at tt are met on the extracted core (S21 of 13.39 dB against 12 dB and a noise figure of 3.71 dB against 5.5 dB), and the sigma of S21 at 76.5 GHz over the 30 mismatch samples is 0.24 dB. The thinnest margins are the noise figure at slow_fast_passives (0.17 dB inside 6.0 dB), the noise figure at tt (0.09 dB inside 3.8 dB) and the input P1dB at fast_slow_passives on the schematic core (0.79 dB inside -16 dBm).
 
-The planted clamp fault (the replica's drain cut from its gate in the schematic and the layout) raises VC and fails the vce_dc row (2.03 to 2.15 V), and the planted layout fault (the wire from mirror 1's base resistor to Q1 left out) fails lvs. The planted model fault (mirror 2's reference with four emitters) is not caught by the model's own S21 row: Q2's current falls only to 29 to 59 % of its own, and the model's S21, which follows the transistors' within 0.02 dB, stays at 9.36 dB or more. It stands in `signoff/pending` as a listed miss, so signoff/yerdar.toml ends in SIGNOFF OPEN. The same slip takes S11 at fast to -9.28 dB on the transistors and is caught there by a second fault entry. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS. The crossings of the corners are recorded in doc/notes/crossings.md.
+Four faults are planted, each a patch applied to a copy, and the layout fault is checked by signoff/yerdar_core.toml. The faults and what each fails are listed in the following table, from the same run.
+
+| fault | slip | must fail | result |
+|---|---|---|---|
+| clamp_replica_open | the replica's drain cut from its gate, in the schematic and the layout | vce_dc | caught, 2.00 to 2.12 V against 1.4 V |
+| layout_base_wire | the wire from mirror 1's base resistor to Q1 left out | lvs | caught |
+| model_emitter_coil | Q2's emitter coil in the match cell typed 77 pH for 7.7 pH | model_gain | caught, model S21 2.02 to 5.21 dB against 8 dB |
+| model_mirror_emitters | mirror 2's reference with four times its emitters, in the schematic and the layout | model_gain | not caught, a listed miss: Q2 keeps 29 to 59 % of its current and the model's S21 falls only to 9.07 to 14.39 dB |
+| model_mirror_emitters_s11 | the same patch | s11 | caught, -9.16 dB at fast against -10 dB |
+
+The first model fault is not caught, because the base resistor of n Rb in mirror 2's reference gives back most of its larger Vbe step, and the mirror is not weakened to catch it. signoff/yerdar.toml therefore ends in SIGNOFF OPEN, with that fault and model_compression at slow on the pending list. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS. The crossings of the corners are recorded in doc/notes/crossings.md, from runs of the design before the wide-finger followers.
 
 ### 2.1 Layout
 
@@ -56,7 +68,7 @@ The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 31
 
 ### 2.2 Model
 
-model/yerdar_lna.va is a behavioural model of the whole LNA, compiled by OpenVAF. Each stage is its Y-matrix over the pins that the match cell meets, fitted at 71, 76.5 and 82 GHz as G + jwC and a lag at the stage's own pole. Its transconductance lags by that pole and is driven through a tanh fitted to the stage's own 1 dB point inside the LNA. The match cell's lines, stubs and coils carry their Q of 15. The model bench takes every parameter from block runs at the corner on the extracted core and from the match cell's element values, never from the LNA's S21, and checks the model's S21 from 71 to 82 GHz and the transistors' compression at the model's own input P1dB (doc/notes/model.md). `make sweeps` runs the long compression sweep (-40 to +5 dBm at 71, 76.5 and 82 GHz) and the two-tone sweep (tones 10 MHz apart at 76.5 GHz) on the model at every corner, and records them in doc/sweeps/model_sweeps.md. Q2's emitter coil is a branch of the model, as Q1's is, and stage 2 is driven between I2 and E2. The sweeps were made again with the stages fitted inside the LNA at the five corners of signoff/yerdar.toml (`make sweeps` at commit 289f3f0, 2026-12-23). At 76.5 GHz the model's input P1dB runs from -13.0 dBm (fast) to -6.1 dBm (slow) and its input IP3 from -3.5 to 3.3 dBm. The model's P1dB lies 1.15 and 1.00 dB above the transistors' at slow and slow_fast_passives, where model_compression is missed (signoff/pending).
+model/yerdar_lna.va is a behavioural model of the whole LNA, compiled by OpenVAF. Each stage is its Y-matrix over the pins that the match cell meets, fitted at 71, 76.5 and 82 GHz as G + jwC and a lag at the stage's own pole. Its transconductance lags by that pole and is driven through a tanh fitted to the stage's own 1 dB point inside the LNA. The match cell's lines, stubs and coils carry their Q of 15. The model bench takes every parameter from block runs at the corner on the extracted core and from the match cell's element values, never from the LNA's S21, and checks the model's S21 from 71 to 82 GHz and the transistors' compression at the model's own input P1dB (doc/notes/model.md). `make sweeps` runs the long compression sweep (-40 to +5 dBm at 71, 76.5 and 82 GHz) and the two-tone sweep (tones 10 MHz apart at 76.5 GHz) on the model at every corner, and records them in doc/sweeps/model_sweeps.md. Q2's emitter coil is a branch of the model, as Q1's is, and stage 2 is driven between I2 and E2. The sweeps were made again with the stages fitted inside the LNA at the five corners of signoff/yerdar.toml (`make sweeps` at commit 289f3f0, 2026-12-23). At 76.5 GHz the model's input P1dB runs from -13.0 dBm (fast) to -6.1 dBm (slow) and its input IP3 from -3.5 to 3.3 dBm. The sweeps were made before the followers were drawn as ten wide fingers. In the run of section 2 the transistors compress by 1.28 dB at the model's input P1dB at slow, where model_compression is missed (signoff/pending), and by 0.87 to 1.24 dB at the other corners.
 
 ### 2.3 Datasheet
 
@@ -64,7 +76,7 @@ doc/datasheet.md is written by `make datasheet` from the sign-off runs' tables a
 
 ### 2.4 Release
 
-`signoff run --release` was last run on 2026-12-23 on the design before Q2's emitter coil, where signoff/yerdar.toml ended in SIGNOFF FAIL because the model fault, not caught by model_gain, is open. That fault is still open in the present design, so Yerdar is not released, and the release run was not repeated.
+`signoff run --release` was last run on 2026-12-23 on the design before Q2's emitter coil, where signoff/yerdar.toml ended in SIGNOFF FAIL because the model fault, not caught by model_gain, is open. That fault is still a listed miss, and model_compression is missed at slow, so Yerdar is not released, and the release run was not repeated.
 
 ## 3. Setting up and running
 

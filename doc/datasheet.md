@@ -52,34 +52,38 @@ The zout bench instantiates neither yerdar_lna nor yerdar_core, and the zout row
 
 Every row of the sign-off tables is listed in the following table with its value at tt and its worst value, over the corners and mismatch samples at which it is judged. The source names the netlist and the configuration.
 
-| row            | parameter                                                                                   | limit                   | unit | tt     | worst  | at                      | source                      | status               |
-|----------------|---------------------------------------------------------------------------------------------|-------------------------|------|--------|--------|-------------------------|-----------------------------|----------------------|
-| `s21_tt`       | S21, least value across 76 to 77 GHz, typical corner                                        | at least 8              | dB   | 13.59  | 13.59  | tt                      | extracted, yerdar           | met                  |
-| `s21`          | S21, least value across 76 to 77 GHz                                                        | at least 8              | dB   | 13.59  | 9.58   | slow_fast_passives      | extracted, yerdar           | met                  |
-| `nf`           | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K                                | at most 7               | dB   | 3.70   | 5.81   | slow_fast_passives      | extracted, yerdar           | met                  |
-| `s11`          | S11, largest value across 76 to 77 GHz                                                      | at most -10             | dB   | -15.47 | -12.63 | fast                    | extracted, yerdar           | met                  |
-| `ip1db`        | input 1 dB compression point at 76.5 GHz                                                    | at least -17            | dBm  | -9.62  | -12.40 | fast                    | extracted, yerdar           | met                  |
-| `ip1db`        | input 1 dB compression point at 76.5 GHz, schematic transistors                             | at least -17            | dBm  | -11.57 | -15.18 | fast_slow_passives      | schematic, yerdar_schematic | met on the schematic |
-| `k`            | Rollett K, least value from 0.1 to 150 GHz, above 1                                         | at least 1              |      | 3.9600 | 2.9951 | fast                    | extracted, yerdar           | met                  |
-| `mu`           | Edwards-Sinsky mu, least value from 0.1 to 150 GHz, above 1                                 | at least 1              |      | 1.0099 | 1.0055 | slow_fast_passives      | extracted, yerdar           | met                  |
-| `vce_dc`       | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | at most 1.4             | V    | 1.268  | 1.276  | fast vdd=3.6            | extracted, yerdar           | met                  |
-| `vce_ramp`     | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | at most 1.4             | V    | 1.269  | 1.278  | fast vdd=3.6            | extracted, yerdar           | met                  |
-| `idd`          | supply current from VDD, bench reference currents excluded                                  | at most 24              | mA   | 22.14  | 22.14  | tt                      | extracted, yerdar           | met                  |
-| `s21_mismatch` | S21 across 76 to 77 GHz in each of 30 fixed-seed mismatch samples                           | at least 8              | dB   | 13.00  | 13.00  | tt sample 11            | extracted, yerdar           | met                  |
-| `model_s21`    | magnitude of the Verilog-A model's S21 error against the transistors at 76.5 GHz            | at most 1               | dB   | 0.01   | 0.01   | tt                      | model, yerdar               | met on the schematic |
-| `nf_stretch`   | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K, stretch goal                  | at most 5.5             | dB   | 3.70   | 3.70   | tt                      | extracted, yerdar           | met (stretch)        |
-| `s21_stretch`  | S21, least value across 76 to 77 GHz, stretch goal                                          | at least 12             | dB   | 13.59  | 13.59  | tt                      | extracted, yerdar           | met (stretch)        |
-| `s21_spread`   | sigma of S21 at 76.5 GHz over mismatch, for the four-channel array that follows             | none                    | dB   | 0.33   | 0.33   | tt, sigma of 30 samples | extracted, yerdar           | measured (stretch)   |
-| `s21_peak`     | frequency of the largest S21 from 0.1 to 150 GHz                                            | at least 70, at most 85 | GHz  | 71.9   | 71.8   | slow                    | extracted, yerdar           | met                  |
-| `nf_margin`    | noise figure at 76.5 GHz, 1 dB inside the specification's 7 dB                              | at most 6               | dB   | 3.70   | 5.81   | slow_fast_passives      | extracted, yerdar           | met                  |
-| `nf_design`    | noise figure at 76.5 GHz, typical corner                                                    | at most 3.8             | dB   | 3.70   | 3.70   | tt                      | extracted, yerdar           | met                  |
-| `ip1db_margin` | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm           | at least -16            | dBm  | -9.62  | -12.40 | fast                    | extracted, yerdar           | met                  |
-| `ip1db_margin` | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm           | at least -16            | dBm  | -11.57 | -15.18 | fast_slow_passives      | schematic, yerdar_schematic | met on the schematic |
-| `s11_margin`   | S11, largest value across 76 to 77 GHz, 1 dB inside the specification's -10 dB              | at most -11             | dB   | -15.47 | -12.63 | fast                    | extracted, yerdar           | met                  |
-| `s22`          | S22, largest value across 76 to 77 GHz, so that the mixer sees 50 ohm                       | at most -10             | dB   | -16.28 | -12.71 | slow_fast_passives      | extracted, yerdar           | met                  |
-| `model_gain`   | S21 of the Verilog-A model at 76.5 GHz, from that corner's block runs                       | at least 8              | dB   | 13.66  | 9.62   | slow_fast_passives      | model, yerdar               | met on the schematic |
-| `zout`         | least real part of each clamp's output impedance at VC, 0.1 to 150 GHz                      | at least 0              | ohm  | 0.148  | 0.119  | slow                    | schematic, yerdar           | met on the schematic |
-| `kick`         | ringing 1 to 2 ns after a 1 ps kick at VC1, VC2, C1 or B2, against its first peak           | at most 0.1             |      | 0.0055 | 0.0147 | cold                    | extracted, yerdar           | met                  |
+| row                 | parameter                                                                                   | limit                      | unit | tt     | worst  | at                         | source                      | status                  |
+|---------------------|---------------------------------------------------------------------------------------------|----------------------------|------|--------|--------|----------------------------|-----------------------------|-------------------------|
+| `s21_tt`            | S21, least value across 76 to 77 GHz, typical corner                                        | at least 8                 | dB   | 13.39  | 13.39  | tt                         | extracted, yerdar           | met                     |
+| `s21`               | S21, least value across 76 to 77 GHz                                                        | at least 8                 | dB   | 13.39  | 9.35   | slow_fast_passives         | extracted, yerdar           | met                     |
+| `nf`                | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K                                | at most 7                  | dB   | 3.71   | 5.83   | slow_fast_passives         | extracted, yerdar           | met                     |
+| `s11`               | S11, largest value across 76 to 77 GHz                                                      | at most -10                | dB   | -15.17 | -12.33 | fast                       | extracted, yerdar           | met                     |
+| `ip1db`             | input 1 dB compression point at 76.5 GHz                                                    | at least -17               | dBm  | -9.69  | -12.55 | fast                       | extracted, yerdar           | met                     |
+| `ip1db`             | input 1 dB compression point at 76.5 GHz, schematic transistors                             | at least -17               | dBm  | -11.57 | -15.21 | fast_slow_passives         | schematic, yerdar_schematic | met on the schematic    |
+| `k`                 | Rollett K, least value from 0.1 to 150 GHz, above 1                                         | at least 1                 |      | 4.1856 | 3.2222 | fast                       | extracted, yerdar           | met                     |
+| `mu`                | Edwards-Sinsky mu, least value from 0.1 to 150 GHz, above 1                                 | at least 1                 |      | 1.0099 | 1.0055 | slow_fast_passives         | extracted, yerdar           | met                     |
+| `vce_dc`            | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | at most 1.4                | V    | 1.268  | 1.279  | slow_fast_passives vdd=3.6 | extracted, yerdar           | met                     |
+| `vce_ramp`          | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | at most 1.4                | V    | 1.268  | 1.279  | slow_fast_passives vdd=3.6 | extracted, yerdar           | met                     |
+| `idd`               | supply current from VDD, bench reference currents excluded                                  | at most 24                 | mA   | 22.14  | 22.14  | tt                         | extracted, yerdar           | met                     |
+| `s21_mismatch`      | S21 across 76 to 77 GHz in each of 30 fixed-seed mismatch samples                           | at least 8                 | dB   | 12.81  | 12.81  | tt sample 16               | extracted, yerdar           | met                     |
+| `model_s21`         | magnitude of the Verilog-A model's S21 error against the transistors at 76.5 GHz            | at most 1                  | dB   | 0.00   | 0.01   | slow                       | model, yerdar               | met on the schematic    |
+| `nf_stretch`        | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K, stretch goal                  | at most 5.5                | dB   | 3.71   | 3.71   | tt                         | extracted, yerdar           | met (stretch)           |
+| `s21_stretch`       | S21, least value across 76 to 77 GHz, stretch goal                                          | at least 12                | dB   | 13.39  | 13.39  | tt                         | extracted, yerdar           | met (stretch)           |
+| `s21_spread`        | sigma of S21 at 76.5 GHz over mismatch, for the four-channel array that follows             | none                       | dB   | 0.24   | 0.24   | tt, sigma of 30 samples    | extracted, yerdar           | measured (stretch)      |
+| `s21_peak`          | frequency of the largest S21 from 0.1 to 150 GHz                                            | at least 70, at most 85    | GHz  | 71.9   | 71.9   | tt                         | extracted, yerdar           | met                     |
+| `nf_margin`         | noise figure at 76.5 GHz, 1 dB inside the specification's 7 dB                              | at most 6                  | dB   | 3.71   | 5.83   | slow_fast_passives         | extracted, yerdar           | met                     |
+| `nf_design`         | noise figure at 76.5 GHz, typical corner                                                    | at most 3.8                | dB   | 3.71   | 3.71   | tt                         | extracted, yerdar           | met                     |
+| `ip1db_margin`      | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm           | at least -16               | dBm  | -9.69  | -12.55 | fast                       | extracted, yerdar           | met                     |
+| `ip1db_margin`      | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm           | at least -16               | dBm  | -11.57 | -15.21 | fast_slow_passives         | schematic, yerdar_schematic | met on the schematic    |
+| `s11_margin`        | S11, largest value across 76 to 77 GHz, 1 dB inside the specification's -10 dB              | at most -11                | dB   | -15.17 | -12.33 | fast                       | extracted, yerdar           | met                     |
+| `s22`               | S22, largest value across 76 to 77 GHz, so that the mixer sees 50 ohm                       | at most -10                | dB   | -14.90 | -11.65 | slow_fast_passives         | extracted, yerdar           | met                     |
+| `model_gain`        | S21 of the Verilog-A model at 76.5 GHz, from that corner's block runs                       | at least 8                 | dB   | 13.45  | 9.37   | slow_fast_passives         | model, yerdar               | met on the schematic    |
+| `model_band`        | largest magnitude of the model's S21 error against the transistors from 71 to 82 GHz        | at most 1                  | dB   | 0.00   | 0.01   | slow_fast_passives         | model, yerdar               | met on the schematic    |
+| `model_compression` | the transistor LNA's gain compression at the model's own input P1dB, against -35 dBm        | at least 0.7, at most 1.25 | dB   | 0.95   | 1.28   | slow                       | model, yerdar               | missed on the schematic |
+| `zout`              | least real part of each clamp's output impedance at VC, 0.1 to 150 GHz                      | at least 0                 | ohm  | 0.150  | 0.119  | slow                       | schematic, yerdar           | met on the schematic    |
+| `kick`              | ringing 1 to 2 ns after a 1 ps kick at VC1, VC2, C1 or B2, against its first peak           | at most 0.1                |      | 0.0055 | 0.0150 | cold                       | extracted, yerdar           | met                     |
+
+The model_compression row of yerdar is open, because missed at slow: the transistors compress by 1.284 dB at the model's input P1dB (1.240 dB at slow_fast_passives, 0.87 to 1.02 dB elsewhere), because stage 1's gain inside the LNA falls by 0.25 to 0.3 dB there while Q2 compresses, and the model's stage 1 and Q2's input are linear; three fits recorded in the behavioural model notes, section 4; signoff run signoff/yerdar.toml in a clean clone of commit 34ded54, 2026-12-23. It stands in signoff/pending, so the run ends OPEN.
 
 ### 3.2 S-parameters by corner
 
@@ -87,13 +91,13 @@ The sparam bench's figures at each corner are listed in the following table (yer
 
 | corner             | S21 least (dB) | S21 at 76.5 GHz (dB) | S21 peak (GHz) | S11 largest (dB) | S22 largest (dB) | K least | mu least |
 |--------------------|----------------|----------------------|----------------|------------------|------------------|---------|----------|
-| tt                 | 13.59          | 13.65                | 71.9           | -15.47           | -16.28           | 3.9600  | 1.0099   |
-| slow               | 9.68           | 9.76                 | 71.8           | -18.55           | -16.64           | 6.0231  | 1.0081   |
-| cold               | 12.38          | 12.46                | 71.9           | -15.75           | -18.42           | 3.5086  | 1.0118   |
-| fast               | 16.51          | 16.55                | 74.9           | -12.63           | -14.84           | 2.9951  | 1.0095   |
-| slow_fast_passives | 9.58           | 9.62                 | 71.9           | -16.24           | -12.71           | 6.4560  | 1.0055   |
+| tt                 | 13.39          | 13.45                | 71.9           | -15.17           | -14.90           | 4.1856  | 1.0099   |
+| slow               | 9.56           | 9.63                 | 71.9           | -18.34           | -15.52           | 6.3472  | 1.0081   |
+| cold               | 12.21          | 12.28                | 71.9           | -15.48           | -17.32           | 3.7303  | 1.0118   |
+| fast               | 16.22          | 16.24                | 75.7           | -12.33           | -13.36           | 3.2222  | 1.0095   |
+| slow_fast_passives | 9.35           | 9.37                 | 75.3           | -16.01           | -11.65           | 6.8680  | 1.0055   |
 
-The least S21 in the band runs from 9.58 dB at slow_fast_passives to 16.51 dB at fast, a range of 6.93 dB over the corners, against the design's aim of at most 6 dB, which is not met.
+The least S21 in the band runs from 9.35 dB at slow_fast_passives to 16.22 dB at fast, a range of 6.87 dB over the corners, against the design's aim of at most 6 dB, which is not met.
 
 ### 3.3 Collector-emitter voltage
 
@@ -101,9 +105,9 @@ The largest collector-emitter voltage of any npn13G2 is listed in the following 
 
 | row        | parameter                                                                                   | tt    | slow  | cold    | fast  | slow_fast_passives | source                 |
 |------------|---------------------------------------------------------------------------------------------|-------|-------|---------|-------|--------------------|------------------------|
-| `vce_dc`   | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | 1.268 | 1.243 | 1.276   | 1.276 | 1.271              | extracted, yerdar      |
-| `vce_ramp` | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | 1.269 | 1.256 | 1.276   | 1.278 | 1.272              | extracted, yerdar      |
-| `vce_core` | largest collector-emitter voltage of Q1 and Q2 on the core alone                            | 1.169 | 1.030 | not run | 1.281 | not run            | extracted, yerdar_core |
+| `vce_dc`   | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | 1.268 | 1.252 | 1.269   | 1.269 | 1.279              | extracted, yerdar      |
+| `vce_ramp` | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | 1.268 | 1.256 | 1.269   | 1.270 | 1.279              | extracted, yerdar      |
+| `vce_core` | largest collector-emitter voltage of Q1 and Q2 on the core alone                            | 1.166 | 1.033 | not run | 1.275 | not run            | extracted, yerdar_core |
 
 The yerdar_core configuration has no cold and slow_fast_passives corner, because it runs the typical corner and the two extremes, so vce_core is not run there.
 
@@ -113,13 +117,13 @@ The supply current from VDD with EN high and with EN low is listed in the follow
 
 | corner | EN high (mA) | EN low (uA) |
 |--------|--------------|-------------|
-| tt     | 22.14        | 1345        |
+| tt     | 22.14        | 1349        |
 
 The idle bench is not run at slow, cold, fast and slow_fast_passives, because the specification states the supply current at the typical corner and 3.3 V.
 
 ### 3.5 Mismatch
 
-Over 30 fixed-seed mismatch samples at tt, the least S21 across 76 to 77 GHz is 13.00 dB (tt sample 11), and the sigma of S21 at 76.5 GHz is 0.33 dB (extracted, yerdar, 2026-12-23).
+Over 30 fixed-seed mismatch samples at tt, the least S21 across 76 to 77 GHz is 12.81 dB (tt sample 16), and the sigma of S21 at 76.5 GHz is 0.24 dB (extracted, yerdar, 2026-12-23).
 
 ### 3.6 Layout
 
@@ -131,9 +135,10 @@ Each planted fault is applied to a copy of the project, and must fail the check 
 
 | fault                       | configuration | must fail         | result     | as reported                                                                                                                                                                                                                                                                                                                                             |
 |-----------------------------|---------------|-------------------|------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `clamp_replica_open`        | yerdar        | `spec:vce_dc`     | caught     | caught by spec:vce_dc: 2.15197 V (at most 1.4) at fast vdd=3.6; 5 values from 2.0277 to 2.152, 5 outside                                                                                                                                                                                                                                                |
+| `clamp_replica_open`        | yerdar        | `spec:vce_dc`     | caught     | caught by spec:vce_dc: 2.11835 V (at most 1.4) at fast vdd=3.6; 5 values from 2 to 2.1183, 5 outside                                                                                                                                                                                                                                                    |
 | `model_mirror_emitters`     | yerdar        | `spec:model_gain` | not caught | no item of spec:model_gain went from pass to fail; see build/signoff/yerdar/faults/model_mirror_emitters                                                                                                                                                                                                                                                |
-| `model_mirror_emitters_s11` | yerdar        | `spec:s11`        | caught     | caught by spec:s11: -9.27845 dB (at most -10) at fast; 5 values from -16.932 to -9.2784, 1 outside                                                                                                                                                                                                                                                      |
+| `model_mirror_emitters_s11` | yerdar        | `spec:s11`        | caught     | caught by spec:s11: -9.1598 dB (at most -10) at fast; 5 values from -16.748 to -9.1598, 1 outside                                                                                                                                                                                                                                                       |
+| `model_emitter_coil`        | yerdar        | `spec:model_gain` | caught     | caught by spec:model_gain: 2.02222 dB (at least 8) at slow_fast_passives; 5 values from 2.0222 to 5.2092, 5 outside                                                                                                                                                                                                                                     |
 | `layout_base_wire`          | yerdar_core   | `lvs`             | caught     | caught by lvs:yerdar_core: 42 nets in the layout, 41 in the schematic; unmatched nets of the layout: well@(19.635,147.53) (1 cap_cmim bottom plate, 1 npn13g2 base), net@(33.2,143.4) (1 rppd end); unmatched nets of the schematic: b1 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end), b2 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end) |
 
 The yerdar_schematic configuration lists no planted fault.
@@ -144,20 +149,20 @@ The long compression and two-tone sweeps run on the Verilog-A model, not on tran
 
 | sweep       | frequency (GHz) | figure                        | unit | tt     | slow  | cold   | fast   | slow_fast_passives |
 |-------------|-----------------|-------------------------------|------|--------|-------|--------|--------|--------------------|
-| compression | 71              | small-signal gain             | dB   | 13.65  | 9.90  | 12.72  | 16.21  | 9.24               |
-| compression | 71              | input 1 dB compression point  | dBm  | -11.56 | -8.19 | -12.17 | -15.71 | -8.03              |
-| compression | 71              | output 1 dB compression point | dBm  | 1.09   | 0.70  | -0.45  | -0.51  | 0.20               |
-| compression | 71              | saturated output power        | dBm  | 6.39   | 6.03  | 4.93   | 4.68   | 5.57               |
-| compression | 76.5            | small-signal gain             | dB   | 13.66  | 9.74  | 12.46  | 16.55  | 9.62               |
-| compression | 76.5            | input 1 dB compression point  | dBm  | -9.94  | -6.78 | -10.44 | -14.20 | -6.83              |
-| compression | 76.5            | output 1 dB compression point | dBm  | 2.71   | 1.96  | 1.02   | 1.36   | 1.78               |
-| compression | 76.5            | saturated output power        | dBm  | 7.82   | 7.00  | 6.21   | 6.47   | 6.93               |
-| compression | 82              | small-signal gain             | dB   | 12.78  | 8.91  | 11.48  | 15.76  | 9.07               |
-| compression | 82              | input 1 dB compression point  | dBm  | -8.46  | -5.64 | -9.02  | -12.45 | -5.59              |
-| compression | 82              | output 1 dB compression point | dBm  | 3.33   | 2.27  | 1.46   | 2.32   | 2.48               |
-| compression | 82              | saturated output power        | dBm  | 8.21   | 7.14  | 6.40   | 7.23   | 7.38               |
-| twotone     | 76.5            | input third-order intercept   | dBm  | -0.48  | 2.64  | -0.98  | -4.74  | 2.55               |
-| twotone     | 76.5            | output third-order intercept  | dBm  | 13.13  | 12.33 | 11.42  | 11.76  | 12.13              |
+| compression | 71              | small-signal gain             | dB   | 13.98  | 10.38 | 13.07  | 16.44  | 9.70               |
+| compression | 71              | input 1 dB compression point  | dBm  | -11.51 | -7.97 | -11.98 | -14.74 | -7.83              |
+| compression | 71              | output 1 dB compression point | dBm  | 1.47   | 1.40  | 0.09   | 0.69   | 0.87               |
+| compression | 71              | saturated output power        | dBm  | 7.01   | 6.76  | 5.84   | 6.19   | 6.28               |
+| compression | 76.5            | small-signal gain             | dB   | 13.64  | 9.74  | 12.46  | 16.54  | 9.62               |
+| compression | 76.5            | input 1 dB compression point  | dBm  | -9.60  | -6.12 | -9.88  | -13.02 | -6.24              |
+| compression | 76.5            | output 1 dB compression point | dBm  | 3.04   | 2.62  | 1.57   | 2.52   | 2.38               |
+| compression | 76.5            | saturated output power        | dBm  | 8.26   | 7.59  | 6.93   | 7.86   | 7.45               |
+| compression | 82              | small-signal gain             | dB   | 12.55  | 8.61  | 11.25  | 15.59  | 8.77               |
+| compression | 82              | input 1 dB compression point  | dBm  | -7.85  | -4.69 | -8.19  | -11.10 | -4.74              |
+| compression | 82              | output 1 dB compression point | dBm  | 3.70   | 2.92  | 2.06   | 3.49   | 3.03               |
+| compression | 82              | saturated output power        | dBm  | 8.60   | 7.61  | 7.10   | 8.52   | 7.77               |
+| twotone     | 76.5            | input third-order intercept   | dBm  | -0.08  | 3.33  | -0.38  | -3.54  | 3.17               |
+| twotone     | 76.5            | output third-order intercept  | dBm  | 13.51  | 13.01 | 12.01  | 12.95  | 12.74              |
 
 ## 5. Plots
 

@@ -35,7 +35,7 @@ The first bench switched each kick on with `alter @$kick[pulse]`. ngspice reads 
 
 ## 4. Slow AC sweep
 
-The output impedance sweep took 48 s at 100 points a decade, against 0.25 s for the same sweep with the LNA left out of the deck. The difference is the match cell, whose loss resistors depend on hertz even with fq > 0. The sweep now has 50 points a decade, because the real part of each clamp's output impedance has no narrow feature. With the drawn core the same deck took several seconds a point, so the clamp-alone sweep now runs in a bench of its own (benches/zout.sp), without the LNA, and the match cell writes no value with hertz (RF design notes, section 10). On the extracted core the kicks take about seven minutes a corner at slow, cold and fast and more than 25 minutes at tt, where the kick at B2 runs longest. In the clean-clone CI run of 2026-12-22 that one run set the length of the whole CI run (40 minutes, against an aim of 30). Its cause is not found yet.
+The output impedance sweep took 48 s at 100 points a decade, against 0.25 s for the same sweep with the LNA left out of the deck. The difference is the match cell, whose loss resistors depend on hertz even with fq > 0. The sweep now has 50 points a decade, because the real part of each clamp's output impedance has no narrow feature. With the drawn core the same deck took several seconds a point, so the clamp-alone sweep now runs in a bench of its own (benches/zout.sp), without the LNA, and the match cell writes no value with hertz (RF design notes, section 10). On the extracted core the kicks take about seven minutes a corner at slow, cold and fast and more than 25 minutes at tt, where the kick at B2 runs longest. In the clean-clone CI run of 2026-12-22 that one run set the length of the whole CI run (40 minutes, against an aim of 30). Section 7 gives the bench times since.
 
 ## 5. Device bench at the slow and cold corners
 
@@ -44,3 +44,27 @@ The device bench sets each collector current by stepping the base voltage by Vt 
 ## 6. Bench time-outs with two runs at once
 
 A release run of signoff/yerdar.toml, started while a clean-clone CI run was using the machine, stopped the compression bench at tt after the default 30 minutes, and the ip1db row went unmeasured in both runs. Alone, in the clean-clone run of commit 7a1ae75, compression took 18 minutes at tt and loops 28, so loops was already near the limit. Both benches now set `minutes = 60`, and whole runs are started one at a time.
+
+## 7. Bench time
+
+Each bench's time at each corner was taken from its run folder (the span of the folder's file times) in two clean-clone runs of `.ci/run` with an empty HOME on 8 cores, where every configuration runs as CI runs it. Before is commit ac61e95 (55 minutes in all), and after is commit dfcbf73 (15 minutes in all). The times of signoff/yerdar.toml, in seconds, are listed in the following table.
+
+| bench | tt | slow | cold | fast | slow_fast_passives | before, all corners | after, all corners |
+|---|---|---|---|---|---|---|---|
+| compression | 1295 → 205 | 1938 → 190 | 1394 → 259 | 1501 → 244 | 1315 → 199 | 7443 | 1097 |
+| loops | 927 → 116 | 1050 → 102 | 915 → 99 | 900 → 81 | 1072 → 84 | 4864 | 482 |
+| model | 195 → 101 | 289 → 102 | 208 → 110 | 197 → 108 | 234 → 93 | 1123 | 514 |
+| sparam | 166 → 35 | 340 → 80 | 147 → 36 | 117 → 77 | 214 → 74 | 984 | 302 |
+| sparam, 30 mismatch samples at tt | | | | | | 3113 | 1173 |
+| noise | 79 → 13 | 128 → 12 | 71 → 14 | 30 → 14 | 74 → 14 | 382 | 67 |
+| ramp | 99 → 20 | 113 → 21 | 102 → 19 | 101 → 20 | 106 → 21 | 521 | 101 |
+| vce | 23 → 35 | 28 → 39 | 17 → 25 | 26 → 75 | 23 → 22 | 117 | 196 |
+| idle | 29 → 6 | | | | | 29 | 6 |
+
+The model bench now also fits each stage inside the LNA and runs the transistor LNA at two powers (behavioural model notes), so its time covers more than before. The vce bench is a DC sweep whose time follows the load on the machine. The schematic core's compression bench takes 80 to 112 s a corner. In the same runs the fault check took 489 s before and 256 s after, with four faults instead of three.
+
+The transients spent most of their time in the sparse solver. A compression step at tt on the extracted core took 70 s, of which 48 s was the LU factorisation of 2757 equations with 26,843 fill-ins and 17 s the matrix load. KLU took the factorisation to 1.9 s and the step to 20 s, with the same waveforms within 2e-11 V (scratch copies of the compression bench's run folder, one power step each). The transient benches now solve with KLU. Its operating point found a singular matrix in some runs, at slow_fast_passives on the extracted core and at slow on the schematic core, where Sparse converges. A gmin of 1e-11 S clears it in the compression bench on both cores at every corner, and 1 Tohm from every node to ground (`rshunt`) in the loops, ramp, idle and model benches. Either moves VC by a few uV. In .sp and .noise analyses KLU fails (every node NaN in .sp, an empty noise spectrum in .noise, and a singular operating point in mismatch sample 5 of the S-parameter bench even at reltol 1e-4), so those benches stay with Sparse. There, Newton's first 100 iterations from the initial guess never converge on the extracted core and cost most of each operating point. Starting with gmin stepping (`noopiter`) gives the same operating point and takes the noise bench at tt from 46 to 16 s and a mismatch sample of the S-parameter bench to 40 s.
+
+Magic extracts each finger of an MOS as its own device, so the two followers' 100 fingers made 200 of the extracted core's 227 sg13_hv_nmos instances and half of its 2757 equations. The followers are now drawn as ten fingers each, ten times as wide (bias design notes, section 15), and the core holds 47. With KLU, where the load dominates, this is worth about a third of each transient. S21 fell by 0.20 dB at tt and 0.23 dB at slow_fast_passives and S22 at slow_fast_passives rose from -12.71 to -11.65 dB with the wide fingers (clean-clone runs of ac61e95 and dfcbf73). Their cause was not looked into.
+
+The compression bench's settle of 400 ps was kept. With 200 ps the input P1dB at tt moved from -9.62 to -9.51 dBm, so the bias under drive has not settled by then, and the run was only 16 % shorter. The loops bench keeps its 0.2 ps steps and 2.2 ns windows. The tt run's length on the earlier design (more than 25 minutes for loops, against 7 at the other corners) was not met again on the design as it stands, where loops took 927 s at tt and 900 to 1072 s elsewhere before these changes, so its cause is not known.

@@ -67,7 +67,7 @@ The figures in the following tables come from `make sweeps` at commit 289f3f0, w
 | fast | 0.0009 | 0.0061 | -13.02 | -12.40 | 0.866 | 4.1 |
 | slow_fast_passives | 0.0021 | 0.0133 | -6.24 | -7.24 | 1.261 | 4.7 |
 
-The band error stays below 0.02 dB at every corner, against 0.33 dB at tt for the model fitted at 76.5 GHz alone (a scratch comparison of that model's card from `signoff sim signoff/yerdar.toml model --corner tt --samples 0` at commit b1ff7ff with the transistors from 71 to 82 GHz). S11 agrees within 0.07 dB at 76.5 GHz. The model's input P1dB lies within 0.11 dB of the transistors' at tt and cold and 0.62 dB below it at fast, where the 50 ohm fit of the earlier model was 1.8 dB below. At slow and slow_fast_passives it lies 1.15 and 1.00 dB above, and model_compression is missed there by 0.053 and 0.011 dB (section 4). The bench times include the extraction and were taken while other runs shared the machine. The steps of the stage compression run take 19 to 45 s each, the strongest the longest. The stage fit at each corner is listed in the following table.
+These runs were made before the followers were drawn as ten wide fingers. On the present core, in `.ci/run` in a clean clone of commit dfcbf73, s21_error_db is at most 0.0050 dB, s21_band_error_db at most 0.0116 dB, and compression_at_model_p1db_db 0.952 (tt), 1.284 (slow), 1.025 (cold), 0.868 (fast) and 1.240 dB (slow_fast_passives), so the row is now missed at slow only. The bench took 93 to 110 s a corner there, with gmin stepping first in its operating points. In the runs of the table, the band error stays below 0.02 dB at every corner, against 0.33 dB at tt for the model fitted at 76.5 GHz alone (a scratch comparison of that model's card from `signoff sim signoff/yerdar.toml model --corner tt --samples 0` at commit b1ff7ff with the transistors from 71 to 82 GHz). S11 agrees within 0.07 dB at 76.5 GHz. The model's input P1dB lies within 0.11 dB of the transistors' at tt and cold and 0.62 dB below it at fast, where the 50 ohm fit of the earlier model was 1.8 dB below. At slow and slow_fast_passives it lies 1.15 and 1.00 dB above, and model_compression is missed there by 0.053 and 0.011 dB (section 4). The bench times include the extraction and were taken while other runs shared the machine. The steps of the stage compression run take 19 to 45 s each, the strongest the longest. The stage fit at each corner is listed in the following table.
 
 | corner | peak1_v | vsat1_v | peak2_v | vsat2_v | taum of stage 1 (ps) | taum of stage 2 (ps) |
 |---|---|---|---|---|---|---|
@@ -102,4 +102,6 @@ The block runs' Y-matrices are read through 1 F, and their imaginary parts come 
 
 ## 6. The model fault
 
-The planted fault gives mirror 2's reference four times its emitters, in the schematic and the layout alike (tests/faults/model_mirror_emitters.patch). It is not caught by the model's own S21 row. With Q2's emitter coil in place, Q2's collector current falls only to 42 % at tt, 59 % at slow, 40 % at cold, 29 % at fast and 56 % at slow_fast_passives, because the drop of Q2's base current across its 2 kohm base resistor falls with the current and gives back most of the reference's smaller Vbe. The model's S21 follows the transistors' within 0.02 dB and falls to 12.78, 9.60, 11.43, 14.77 and 9.36 dB, so it stays above 8 dB at every corner (the fault check of `signoff run signoff/yerdar.toml` in a clean clone of commit c3e2319, 2026-12-23). The fault stands as a listed miss in signoff/pending. The same slip takes S11 at fast to -9.28 dB on the transistors, which fails s11, and a second fault entry with the same patch checks that. The fault was not run again with the present model bench.
+The planted fault gives mirror 2's reference four times its emitters, in the schematic and the layout alike (tests/faults/model_mirror_emitters.patch). It is not caught by the model's own S21 row. With Q2's emitter coil in place, Q2's collector current falls only to 42 % at tt, 59 % at slow, 40 % at cold, 29 % at fast and 56 % at slow_fast_passives, because the drop of Q2's base current across its 2 kohm base resistor falls with the current and gives back most of the reference's smaller Vbe. The model's S21 follows the transistors' within 0.02 dB and falls to 12.54, 9.45, 11.22, 14.39 and 9.07 dB, so it stays above 8 dB at every corner (the fault check of `signoff run signoff/yerdar.toml` by `.ci/run` in a clean clone of commit dfcbf73, 2026-12-23). The fault stands as a listed miss in signoff/pending. The same slip takes S11 at fast to -9.28 dB on the transistors, which fails s11 (-9.16 dB in the same run), and a second fault entry with the same patch checks that.
+
+A second fault types Q2's emitter coil in the match cell as 77 pH instead of 7.7 pH (tests/faults/model_emitter_coil.patch). The model reads the coil from the match cell as it reads every element, so its second stage is degenerated as hard as Q2 is, and its S21 falls below 8 dB. It fails model_gain at every corner, from 2.0 to 5.7 dB (fault check of the same run). With that coil stage 2 is only 0.96 dB down at 5 dBm at slow_fast_passives, so the stage compression run now goes on to 9 and 13 dBm while a stage is not yet 1 dB down. Two slips in the core were tried first at slow_fast_passives, where the gain is least, with `signoff sim signoff/yerdar.toml model --corner slow_fast_passives --samples 0` on a patched copy. Cis typed 6 um wide instead of 9 um (81 fF) left the model's S21 at 9.23 dB, because the wiring capacitance at B2 takes up part of the change, and Cis typed 6 um square is shorter than its place in the floor plan, so the layout script refuses it. The divider ratio typed 0.255 instead of 0.355 took it to 7.88 dB, which would be caught by 0.12 dB only.
