@@ -227,7 +227,7 @@ The landed design was run again in a clean clone, and its cells, benches, layout
    * - DR29
      - CI takes 44 to 51 minutes against the 30 that the specification aims at, mostly in the loops and compression transients on the extracted core.
      - CI past its aim
-     - The transients solve with KLU (with a gmin of 1e-11 S or 1 Tohm at every node, without which its operating point failed at some corners), the .sp and .noise operating points start with gmin stepping, the followers are drawn as ten wide fingers (47 extracted sg13_hv_nmos instead of 227) with the width offset in each clamp's divider ratio, and the model's stage compression stops once both stages are 1 dB down. Every check and figure was kept. The tt run's length was not met again on the present design (loops took 927 s at tt and 900 to 1072 s elsewhere in the run of commit ac61e95), so its cause is not known (inner loop notes, section 7).
+     - The transients solve with KLU (with a gmin of 1e-11 S or 1 Tohm at every node, without which its operating point failed at some corners), the .sp and .noise operating points start with gmin stepping, the followers are drawn as ten wide fingers (47 extracted sg13_hv_nmos instead of 227) with the width offset in each clamp's divider ratio, and the model's stage compression stops once both stages are 1 dB down. No check was eased, and the figures that moved are those of the wide fingers (inner loop notes, section 7). The tt run's length was not met again on the present design (loops took 927 s at tt and 900 to 1072 s elsewhere in the run of commit ac61e95), so its cause is not known (inner loop notes, section 7).
      - the clean-clone .ci/run of commit dfcbf73 took 15 minutes
    * - DR30
      - The input compression row was never run at the crossings. At fast transistors with slow passives the schematic core gave -18.35 dBm against -17 dBm, and at the opposite crossing the noise figure was 6.95 dB.

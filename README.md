@@ -58,7 +58,7 @@ Four faults are planted, each a patch applied to a copy, and the layout fault is
 | model_mirror_emitters | mirror 2's reference with four times its emitters, in the schematic and the layout | model_gain | not caught, a listed miss: Q2 keeps 29 to 59 % of its current and the model's S21 falls only to 9.07 to 14.39 dB |
 | model_mirror_emitters_s11 | the same patch | s11 | caught, -9.16 dB at fast against -10 dB |
 
-The first model fault is not caught, because the base resistor of n Rb in mirror 2's reference gives back most of its larger Vbe step, and the mirror is not weakened to catch it. signoff/yerdar.toml therefore ends in SIGNOFF OPEN, with that fault and model_compression at slow on the pending list. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS. The crossings of the corners are recorded in doc/notes/crossings.md, from runs of the design before the wide-finger followers.
+The first model fault is not caught, because the base resistor of n Rb in mirror 2's reference gives back most of its larger Vbe step, and the mirror is not weakened to catch it. signoff/yerdar.toml therefore ends in SIGNOFF OPEN, with that fault and model_compression at slow on the pending list. signoff/yerdar_core.toml and signoff/yerdar_schematic.toml end in SIGNOFF PASS. The crossings of the corners, run once on this design outside CI, are recorded in doc/notes/crossings.md. Every row and margin that is judged at every corner holds at each of them.
 
 ### 2.1 Layout
 
