@@ -8,6 +8,7 @@ Yerdar LNA collector-emitter voltages in DC
 .include ../cells/yerdar_match.spice
 .include ../cells/yerdar_core.spice
 .include ../cells/yerdar_lna.spice
+.include bias_source.spice
 
 *------------------------------------------------------------------------------
 * LNA and bias
@@ -16,8 +17,12 @@ xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna
 
 vdd    vdd   0      {vdd}
 een    en    0      vdd  0  1
-ib1    0     ib1    {stage1_ie*ptat}
-ib2    0     ib2    {stage2_ie*ptat}
+
+* The bias block's PMOS outputs run from VDD, so an open pin stops them.
+ib1    ref1  0      {stage1_ie*ptat}
+ib2    ref2  0      {stage2_ie*ptat}
+xsrc1  vdd   ref1   ib1  bias_source
+xsrc2  vdd   ref2   ib2  bias_source
 
 rsrc   rfin  0      50
 rload  rfout 0      50
@@ -81,10 +86,13 @@ foreach case 1 2 3
   let checked = top + 0*vecmax(probes) + 0*sweep[12]
   set top_$case = "$&checked"
 
-  let error1 = vecmax(abs(v(xlna.xcore.xclamp1_m) - v(ratio1)*sweep))
-  let error2 = vecmax(abs(v(xlna.xcore.xclamp2_m) - v(ratio2)*sweep))
-  let error  = (error1 + error2 + abs(error1 - error2))/2
-  set error_$case = "$&error"
+  * With EN low the divider is off and M sits at VSS.
+  if $case < 3
+    let error1 = vecmax(abs(v(xlna.xcore.xclamp1_m) - v(ratio1)*sweep))
+    let error2 = vecmax(abs(v(xlna.xcore.xclamp2_m) - v(ratio2)*sweep))
+    let error  = (error1 + error2 + abs(error1 - error2))/2
+    set error_$case = "$&error"
+  end
 
   if $case = 1
     let vcb1 = vecmin(v(xlna.c1) - v(xlna.xcore.b1))
@@ -103,8 +111,7 @@ let vce_absent  = $top_2
 let vce_off     = $top_3
 let vce_pair    = (vce_on + vce_absent + abs(vce_on - vce_absent))/2
 let vce_dc_max  = (vce_pair + vce_off + abs(vce_pair - vce_off))/2
-let error_pair  = ($error_1 + $error_2 + abs($error_1 - $error_2))/2
-let m_error     = (error_pair + $error_3 + abs(error_pair - $error_3))/2
+let m_error     = ($error_1 + $error_2 + abs($error_1 - $error_2))/2
 let vcb_min     = $vcb_1
 let vc1         = $vc1
 let vc2         = $vc2

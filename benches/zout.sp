@@ -21,7 +21,7 @@ vcol     vcol     0        1.15
 * by an ideal sink, so the 1 A probe sees the clamp alone.
 ib1a     0        ib1a     {stage1_ie*ptat}
 venb1a   enb1a    0        0
-xmirror1 ib1a     base1a   feed1a   enb1a    0        yerdar_mirror
+xmirror1 ib1a     base1a   feed1a   enb1a    vdd      0        yerdar_mirror
 +        n={stage1_n}  rb={stage1_rb}  ie={stage1_ie}  re={stage1_re}  step={stage1_step}
 xq1a     vcol     base1a   0        0        npn13G2  Nx={stage1_n}
 xclamp1  vdd      vc1a     feed1a   enb1a    0        yerdar_clamp   ic={stage1_ic}  ratio={divider_k1}
@@ -37,7 +37,7 @@ cwire_gate1a xclamp1.g    0  5f
 *------------------------------------------------------------------------------
 ib2a     0        ib2a     {stage2_ie*ptat}
 venb2a   enb2a    0        0
-xmirror2 ib2a     base2a   feed2a   enb2a    0        yerdar_mirror
+xmirror2 ib2a     base2a   feed2a   enb2a    vdd      0        yerdar_mirror
 +        n={stage2_n}  rb={stage2_rb}  ie={stage2_ie}  re={stage2_re}  step={stage2_step}
 xq2a     vcol     base2a   0        0        npn13G2  Nx={stage2_n}
 xclamp2  vdd      vc2a     feed2a   enb2a    0        yerdar_clamp   ic={stage2_ic}  ratio={divider_k2}

@@ -29,7 +29,18 @@
 * of the same name, hence the long names.
 .param divider_length = {5.5e3*2.012u/260}
 .param divider_head   = {35*2.012u/260}
-XRTOP   VDD   T     VSS   rppd  w=2u  l={0.5*divider_length - divider_head}
+XRTOP   TOP   T     VSS   rppd  w=2u  l={0.5*divider_length - divider_head - rswitch*2.012u/260}
+
+*------------------------------------------------------------------------------
+* Power-down switch
+*------------------------------------------------------------------------------
+* Opens the divider's top with EN low, so that M and T fall to VSS and the
+* follower's gate follows M. A switch at the foot would lift M towards VDD
+* instead. Its on-resistance is taken off the top resistor.
+.param wswitch = 80u
+.param rswitch = 60
+XMTOP   TOP   ENB   VDD   VDD   sg13_hv_pmos  w={wswitch}  l=0.45u  ng=8
++       as={wswitch*0.3u}  ad={wswitch*0.3u}  ps={2*wswitch + 8*0.6u}  pd={2*wswitch + 8*0.6u}
 XRMID   T     M     VSS   rppd  w=2u  l={(0.5 - ratio)*divider_length - divider_head}
 XRBOT   M     VSS   VSS   rppd  w=2u  l={ratio*divider_length - divider_head}
 
@@ -80,6 +91,16 @@ XRSHUNT G     M     VSS   rppd  w=0.5u  l={(rshunt - 140)*0.512u/260}
 * Enable switch and bleeder
 *------------------------------------------------------------------------------
 XMOFF   G     ENB   M     VSS   sg13_hv_nmos  w=10u  l=0.45u
++       as=3p  ad=3p  ps=20.6u  pd=20.6u
+
+* Loss of feed. XMSENSE copies the sink's current and holds LOSS low while
+* the feed runs. Below about a quarter of it, XRSENSE lifts LOSS and XMLOSS
+* ties the gate to M, whatever EN does, so that the gate is never left on
+* its MIM while the follower falls back to its bleeder.
+XMSENSE LOSS  N     VSS   VSS   sg13_hv_nmos  w={wsink}  l=1u
++       as={wsink*0.3u}  ad={wsink*0.3u}  ps={2*wsink + 0.6u}  pd={2*wsink + 0.6u}
+XRSENSE VDD   LOSS  VSS   rppd  w=0.5u  l=196.6u
+XMLOSS  G     LOSS  M     VSS   sg13_hv_nmos  w=10u  l=0.45u
 +       as=3p  ad=3p  ps=20.6u  pd=20.6u
 XRBLEED VC    VSS   VSS   rppd  w=1u  l=30.87u
 

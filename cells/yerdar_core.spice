@@ -17,9 +17,9 @@ xq2      c2    b2    e2    vss   npn13G2  Nx={stage2_n}
 *------------------------------------------------------------------------------
 * Bias and collector clamps
 *------------------------------------------------------------------------------
-xmirror1 ib1   b1    feed1 enb   vss   yerdar_mirror
+xmirror1 ib1   b1    feed1 enb   vdd   vss   yerdar_mirror
 +        n={stage1_n}  rb={stage1_rb}  ie={stage1_ie}  re={stage1_re}  step={stage1_step}
-xmirror2 ib2   b2    feed2 enb   vss   yerdar_mirror
+xmirror2 ib2   b2    feed2 enb   vdd   vss   yerdar_mirror
 +        n={stage2_n}  rb={stage2_rb}  ie={stage2_ie}  re={stage2_re}  step={stage2_step}
 xclamp1  vdd   vc1   feed1 enb   vss   yerdar_clamp   ic={stage1_ic}  ratio={divider_k1}
 xclamp2  vdd   vc2   feed2 enb   vss   yerdar_clamp   ic={stage2_ic}  ratio={divider_k2}

@@ -2,7 +2,7 @@
 * yerdar_mirror.spice  Base bias mirror with feed copy
 *==============================================================================
 
-.subckt yerdar_mirror IB BASE FEED ENB VSS n=4 rb=2k ie=1.5m re=0 step=125.37m
+.subckt yerdar_mirror IB BASE FEED ENB VDD VSS n=4 rb=2k ie=1.5m re=0 step=125.37m
 
 *------------------------------------------------------------------------------
 * Resistor values
@@ -33,13 +33,13 @@
 * Reference
 *------------------------------------------------------------------------------
 XQREF   C     BREF  VSS   VSS  npn13G2  Nx=1
-XRREF   IB    BREF  VSS   rppd     w={wide}  l={lref}
+XRREF   IN    BREF  VSS   rppd     w={wide}  l={lref}
 
 * Rx lowers the RF base drive by 7 to 10 mV. The RF device runs 7 to 11 K
 * hotter than the reference and would otherwise carry up to 12 % too much at
 * -40 C. Any resistance re in the RF device's emitter (n re for the reference)
 * already does part of this and is taken off.
-XRX     IB    C     VSS   rppd     w=200u    l={lx}
+XRX     IN    C     VSS   rppd     w=200u    l={lx}
 
 *------------------------------------------------------------------------------
 * Base feed and bypass
@@ -65,7 +65,21 @@ XREMIT  ECOPY VSS   VSS   rppd     w={wide}  l={lemit}
 * gate switch, driven by ENB directly, always acts first.
 XRDLY   ENB   DLY   VSS   rppd     w={narrow} l=196.6u
 XCDLY   DLY   VSS         cap_cmim w=26u     l=26u
-XMOFF   IB    DLY   VSS   VSS  sg13_hv_nmos  w=40u  l=0.45u  ng=8
+XMOFF   IN    DLY   VSS   VSS  sg13_hv_nmos  w=40u  l=0.45u  ng=8
 +       as=8.8p  ad=7.2p  ps=50u  pd=40u
+
+*------------------------------------------------------------------------------
+* Pin switch
+*------------------------------------------------------------------------------
+* Opens the IB pin with EN low, so the bias block's current is not sunk into
+* VSS. It follows the delayed enable, so the pull-down takes the reference
+* node before the pin opens, and holds it when the pin's charge lands on it
+* again.
+XPDLY   DLYB  DLY   VDD   VDD  sg13_hv_pmos  w=2u   l=0.45u
++       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
+XNDLY   DLYB  DLY   VSS   VSS  sg13_hv_nmos  w=1u   l=0.45u
++       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+XMPIN   IB    DLYB  IN    VSS  sg13_hv_nmos  w=20u  l=0.45u  ng=2
++       as=4.4p  ad=3.6p  ps=25u  pd=20u
 
 .ends yerdar_mirror
