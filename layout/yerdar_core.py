@@ -254,6 +254,17 @@ def mirror(x0, y0, cell):
     fixed(off, "w", 40.0)
     fixed(off, "l", 0.45)
     fixed_count(off, "ng", 8)
+    pin_switch = cell.device("XMPIN")
+    model(pin_switch, "sg13_hv_nmos")
+    fixed(pin_switch, "w", 20.0)
+    fixed(pin_switch, "l", 0.45)
+    fixed_count(pin_switch, "ng", 2)
+    delay_widths = {}
+    for name, pcell_name, widest in (("XNDLY", "sg13_hv_nmos", 1.5), ("XPDLY", "sg13_hv_pmos", 3.0)):
+        model(cell.device(name), pcell_name)
+        fixed(cell.device(name), "l", 0.45)
+        delay_widths[name] = within(cell.name(name) + " w", snap(microns(cell.device(name)["w"])),
+                                    0.5, widest)
 
     # Lengths in um, per segment, on a 10 nm grid. Off-grid PCells came out
     # of Magic 5 nm longer than their parallel twins, which then did not merge.
@@ -494,6 +505,54 @@ def mirror(x0, y0, cell):
     place("cmim", 41.5, -31.0, w="26u", l="26u")
     box("TopMetal1", xdly - 0.5, -6.0, xdly + 1.5, -2.1)
 
+    #--------------------------------------------------------------------------
+    # Pin switch
+    #--------------------------------------------------------------------------
+
+    # Right of the resistor row, below CDLY. The delayed enable comes over
+    # on Metal4 from RDLY's far end to the inverter, whose output drives the
+    # switch's gate bar on Metal1. The switch's outer strips are IN, on the
+    # IB bus, and its middle strip is the pin, taken down on Metal2.
+    xinv, yinv = 57.0, -47.0
+    xpin, ypin = 61.0, -46.0
+    delay = inverter(x0 + xinv, y0 + yinv, delay_widths["XNDLY"], delay_widths["XPDLY"])
+
+    via("Metal3", "Metal4", xdly + 0.02, -23.5, xdly + 0.98, -22.5)
+    box("Metal4", xdly + 0.02, -23.5, xinv - 0.6, -22.5)
+    box("Metal4", xinv - 1.2, delay["EN"].bottom - y0, xinv - 0.6, -22.5)
+    box("Metal1", xinv - 1.2, delay["EN"].bottom - y0, xinv - 0.6, delay["EN"].top - y0)
+    via("Metal1", "Metal4", xinv - 1.2, delay["EN"].bottom - y0, xinv - 0.6, delay["EN"].top - y0)
+
+    place("nmosHV", xpin, ypin, w="20u", l="0.45u", ng=2)
+    box("GatPoly", xpin - 1.0, ypin - 0.6, xpin + 1.62, ypin - 0.18)
+    poly_contact(x0 + xpin - 0.6, y0 + ypin - 0.39)
+    box("Metal1", xinv + 0.9, ypin - 0.6, xpin - 0.35, ypin - 0.2)
+
+    # IN up to the IB bus
+    box("Metal1", xpin + 0.07, ypin + 10.4, xpin + 1.89, ypin + 10.7)
+    box("Metal1", xpin + 1.73, ypin + 10.0, xpin + 1.89, ypin + 10.7)
+    box("Metal1", xpin + 0.07, ypin + 10.0, xpin + 0.37, ibbus[1] - 0.3)
+    via("Metal1", "Metal3", xpin - 0.1, ibbus[0], xpin + 0.55, ibbus[1] - 0.3)
+    box("Metal3", max(xend, xoff + 7.9), ibbus[0], xpin + 0.55, ibbus[1])
+
+    # pin strip widened below the device
+    box("Metal1", xpin + 0.6, ypin - 2.2, xpin + 1.4, ypin)
+    via("Metal1", "Metal2", xpin + 0.6, ypin - 2.2, xpin + 1.4, ypin - 1.4)
+
+    # VSS up to the bus, VDD down on Metal4
+    box("Metal1", xinv - 1.52, yinv - 2.5, xinv + 0.3, yinv - 1.3)
+    via("Metal1", "Metal2", xinv - 1.5, delay["VSS"].bottom - y0, xinv - 0.9, delay["VSS"].top - y0)
+    box("Metal2", xinv - 2.1, delay["VSS"].bottom - y0, xinv - 0.9, delay["VSS"].top - y0)
+    box("Metal2", xinv - 2.1, delay["VSS"].bottom - y0, xinv - 1.8, ybus[1])
+    box("Metal2", xoff + 4.0, ybus[0], xinv - 1.8, ybus[1])
+    box("Metal1", xinv - 0.1, delay["VDD"].bottom - y0, xinv + 0.6, delay["VDD"].top - y0)
+    box("Metal4", xinv - 0.1, delay["VDD"].bottom - y0, xinv + 0.6, delay["VDD"].top - y0)
+    via("Metal1", "Metal4", xinv - 0.1, delay["VDD"].bottom - y0, xinv + 0.6, delay["VDD"].top - y0)
+
+    ports["PIN"] = pya.DBox(x0 + xpin + 0.6, y0 + ypin - 2.2, x0 + xpin + 1.4, y0 + ypin - 1.4)
+    ports["SUPPLY"] = pya.DBox(x0 + xinv - 0.1, y0 + delay["VDD"].bottom - y0,
+                               x0 + xinv + 0.6, delay["VDD"].top)
+
     return ports
 
 
@@ -531,6 +590,23 @@ def clamp(x0, y0, cell):
         if fingers is not None:
             fixed_count(cell.device(name), "ng", fingers)
     fixed(cell.device("XMOFF"), "w", 10.0)
+
+    # Power-down switch and feed-loss detector
+    switch = cell.device("XMTOP")
+    model(switch, "sg13_hv_pmos")
+    fixed(switch, "l", 0.45)
+    fixed_count(switch, "ng", 8)
+    wswitch = within(cell.name("XMTOP") + " w", snap(microns(switch["w"])), 16.0, 120.0)
+    for name, length in (("XMSENSE", 1.0), ("XMLOSS", 0.45)):
+        model(cell.device(name), "sg13_hv_nmos")
+        fixed(cell.device(name), "l", length)
+        fixed_count(cell.device(name), "ng", 1)
+    fixed(cell.device("XMSENSE"), "w", microns(cell.device("XMNDIO")["w"]))
+    fixed(cell.device("XMLOSS"), "w", 10.0)
+    model(cell.device("XRSENSE"), "rppd")
+    fixed(cell.device("XRSENSE"), "w", 0.5)
+    lsense = microns(cell.device("XRSENSE")["l"])
+    within(cell.name("XRSENSE") + " l / 5", lsense / 5, 20.0, 41.0)
 
     # The follower lies on its side, its fingers along the row above the
     # resistors, with the replica in line beyond its right gate bar.
@@ -771,13 +847,94 @@ def clamp(x0, y0, cell):
     # divider
     place("rppd", 81.0, base, w="2u", l=um(ltop), b=0)
     riser(81.5, base - 0.28, "T")
-    riser_vdd(82.5, base + ltop + 0.28)
+    xtop, ytop = 95.0, 42.0
+    if base + ltop + 0.43 > ytop - 1.5:
+        raise LayoutError(f"{cell.name('XRTOP')} of {ltop:g} um reaches the power-down switch")
+    via("Metal1", "Metal2", 82.5, base + ltop + 0.28)
     place("rppd", 84.5, base, w="2u", l=um(lmid), b=0)
     riser(85.0, base - 0.28, "T")
     riser(86.0, base + lmid + 0.28, "M")
     place("rppd", 88.0, base, w="2u", l=um(lbot), b=0)
     riser(88.5, base - 0.28, "VSS")
     riser(89.5, base + lbot + 0.28, "M")
+
+    #--------------------------------------------------------------------------
+    # Power-down switch
+    #--------------------------------------------------------------------------
+
+    # Eight fingers above the divider, gate bar below. Sources go down to a
+    # bar that the well tie closes, drains up to the TOP bar, which runs
+    # back on Metal3 over the VSS riser to XRTOP's upper head.
+    fingers_top = 8
+    length_top = wswitch / fingers_top
+    place("pmosHV", xtop, ytop, w=um(wswitch), l="0.45u", ng=fingers_top)
+    strips_top = [xtop + 0.07 + 0.83 * index for index in range(fingers_top + 1)]
+    for index, x in enumerate(strips_top):
+        if index % 2 == 0:
+            box("Metal1", x, ytop - 1.3, x + 0.16, ytop)
+        else:
+            box("Metal1", x, ytop + length_top, x + 0.16, ytop + length_top + 0.8)
+    tie = strips_top[-1] + 1.3
+    box("Metal1", strips_top[0], ytop - 1.3, tie + 0.84, ytop - 1.0)
+    box("Metal1", strips_top[1], ytop + length_top + 0.5, strips_top[-2] + 0.16,
+        ytop + length_top + 0.8)
+    box("GatPoly", xtop - 1.0, ytop - 0.6, xtop + 0.83 * (fingers_top - 1) + 0.79, ytop - 0.18)
+    poly_contact(x0 + xtop - 0.6, y0 + ytop - 0.39)
+    box("Metal1", xtop - 0.85, ytop - 0.64, xtop - 0.35, ytop - 0.14)
+    riser(xtop - 0.6, ytop - 0.39, "ENB")
+
+    place("ntap1", tie, ytop, w="1u", l=um(length_top))
+    box("Metal1", tie + 0.08, ytop - 1.3, tie + 0.92, ytop + 0.2)
+    well(xtop - 0.62, ytop - 0.62, tie + 1.24, ytop + length_top + 0.62)
+    riser_vdd(tie + 0.5, ytop + length_top - 0.5)
+
+    ydrain = ytop + length_top + 0.65
+    via("Metal1", "Metal3", strips_top[1] + 0.08, ydrain)
+    box("Metal2", strips_top[1] - 0.07, ydrain - 0.15, strips_top[1] + 0.63, ydrain + 0.15)
+    box("Metal2", 82.35, base + ltop + 0.13, 82.65, ydrain + 0.15)
+    via("Metal2", "Metal3", 82.5, ydrain)
+    box("Metal3", 82.35, ydrain - 0.15, strips_top[1] + 0.23, ydrain + 0.15)
+
+    #--------------------------------------------------------------------------
+    # Feed-loss detector
+    #--------------------------------------------------------------------------
+
+    # LOSS joins XRSENSE's lower head, XMSENSE's drain and XMLOSS's gate on
+    # a short Metal3 line below the resistor row, clear of the channel.
+    loss = (13.2, 14.0)
+    xsense_r, xsense_n, xloss = 105.5, 113.0, 116.5
+
+    def loss_riser(x, y):
+        via("Metal1", "Metal2", x, y)
+        box("Metal2", x - 0.15, sum(loss) / 2 - 0.15, x + 0.15, y + 0.15)
+        via("Metal2", "Metal3", x, sum(loss) / 2)
+
+    place("rppd", xsense_r, base, w="0.5u", l=um(lsense / 5), b=0,
+          NumberOfSegments=5, SegmentConnection="Serial", SegmentSpacing="1.35u")
+    loss_riser(xsense_r + 0.25, base - 0.28)
+    riser_vdd(xsense_r + 5.65, base + lsense / 5 + 0.28)
+
+    place("nmosHV", xsense_n, base, w=um(wsink), l="1u", ng=1)
+    strip(xsense_n, wsink)
+    strip(xsense_n + 1.38, wsink)
+    gate_pad(xsense_n, 1.0)
+    riser(xsense_n + 0.84, base - 0.62, "N")
+    riser(xsense_n + 0.15, base + 0.3, "VSS")
+    loss_riser(xsense_n + 1.53, base + 0.3)
+
+    place("nmosHV", xloss, base, w="10u", l="0.45u", ng=1)
+    strip(xloss, 10.0)
+    strip(xloss + 0.83, 10.0)
+    gate_pad(xloss, 0.45, bar_left=xloss - 1.0)
+    loss_riser(xloss - 0.8, base - 0.62)
+    riser(xloss + 0.15, base + 0.3, "M")
+    riser(xloss + 0.98, base + 0.3, "G")
+    box("Metal3", xsense_r + 0.05, loss[0], xloss - 0.6, loss[1])
+
+    # both detector transistors in one thick-oxide region (TGO.e)
+    top.shapes(layout.layer(44, 0)).insert(pya.DBox(
+        x0 + xsense_n - 0.27, y0 + base - 0.52,
+        x0 + xloss + 1.4, y0 + base + max(wsink, 10.0) + 0.52))
 
     # bleeder and damping resistor
     place("rppd", 134.5, base, w="1u", l="30.87u", b=0)
@@ -923,22 +1080,23 @@ def mim(x, y, width, length):
 #------------------------------------------------------------------------------
 # PMOS above NMOS with one gate bar between them, contacted on the left.
 
-def inverter(x0, y0):
-    nmos = device("nmosHV", x0, y0, w="0.5u", l="0.45u", ng=1)
-    pmos = device("pmosHV", x0, y0 + 4.0, w="1u", l="0.45u", ng=1)
-    rect("GatPoly", x0 + 0.34, y0 + 0.5, x0 + 0.79, y0 + 4.0)
+def inverter(x0, y0, nmos_width=0.5, pmos_width=1.0):
+    """Inverter of one NMOS up to 1.5 um and one PMOS up to 3 um wide."""
+    device("nmosHV", x0, y0, w=um(nmos_width), l="0.45u", ng=1)
+    device("pmosHV", x0, y0 + 4.0, w=um(pmos_width), l="0.45u", ng=1)
+    rect("GatPoly", x0 + 0.34, y0 + nmos_width, x0 + 0.79, y0 + 4.0)
     rect("GatPoly", x0 - 1.2, y0 + 1.9, x0 + 0.79, y0 + 2.35)
     poly_contact(x0 - 0.9, y0 + 2.125)
 
     # drains joined, sources to the rails
     rect("Metal1", x0 + 0.9, y0, x0 + 1.2, y0 + 5.0)
-    rect("Metal1", x0 + 0.07, y0 - 1.6, x0 + 0.3, y0 + 0.5)
+    rect("Metal1", x0 + 0.07, y0 - 1.6, x0 + 0.3, y0 + nmos_width)
     rect("Metal1", x0 + 0.07, y0 + 4.0, x0 + 0.3, y0 + 6.6)
 
     # well tie beside the PMOS, substrate tie below the NMOS
     device("ntap1", x0 - 1.95, y0 + 4.0, w="1u", l="1u")
     top.shapes(layout.layer(31, 0)).insert(
-        pya.DBox(x0 - 2.25, y0 + 3.38, x0 + 1.75, y0 + 5.62))
+        pya.DBox(x0 - 2.25, y0 + 3.38, x0 + 1.75, y0 + 4.62 + pmos_width))
     rect("Metal1", x0 - 1.87, y0 + 4.0, x0 + 0.3, y0 + 4.3)
     device("ptap1", x0 - 1.6, y0 - 2.6, w="1u", l="1u")
     rect("Metal1", x0 - 1.5, y0 - 1.6, x0 + 0.3, y0 - 1.3)
@@ -965,7 +1123,7 @@ ROW    = 150.0                       # y of the RF transistors
 TOP    = ROW + 12.0
 MIRROR = [36.2, 190.0]               # x of each mirror's reference
 CLAMP  = [0.0, 157.0]                # x of each clamp's lower left corner
-IB2    = (79.5, 81.5)                # channel tracks
+PINS   = [(94.0, 96.0), (97.0, 99.0)]  # IB1 and IB2 tracks
 VSS    = (83.0, 86.0)
 VDD    = (88.0, 92.0)
 
@@ -1156,27 +1314,30 @@ for name, x, clamped in (("VC1", 50.0, clamp1), ("VC2", 205.0, clamp2)):
     drop(x, bar.bottom, x + 8.0, bar.top)
     label("Metal4", name, x + 4.0, TOP - 1.0)
 
-# IB1 straight out to the left edge, IB2 down to its channel track
-ib = mirror1["IB"][0][1]
-rect("Metal3", LEFT, ib.bottom, ib.right, ib.top)
-label("Metal3", "IB1", LEFT + 1.0, ib.center().y)
-ib = mirror2["IB"][0][1]
-rect("Metal3", 140.0, ib.bottom, ib.right, ib.top)
-rect("Metal4", 140.0, IB2[0], 142.0, ib.top)
-drop(140.0, ib.bottom, 142.0, ib.top)
-drop(140.0, IB2[0], 142.0, IB2[1])
-rect("Metal3", LEFT, IB2[0], 142.0, IB2[1])
-label("Metal3", "IB2", LEFT + 1.0, sum(IB2) / 2)
+# Each IB pin leaves its mirror's pin switch downwards on Metal2 to a track
+# of its own below the mirrors and runs out to the left edge. Each mirror's
+# delay inverter takes VDD from the channel on Metal4.
+for name, block, track in (("IB1", mirror1, PINS[0]), ("IB2", mirror2, PINS[1])):
+    end = block["PIN"]
+    rect("Metal2", end.left, track[0], end.right, end.top)
+    vias("Metal2", "Metal3", end.left, track[0], end.right, track[1])
+    rect("Metal3", LEFT, track[0], end.right, track[1])
+    label("Metal3", name, LEFT + 1.0, sum(track) / 2)
+
+    supply = block["SUPPLY"]
+    rect("Metal4", supply.left, VDD[0], supply.right, supply.top)
+    drop(supply.left, VDD[0], supply.right, VDD[1])
 
 #------------------------------------------------------------------------------
 # Enable
 #------------------------------------------------------------------------------
 
-for name, pcell_name, width in (("xnen", "sg13_hv_nmos", 0.5), ("xpen", "sg13_hv_pmos", 1.0)):
+widths = {}
+for name, pcell_name, widest in (("xnen", "sg13_hv_nmos", 1.5), ("xpen", "sg13_hv_pmos", 3.0)):
     model(CORE.device(name), pcell_name)
-    fixed(CORE.device(name), "w", width)
     fixed(CORE.device(name), "l", 0.45)
-enable = inverter(-8.0, 50.0)
+    widths[name] = within(f"{name} w", snap(microns(CORE.device(name)["w"])), 0.5, widest)
+enable = inverter(-8.0, 50.0, widths["xnen"], widths["xpen"])
 rect("Metal4", -10.0, enable["VDD"].bottom, -8.5, VDD[1])
 vias("Metal1", "Metal4", -10.0, enable["VDD"].bottom, -7.7, enable["VDD"].top + 0.6)
 rect("Metal1", -10.0, enable["VDD"].bottom, -7.7, enable["VDD"].top + 0.6)
