@@ -149,3 +149,19 @@ The script reads the follower's finger count (an even number from 2 to 10) and f
 The clamp fault's patch now cuts the Metal1 strap from the replica's drain to the right gate bar. tests/test_layout_sizes.py checks the extracted fingers of both followers and replicas, and that a copy with 4 fingers (clamp 1's 75 um wide) or with 5 stops the script before any GDS is written.
 
 Note that the extraction carries no wire or gate resistance. By the kit's sheet resistance of GatPoly (7 ohm per square), a 70 um finger contacted at both ends puts about 9 ohm of distributed gate resistance in series with clamp 2's follower and a 30 um finger about 4 ohm in clamp 1's, against less than 0.4 ohm for the 100 narrow fingers. This is an estimate, not simulated, and neither the zout nor the loops bench sees it.
+
+## 11. Power-down devices
+
+Each clamp's power-down switch (XMTOP, eight fingers of 10 um) stands above the divider at x = 95 um, y = 42 um in the clamp, under the bulk MIM, with its well tie on its right and its gate bar below, dropped to the ENB track. Its drains meet on a Metal1 bar above it, which runs back on Metal3 to XRTOP's upper head. Metal2 there would cross the VSS riser of the substrate tie under the follower, which the first drawing did, and LVS found both TOP nets on VSS. The feed-loss detector lies to its right: XRSENSE folded in five segments with its VDD head at the top, then XMSENSE and XMLOSS in one thick-oxide box. LOSS joins the three on a short Metal3 line at y = 13.2 to 14.0 um, below the resistor row and above the channel's G track, so the channel's risers pass under it on Metal2.
+
+Each mirror's pin switch (XMPIN, two fingers of 10 um) and delay inverter (XNDLY and XPDLY, drawn by the core's inverter routine) sit right of the RX stripes and below CDLY, at x = 57 to 63 um and y = -50 to -36 um from the reference's origin. DLY comes over on Metal4 from the Metal3 line at RDLY's far end, the inverter's output drives the switch's gate bar on Metal1, the switch's outer strips reach the IB bus (now the inner node IN) on Metal1 and Metal3, and its middle strip, the pin, drops on a 0.8 um Metal2 line to a Metal3 track of its own below the mirrors (y = 94 to 96 um for IB1 and 97 to 99 um for IB2), which runs out to the left edge. The inverter takes VDD from the channel on Metal4 and VSS from the mirror's VSS bus on Metal2. The first drawing failed DRC on isolated via pads (M1.d, M2.d, M3.d) where a stack had no wire on its middle layers, and on a Metal1 notch between the inverter's substrate tie and its source bar (M1.b). The stacks now fill their middle layers and a Metal1 box closes the notch.
+
+The core's outline and area (51,516 um2) did not change. The checks in the following table were run on commit 4662f62.
+
+| run | result |
+|---|---|
+| `make layout`, `signoff run signoff/yerdar_core.toml --only drc,lvs` | DRC clean, LVS matched |
+| `python3 -m pytest -q tests/test_layout_sizes.py` | 5 passed |
+| idle bench at tt on the extracted core, `signoff sim signoff/yerdar.toml idle --corner tt --samples 0` | idd 22.23 mA, idd_off 0.050 uA, t_wake 0.239 us |
+| sparam bench at slow_fast_passives on the extracted core | S21 least 9.335 dB across 76 to 77 GHz, against 9.35 dB before |
+| model_mirror_emitters applied in a copy, `make layout`, `signoff extract signoff/yerdar_core.toml` | matched (the patch's context was brought to the mirror's VDD port) |
