@@ -595,8 +595,13 @@ def clamp(x0, y0, cell):
     switch = cell.device("XMTOP")
     model(switch, "sg13_hv_pmos")
     fixed(switch, "l", 0.45)
-    fixed_count(switch, "ng", 8)
-    wswitch = within(cell.name("XMTOP") + " w", snap(microns(switch["w"])), 16.0, 120.0)
+    fingers_top = switch.get("ng", 1)
+    if fingers_top != int(fingers_top) or not 4 <= fingers_top <= 16:
+        raise LayoutError(f"{switch.name} has ng = {fingers_top:g}, but the floor plan "
+                          f"holds 4 to 16 fingers")
+    fingers_top = int(fingers_top)
+    wswitch = snap(microns(switch["w"]))
+    within(cell.name("XMTOP") + " w / ng", wswitch / fingers_top, 5.0, 12.0)
     for name, length in (("XMSENSE", 1.0), ("XMLOSS", 0.45)):
         model(cell.device(name), "sg13_hv_nmos")
         fixed(cell.device(name), "l", length)
@@ -847,7 +852,7 @@ def clamp(x0, y0, cell):
     # divider
     place("rppd", 81.0, base, w="2u", l=um(ltop), b=0)
     riser(81.5, base - 0.28, "T")
-    xtop, ytop = 95.0, 42.0
+    xtop, ytop = 92.0, 42.0
     if base + ltop + 0.43 > ytop - 1.5:
         raise LayoutError(f"{cell.name('XRTOP')} of {ltop:g} um reaches the power-down switch")
     via("Metal1", "Metal2", 82.5, base + ltop + 0.28)
@@ -865,7 +870,6 @@ def clamp(x0, y0, cell):
     # Eight fingers above the divider, gate bar below. Sources go down to a
     # bar that the well tie closes, drains up to the TOP bar, which runs
     # back on Metal3 over the VSS riser to XRTOP's upper head.
-    fingers_top = 8
     length_top = wswitch / fingers_top
     place("pmosHV", xtop, ytop, w=um(wswitch), l="0.45u", ng=fingers_top)
     strips_top = [xtop + 0.07 + 0.83 * index for index in range(fingers_top + 1)]
@@ -899,10 +903,17 @@ def clamp(x0, y0, cell):
     # Feed-loss detector
     #--------------------------------------------------------------------------
 
-    # LOSS joins XRSENSE's lower head, XMSENSE's drain and XMLOSS's gate on
-    # a short Metal3 line below the resistor row, clear of the channel.
+    # LOSS joins XMSENSE's drain, XMLOSS's gate and XRSENSE's lower head on
+    # a short Metal3 line below the resistor row, clear of the channel. The
+    # two transistors stay left of the follower's gate drop at x = 118.6 um
+    # and the resistor stands right of it.
     loss = (13.2, 14.0)
-    xsense_r, xsense_n, xloss = 105.5, 113.0, 116.5
+    xsense_n = 109.5
+    xloss = xsense_n + 3.5
+    xsense_r = right + 1.5
+    if tie + 2.85 > xsense_n:
+        raise LayoutError(f"{cell.name('XMTOP')} of {fingers_top} fingers reaches the "
+                          f"feed-loss detector")
 
     def loss_riser(x, y):
         via("Metal1", "Metal2", x, y)
@@ -919,7 +930,10 @@ def clamp(x0, y0, cell):
     strip(xsense_n + 1.38, wsink)
     gate_pad(xsense_n, 1.0)
     riser(xsense_n + 0.84, base - 0.62, "N")
-    riser(xsense_n + 0.15, base + 0.3, "VSS")
+    # The source lands on the Metal2 of the substrate tie's stack at x = 110.
+    source = xsense_n + 0.15
+    via("Metal1", "Metal2", source, base + 0.3)
+    box("Metal2", source - 0.15, 0.6, source + 0.15, base + 0.45)
     loss_riser(xsense_n + 1.53, base + 0.3)
 
     place("nmosHV", xloss, base, w="10u", l="0.45u", ng=1)
@@ -929,7 +943,7 @@ def clamp(x0, y0, cell):
     loss_riser(xloss - 0.8, base - 0.62)
     riser(xloss + 0.15, base + 0.3, "M")
     riser(xloss + 0.98, base + 0.3, "G")
-    box("Metal3", xsense_r + 0.05, loss[0], xloss - 0.6, loss[1])
+    box("Metal3", xsense_n + 1.38, loss[0], xsense_r + 0.45, loss[1])
 
     # both detector transistors in one thick-oxide region (TGO.e)
     top.shapes(layout.layer(44, 0)).insert(pya.DBox(
@@ -1105,6 +1119,57 @@ def inverter(x0, y0, nmos_width=0.5, pmos_width=1.0):
             "ENB": pya.DBox(x0 + 0.9, y0 + 2.0, x0 + 1.2, y0 + 3.0),
             "VDD": pya.DBox(x0 + 0.07, y0 + 6.0, x0 + 0.3, y0 + 6.6),
             "VSS": pya.DBox(x0 - 1.5, y0 - 1.6, x0 + 0.3, y0 - 1.3)}
+
+
+def driver(x0, y0, nmos, pmos, right):
+    """Inverter of multi-finger devices, the NMOS below the PMOS, with the gate
+    contacted on the left and the output bar running right to x = right."""
+    (nmos_width, nmos_fingers), (pmos_width, pmos_fingers) = nmos, pmos
+    low, high = nmos_width / nmos_fingers, pmos_width / pmos_fingers
+    y1 = y0 + low + 4.0
+    middle = y0 + low + 2.0
+    device("nmosHV", x0, y0, w=um(nmos_width), l="0.45u", ng=nmos_fingers)
+    device("pmosHV", x0, y1, w=um(pmos_width), l="0.45u", ng=pmos_fingers)
+
+    # gate bars joined on the left, and a contact beyond them
+    rect("GatPoly", x0 + 0.34, y0 + low + 0.18, x0 + 0.83 * (nmos_fingers - 1) + 0.79,
+         y0 + low + 0.6)
+    rect("GatPoly", x0 + 0.34, y1 - 0.6, x0 + 0.83 * (pmos_fingers - 1) + 0.79, y1 - 0.18)
+    rect("GatPoly", x0 + 0.34, y0 + low + 0.6, x0 + 0.79, y1 - 0.6)
+    rect("GatPoly", x0 - 1.2, middle - 0.225, x0 + 0.79, middle + 0.225)
+    poly_contact(x0 - 0.9, middle)
+    rect("Metal1", x0 - 1.2, middle - 0.225, x0 - 0.6, middle + 0.225)
+
+    # drains into one bar between the devices, sources out to the rails
+    rect("Metal1", x0 + 0.9, middle - 0.15, right, middle + 0.15)
+    for index in range(nmos_fingers + 1):
+        x = x0 + 0.07 + 0.83 * index
+        if index % 2:
+            rect("Metal1", x, y0 + low, x + 0.16, middle + 0.15)
+        else:
+            rect("Metal1", x, y0 - 1.3, x + 0.16, y0)
+    for index in range(pmos_fingers + 1):
+        x = x0 + 0.07 + 0.83 * index
+        if index % 2:
+            rect("Metal1", x, middle - 0.15, x + 0.16, y1)
+        else:
+            rect("Metal1", x, y1 + high, x + 0.16, y1 + high + 1.0)
+
+    # well and substrate ties in one column right of the devices
+    tie = x0 + 0.83 * max(nmos_fingers, pmos_fingers) + 1.3
+    device("ptap1", tie, y0, w="1u", l=um(low))
+    device("ntap1", tie, y1, w="1u", l=um(high))
+    top.shapes(layout.layer(31, 0)).insert(
+        pya.DBox(x0 - 0.62, y1 - 0.62, tie + 1.24, y1 + high + 0.62))
+    rect("Metal1", tie + 0.08, y0 - 1.3, tie + 0.92, y0 + 0.5)
+    rect("Metal1", tie + 0.08, y1 + high - 0.5, tie + 0.92, y1 + high + 1.0)
+    edge = max(tie + 0.92, right - 1.5)
+    vss = rect("Metal1", x0 + 0.07, y0 - 1.3, edge, y0 - 0.8)
+    vdd = rect("Metal1", x0 + 0.07, y1 + high + 0.5, tie + 0.92, y1 + high + 1.0)
+
+    return {"EN": pya.DBox(x0 - 1.2, middle - 0.225, x0 - 0.6, middle + 0.225),
+            "ENB": pya.DBox(right - 1.5, middle - 0.15, right, middle + 0.15),
+            "VDD": vdd, "VSS": vss}
 
 
 #------------------------------------------------------------------------------
@@ -1332,23 +1397,26 @@ for name, block, track in (("IB1", mirror1, PINS[0]), ("IB2", mirror2, PINS[1]))
 # Enable
 #------------------------------------------------------------------------------
 
-widths = {}
-for name, pcell_name, widest in (("xnen", "sg13_hv_nmos", 1.5), ("xpen", "sg13_hv_pmos", 3.0)):
-    model(CORE.device(name), pcell_name)
-    fixed(CORE.device(name), "l", 0.45)
-    widths[name] = within(f"{name} w", snap(microns(CORE.device(name)["w"])), 0.5, widest)
-enable = inverter(-8.0, 50.0, widths["xnen"], widths["xpen"])
+sizes = {}
+for name, pcell_name in (("xnen", "sg13_hv_nmos"), ("xpen", "sg13_hv_pmos")):
+    device_ = CORE.device(name)
+    model(device_, pcell_name)
+    fixed(device_, "l", 0.45)
+    fingers = device_.get("ng", 1)
+    if fingers != int(fingers) or not 1 <= fingers <= 6:
+        raise LayoutError(f"{name} has ng = {fingers:g}, but the driver holds 1 to 6 fingers")
+    width = snap(microns(device_["w"]))
+    within(f"{name} w / ng", width / fingers, 0.5, 12.0)
+    sizes[name] = (width, int(fingers))
+enable = driver(-11.0, 30.0, sizes["xnen"], sizes["xpen"], -3.0)
 rect("Metal4", -10.0, enable["VDD"].bottom, -8.5, VDD[1])
-vias("Metal1", "Metal4", -10.0, enable["VDD"].bottom, -7.7, enable["VDD"].top + 0.6)
-rect("Metal1", -10.0, enable["VDD"].bottom, -7.7, enable["VDD"].top + 0.6)
+vias("Metal1", "Metal4", -10.0, enable["VDD"].bottom, -8.5, enable["VDD"].top)
 drop(-10.0, VDD[0], -8.5, VDD[1])
 
-rect("Metal4", -6.5, VSS[1], -5.0, enable["VSS"].bottom - 1.0)
-rect("Metal1", -9.6, enable["VSS"].bottom - 1.6, -5.0, enable["VSS"].top)
-vias("Metal1", "Metal4", -6.5, enable["VSS"].bottom - 1.6, -5.0, enable["VSS"].bottom)
+rect("Metal4", -6.5, VSS[1], -5.0, enable["VSS"].bottom)
+vias("Metal1", "Metal4", -6.5, enable["VSS"].bottom, -5.0, enable["VSS"].top)
 drop(-6.5, VSS[0], -5.0, VSS[1])
 
-rect("Metal1", enable["ENB"].left, enable["ENB"].bottom, -3.0, enable["ENB"].top)
 vias("Metal1", "Metal4", -4.5, enable["ENB"].bottom, -3.0, enable["ENB"].top)
 box = clamp1["ENB"][0][1]
 rect("Metal4", -4.5, box.bottom, -3.0, enable["ENB"].top)

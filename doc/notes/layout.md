@@ -152,7 +152,9 @@ Note that the extraction carries no wire or gate resistance. By the kit's sheet 
 
 ## 11. Power-down devices
 
-Each clamp's power-down switch (XMTOP, eight fingers of 10 um) stands above the divider at x = 95 um, y = 42 um in the clamp, under the bulk MIM, with its well tie on its right and its gate bar below, dropped to the ENB track. Its drains meet on a Metal1 bar above it, which runs back on Metal3 to XRTOP's upper head. Metal2 there would cross the VSS riser of the substrate tie under the follower, which the first drawing did, and LVS found both TOP nets on VSS. The feed-loss detector lies to its right: XRSENSE folded in five segments with its VDD head at the top, then XMSENSE and XMLOSS in one thick-oxide box. LOSS joins the three on a short Metal3 line at y = 13.2 to 14.0 um, below the resistor row and above the channel's G track, so the channel's risers pass under it on Metal2.
+Each clamp's power-down switch (XMTOP, 4 to 16 fingers of at most 12 um, read from the cell) stands above the divider from x = 92 um, y = 42 um in the clamp, under the bulk MIM, with its well tie on its right and its gate bar below, dropped to the ENB track. Its drains meet on a Metal1 bar above it, which runs back on Metal3 to XRTOP's upper head. Metal2 there would cross the VSS riser of the substrate tie under the follower, which the first drawing did, and LVS found both TOP nets on VSS. The feed-loss detector's transistors (XMSENSE and XMLOSS, in one thick-oxide box) sit at x = 109.5 to 114.4 um, left of the follower's gate drop at x = 118.6 um, and XRSENSE stands right of that drop, folded in five segments with its VDD head at the top. A wider switch first pushed XMSENSE onto the gate drop, which LVS showed as LOSS joined to G in both clamps, so the detector no longer moves with the switch, and the script stops if the switch's tie reaches it. LOSS joins the three on a short Metal3 line at y = 13.2 to 14.0 um, below the resistor row and above the channel's G track, so the channel's risers pass under it on Metal2. XMSENSE's source lands on the Metal2 of the substrate tie's via stack at x = 110 um, because a via of its own there overlapped that stack's vias (V2.b).
+
+The EN inverter is drawn by a routine of its own in the column left of clamp 1, the NMOS below the PMOS with their fingers (read from the cell) upright, the gate bars joined on the left and contacted beside EN's Metal1 line, and the drains on one bar between the devices that runs right to the ENB drop. Its gate bars stop 0.18 um clear of the active areas (Cnt.f, Gat.d), which the first drawing missed.
 
 Each mirror's pin switch (XMPIN, two fingers of 10 um) and delay inverter (XNDLY and XPDLY, drawn by the core's inverter routine) sit right of the RX stripes and below CDLY, at x = 57 to 63 um and y = -50 to -36 um from the reference's origin. DLY comes over on Metal4 from the Metal3 line at RDLY's far end, the inverter's output drives the switch's gate bar on Metal1, the switch's outer strips reach the IB bus (now the inner node IN) on Metal1 and Metal3, and its middle strip, the pin, drops on a 0.8 um Metal2 line to a Metal3 track of its own below the mirrors (y = 94 to 96 um for IB1 and 97 to 99 um for IB2), which runs out to the left edge. The inverter takes VDD from the channel on Metal4 and VSS from the mirror's VSS bus on Metal2. The first drawing failed DRC on isolated via pads (M1.d, M2.d, M3.d) where a stack had no wire on its middle layers, and on a Metal1 notch between the inverter's substrate tie and its source bar (M1.b). The stacks now fill their middle layers and a Metal1 box closes the notch.
 
