@@ -256,9 +256,10 @@ def mirror(x0, y0, cell):
     fixed_count(off, "ng", 8)
     pin_switch = cell.device("XMPIN")
     model(pin_switch, "sg13_hv_nmos")
-    fixed(pin_switch, "w", 20.0)
     fixed(pin_switch, "l", 0.45)
-    fixed_count(pin_switch, "ng", 2)
+    fixed_count(pin_switch, "ng", 10)
+    wpin = snap(microns(pin_switch["w"]))
+    within(cell.name("XMPIN") + " w / ng", wpin / 10, 2.0, 18.0)
     delay_widths = {}
     for name, pcell_name, widest in (("XNDLY", "sg13_hv_nmos", 1.5), ("XPDLY", "sg13_hv_pmos", 3.0)):
         model(cell.device(name), pcell_name)
@@ -509,12 +510,15 @@ def mirror(x0, y0, cell):
     # Pin switch
     #--------------------------------------------------------------------------
 
-    # Right of the resistor row, below CDLY. The delayed enable comes over
-    # on Metal4 from RDLY's far end to the inverter, whose output drives the
-    # switch's gate bar on Metal1. The switch's outer strips are IN, on the
-    # IB bus, and its middle strip is the pin, taken down on Metal2.
+    # The inverter sits right of the resistor row. The delayed enable comes
+    # over to it on Metal4 from RDLY's far end. The switch stands under CDLY,
+    # its ten fingers upright between the IB bus and the stage row, with IN
+    # on a bar below that joins the bus on Metal3, the pin on a bar above
+    # that leaves down its right side on Metal2, and the gate contacted at
+    # the bar's right end, where the inverter's output comes up on Metal2.
     xinv, yinv = 57.0, -47.0
-    xpin, ypin = 61.0, -46.0
+    xpin, ypin = 57.5, ibbus[1] + 1.3
+    finger_pin = wpin / 10
     delay = inverter(x0 + xinv, y0 + yinv, delay_widths["XNDLY"], delay_widths["XPDLY"])
 
     via("Metal3", "Metal4", xdly + 0.02, -23.5, xdly + 0.98, -22.5)
@@ -523,21 +527,35 @@ def mirror(x0, y0, cell):
     box("Metal1", xinv - 1.2, delay["EN"].bottom - y0, xinv - 0.6, delay["EN"].top - y0)
     via("Metal1", "Metal4", xinv - 1.2, delay["EN"].bottom - y0, xinv - 0.6, delay["EN"].top - y0)
 
-    place("nmosHV", xpin, ypin, w="20u", l="0.45u", ng=2)
-    box("GatPoly", xpin - 1.0, ypin - 0.6, xpin + 1.62, ypin - 0.18)
-    poly_contact(x0 + xpin - 0.6, y0 + ypin - 0.39)
-    box("Metal1", xinv + 0.9, ypin - 0.6, xpin - 0.35, ypin - 0.2)
+    place("nmosHV", xpin, ypin, w=um(wpin), l="0.45u", ng=10)
+    strips_pin = [xpin + 0.07 + 0.83 * index for index in range(11)]
+    contact = xpin + 9.4
+    box("GatPoly", xpin + 0.34, ypin - 0.6, contact + 0.3, ypin - 0.18)
+    poly_contact(x0 + contact, y0 + ypin - 0.39)
+    box("Metal1", contact - 0.25, ypin - 0.64, contact + 0.25, ypin - 0.14)
+    for index, x in enumerate(strips_pin):
+        if index % 2 == 0:
+            box("Metal1", x, ypin - 1.3, x + 0.16, ypin)
+        else:
+            box("Metal1", x, ypin + finger_pin, x + 0.16, ypin + finger_pin + 0.8)
 
-    # IN up to the IB bus
-    box("Metal1", xpin + 0.07, ypin + 10.4, xpin + 1.89, ypin + 10.7)
-    box("Metal1", xpin + 1.73, ypin + 10.0, xpin + 1.89, ypin + 10.7)
-    box("Metal1", xpin + 0.07, ypin + 10.0, xpin + 0.37, ibbus[1] - 0.3)
-    via("Metal1", "Metal3", xpin - 0.1, ibbus[0], xpin + 0.55, ibbus[1] - 0.3)
-    box("Metal3", max(xend, xoff + 7.9), ibbus[0], xpin + 0.55, ibbus[1])
+    # IN down to the IB bus, which Metal3 carries over
+    box("Metal1", strips_pin[0], ypin - 2.0, strips_pin[-1] + 0.16, ypin - 1.0)
+    via("Metal1", "Metal3", strips_pin[0], ibbus[1] - 0.65, strips_pin[-1] + 0.16, ibbus[1] - 0.05)
+    box("Metal3", max(xend, xoff + 7.9), ibbus[0], strips_pin[-1] + 0.16, ibbus[1])
 
-    # pin strip widened below the device
-    box("Metal1", xpin + 0.6, ypin - 2.2, xpin + 1.4, ypin)
-    via("Metal1", "Metal2", xpin + 0.6, ypin - 2.2, xpin + 1.4, ypin - 1.4)
+    # the pin on a bar above, down the right side
+    side = (contact + 1.3, contact + 2.1)
+    top_bar = ypin + finger_pin + 0.5
+    box("Metal1", strips_pin[1], top_bar, side[1], top_bar + 0.3)
+    box("Metal1", side[0], top_bar - 0.5, side[1], top_bar + 0.3)
+    via("Metal1", "Metal2", side[0], top_bar - 0.5, side[1], top_bar + 0.3)
+
+    # DLYB from the inverter's output along Metal1, up on Metal2
+    box("Metal1", xinv + 0.9, yinv + 2.4, contact + 0.3, yinv + 2.7)
+    via("Metal1", "Metal2", contact - 0.15, yinv + 2.4, contact + 0.45, yinv + 2.7)
+    box("Metal2", contact - 0.15, yinv + 2.4, contact + 0.15, ypin - 0.24)
+    via("Metal1", "Metal2", contact - 0.15, ypin - 0.54, contact + 0.15, ypin - 0.24)
 
     # VSS up to the bus, VDD down on Metal4
     box("Metal1", xinv - 1.52, yinv - 2.5, xinv + 0.3, yinv - 1.3)
@@ -549,7 +567,7 @@ def mirror(x0, y0, cell):
     box("Metal4", xinv - 0.1, delay["VDD"].bottom - y0, xinv + 0.6, delay["VDD"].top - y0)
     via("Metal1", "Metal4", xinv - 0.1, delay["VDD"].bottom - y0, xinv + 0.6, delay["VDD"].top - y0)
 
-    ports["PIN"] = pya.DBox(x0 + xpin + 0.6, y0 + ypin - 2.2, x0 + xpin + 1.4, y0 + ypin - 1.4)
+    ports["PIN"] = pya.DBox(x0 + side[0], y0 + top_bar - 0.5, x0 + side[1], y0 + top_bar + 0.3)
     ports["SUPPLY"] = pya.DBox(x0 + xinv - 0.1, y0 + delay["VDD"].bottom - y0,
                                x0 + xinv + 0.6, delay["VDD"].top)
 
