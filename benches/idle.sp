@@ -20,8 +20,8 @@ ven    en    vdd    dc 0              pwl(0 0 2u 0 2.002u {-vdd} 4u {-vdd} 4.002
 
 * The bias block has a supply of its own, so that VDD's current is the IP's.
 vbias  bias  0      dc {vdd}          pwl(0 0 0.2u {vdd})
-iref1  ref1  0      {stage1_ie*ptat}
-iref2  ref2  0      {stage2_ie*ptat}
+iref1  0     ref1   {stage1_ie*ptat}
+iref2  0     ref2   {stage2_ie*ptat}
 xsrc1  bias  ref1   pin1  bias_source
 xsrc2  bias  ref2   pin2  bias_source
 vpin1  pin1  ib1    0

@@ -45,9 +45,13 @@ xrret    rfo   vss   vss   rppd  w=1u  l=7.51u
 *------------------------------------------------------------------------------
 * Enable inverter
 *------------------------------------------------------------------------------
-xpen     enb   en    vdd   vdd   sg13_hv_pmos  w=1u    l=0.45u
-+        as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-xnen     enb   en    vss   vss   sg13_hv_nmos  w=0.5u  l=0.45u
-+        as=0.17p  ad=0.17p  ps=1.68u  pd=1.68u
+* ENB must close both gate switches within about 1 ns of EN's fall, before
+* a reference withdrawn at the same edge stops the stage currents. A 1 um
+* PMOS took 10 to 20 ns to charge the divider switches' gates, and VC rose
+* by up to 0.16 V meanwhile.
+xpen     enb   en    vdd   vdd   sg13_hv_pmos  w=20u   l=0.45u
++        as=6.8p   ad=6.8p   ps=40.68u  pd=40.68u
+xnen     enb   en    vss   vss   sg13_hv_nmos  w=10u   l=0.45u
++        as=3.4p   ad=3.4p   ps=20.68u  pd=20.68u
 
 .ends yerdar_core
