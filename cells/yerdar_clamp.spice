@@ -36,11 +36,14 @@ XRTOP   TOP   T     VSS   rppd  w=2u  l={0.5*divider_length - divider_head - rsw
 *------------------------------------------------------------------------------
 * Opens the divider's top with EN low, so that M and T fall to VSS and the
 * follower's gate follows M. A switch at the foot would lift M towards VDD
-* instead. Its on-resistance is taken off the top resistor.
-.param wswitch = 80u
-.param rswitch = 60
-XMTOP   TOP   ENB   VDD   VDD   sg13_hv_pmos  w={wswitch}  l=0.45u  ng=8
-+       as={wswitch*0.3u}  ad={wswitch*0.3u}  ps={2*wswitch + 8*0.6u}  pd={2*wswitch + 8*0.6u}
+* instead. Its on-resistance is taken off the top resistor. It runs from
+* 22 ohm (fast, 3.6 V) to 54 ohm (slow, 3.0 V), and 39 ohm keeps VC within
+* 3.5 mV of its level without the switch. At 80 um the spread was twice as
+* wide and VC moved by up to 11 mV at slow_fast_passives.
+.param wswitch = 160u
+.param rswitch = 39
+XMTOP   TOP   ENB   VDD   VDD   sg13_hv_pmos  w={wswitch}  l=0.45u  ng=16
++       as={wswitch*0.3u}  ad={wswitch*0.3u}  ps={2*wswitch + 16*0.6u}  pd={2*wswitch + 16*0.6u}
 XRMID   T     M     VSS   rppd  w=2u  l={(0.5 - ratio)*divider_length - divider_head}
 XRBOT   M     VSS   VSS   rppd  w=2u  l={ratio*divider_length - divider_head}
 

@@ -49,9 +49,9 @@ xrret    rfo   vss   vss   rppd  w=1u  l=7.51u
 * a reference withdrawn at the same edge stops the stage currents. A 1 um
 * PMOS took 10 to 20 ns to charge the divider switches' gates, and VC rose
 * by up to 0.16 V meanwhile.
-xpen     enb   en    vdd   vdd   sg13_hv_pmos  w=20u   l=0.45u
-+        as=6.8p   ad=6.8p   ps=40.68u  pd=40.68u
-xnen     enb   en    vss   vss   sg13_hv_nmos  w=10u   l=0.45u
-+        as=3.4p   ad=3.4p   ps=20.68u  pd=20.68u
+xpen     enb   en    vdd   vdd   sg13_hv_pmos  w=40u   l=0.45u  ng=4
++        as=12p    ad=12p    ps=82.4u   pd=82.4u
+xnen     enb   en    vss   vss   sg13_hv_nmos  w=20u   l=0.45u  ng=2
++        as=6p     ad=6p     ps=41.2u   pd=41.2u
 
 .ends yerdar_core
