@@ -15,8 +15,10 @@ Yerdar LNA collector-emitter voltages in DC
 *------------------------------------------------------------------------------
 xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna
 
-vdd    vdd   0      {vdd}
-een    en    0      vdd  0  1
+* EN follows VDD, and the EN sweep sets it through vlevel alone.
+vdd    vdd     0        {vdd}
+een    en      enlevel  vdd  0  1
+vlevel enlevel 0        0
 
 * The bias block's PMOS outputs run from VDD, so an open pin stops them.
 ib1    0     ref1   {stage1_ie*ptat}
@@ -43,10 +45,12 @@ let vc1 = v(xlna.vc1)
 let vc2 = v(xlna.vc2)
 let ib1_on = @ib1[dc]
 let ib2_on = @ib2[dc]
+let supply = v(vdd)
 set vc1 = "$&vc1"
 set vc2 = "$&vc2"
 set ib1_on = "$&ib1_on"
 set ib2_on = "$&ib2_on"
+set supply = "$&supply"
 
 *------------------------------------------------------------------------------
 * VDD sweeps: bias on, bias absent, EN low
@@ -103,6 +107,84 @@ foreach case 1 2 3
 end
 
 *------------------------------------------------------------------------------
+* Reduced references
+*------------------------------------------------------------------------------
+* Both references at a fraction of their value, EN high, at the run's VDD.
+* The copy's emitter resistor keeps the feed well above its share of a
+* reduced reference, so the replica holds the gate too high and VC rises
+* until the feed-loss switch trips. A point without a value (a missing probe
+* or a failed operating point) shortens the list and fails the figure.
+alter een gain = 1
+set fractions = ( 1 0.8 0.6 0.5 0.4 0.3 0.25 0.2 0.15 0.12 0.1 0.08 0.06 0.05 0.04 0.03 0.02 0.01 0.005 )
+set tops = ( )
+set last = $curplot
+foreach fraction $fractions
+  let scaled1 = $fraction*$ib1_on
+  let scaled2 = $fraction*$ib2_on
+  set scaled1 = "$&scaled1"
+  set scaled2 = "$&scaled2"
+  alter ib1 dc = $scaled1
+  alter ib2 dc = $scaled2
+  op
+  strcmp same $curplot $last
+  set last = $curplot
+
+  let vce_q1    = v(xlna.c1) - v(xlna.e1)
+  let vce_q2    = v(xlna.c2) - v(xlna.e2)
+  let vce_ref1  = v(xlna.xcore.xmirror1_c)
+  let vce_ref2  = v(xlna.xcore.xmirror2_c)
+  let vce_copy1 = v(xlna.xcore.feed1) - v(xlna.xcore.xmirror1_ecopy)
+  let vce_copy2 = v(xlna.xcore.feed2) - v(xlna.xcore.xmirror2_ecopy)
+  let probes    = vce_q1 + vce_q2 + vce_ref1 + vce_ref2 + vce_copy1 + vce_copy2
+
+  let top = vce_q1
+  foreach vector vce_q2 vce_ref1 vce_ref2 vce_copy1 vce_copy2
+    let top = top*(top ge $vector) + $vector*(top lt $vector)
+  end
+  let checked = top + 0*probes
+  if $same ne 0
+    set tops = ( $tops "$&checked" )
+  end
+end
+setplot const
+compose partial_tops values $tops
+compose partial_fractions values $fractions
+if length(partial_tops) = length(partial_fractions)
+  let vce_partial = vecmax(partial_tops)
+  let partial_at  = vecmax(partial_fractions*(partial_tops ge vce_partial))
+  set partial    = "$&vce_partial"
+  set partial_at = "$&partial_at"
+end
+alter ib1 dc = $ib1_on
+alter ib2 dc = $ib2_on
+
+*------------------------------------------------------------------------------
+* EN switching level
+*------------------------------------------------------------------------------
+* EN is swept from VSS to VDD, at the run's VDD and at 3.0 V. The level is
+* where Ic1 + Ic2 pass half their value with EN at VDD.
+alter een gain = 0
+save all @q.xlna.xcore.xq1.qnpn13g2[ic] @q.xlna.xcore.xq2.qnpn13g2[ic]
+foreach pass 1 2
+  set rail = $supply
+  if $pass = 2
+    set rail = 3.0
+  end
+  alter vdd dc = $rail
+  dc vlevel 0 $rail 2m
+  let stages = @q.xlna.xcore.xq1.qnpn13g2[ic] + @q.xlna.xcore.xq2.qnpn13g2[ic]
+  let excess = stages - 0.5*stages[length(stages) - 1]
+  meas dc switching when excess=0 cross=1
+
+  * A sweep that stopped short of the rail leaves the pass without a level.
+  let reached = v(en)[length(stages) - 1]
+  if abs(reached - $rail) lt 1m
+    set level_$pass = "$&switching"
+  end
+end
+alter vdd dc = $supply
+
+*------------------------------------------------------------------------------
 * Figures
 *------------------------------------------------------------------------------
 * Written out, so that a case which gave no value fails the figure.
@@ -123,6 +205,15 @@ echo "vc1_v = $&vc1"
 echo "vc2_v = $&vc2"
 echo "vcb_min_v = $&vcb_min"
 echo "m_error_v = $&m_error"
+
+let vce_partial = $partial
+let fraction    = $partial_at
+let en_level    = $level_1
+let en_level_3v = $level_2
+echo "vce_partial_max_v = $&vce_partial"
+echo "partial_peak_fraction = $&fraction"
+echo "en_threshold_v = $&en_level"
+echo "en_threshold_3v0_v = $&en_level_3v"
 .endc
 
 .end
