@@ -114,6 +114,12 @@ end
 *------------------------------------------------------------------------------
 * Supply with EN low
 *------------------------------------------------------------------------------
+* With EN low the IP opens its IB pins, so an ideal reference would be
+* forced into an open node. The references are set to zero instead, which
+* leaves the same VDD current as a bias block that stays on, because the open
+* pins take nothing from it (idle bench).
+alter ib1 dc = 0
+alter ib2 dc = 0
 alter ven dc = 0
 op
 let idd = -i(vdd)

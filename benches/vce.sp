@@ -162,7 +162,8 @@ alter ib2 dc = $ib2_on
 * EN switching level
 *------------------------------------------------------------------------------
 * EN is swept from VSS to VDD, at the run's VDD and at 3.0 V. The level is
-* where Ic1 + Ic2 pass half their value with EN at VDD.
+* where Ic1 + Ic2 pass half their value with EN at VDD, and the IP counts as
+* off below their first 1 % and as on above their last 99 %.
 alter een gain = 0
 save all @q.xlna.xcore.xq1.qnpn13g2[ic] @q.xlna.xcore.xq2.qnpn13g2[ic]
 foreach pass 1 2
@@ -174,12 +175,35 @@ foreach pass 1 2
   dc vlevel 0 $rail 2m
   let stages = @q.xlna.xcore.xq1.qnpn13g2[ic] + @q.xlna.xcore.xq2.qnpn13g2[ic]
   let excess = stages - 0.5*stages[length(stages) - 1]
+  let above  = stages - 0.01*stages[length(stages) - 1]
+  let below  = stages - 0.99*stages[length(stages) - 1]
   meas dc switching when excess=0 cross=1
+  meas dc off_edge  when above=0  cross=1
+  meas dc on_edge   when below=0  cross=last
+
+  * Between the two edges the mirrors are partly pulled down, which acts
+  * as a reduced reference.
+  let vce_q1    = v(xlna.c1) - v(xlna.e1)
+  let vce_q2    = v(xlna.c2) - v(xlna.e2)
+  let vce_ref1  = v(xlna.xcore.xmirror1_c)
+  let vce_ref2  = v(xlna.xcore.xmirror2_c)
+  let vce_copy1 = v(xlna.xcore.feed1) - v(xlna.xcore.xmirror1_ecopy)
+  let vce_copy2 = v(xlna.xcore.feed2) - v(xlna.xcore.xmirror2_ecopy)
+  let probes    = vce_q1 + vce_q2 + vce_ref1 + vce_ref2 + vce_copy1 + vce_copy2
+  let top = vecmax(vce_q1)
+  foreach vector vce_q2 vce_ref1 vce_ref2 vce_copy1 vce_copy2
+    let peak = vecmax($vector)
+    let top  = top*(top ge peak) + peak*(top lt peak)
+  end
+  let checked = top + 0*vecmax(probes)
 
   * A sweep that stopped short of the rail leaves the pass without a level.
   let reached = v(en)[length(stages) - 1]
   if abs(reached - $rail) lt 1m
     set level_$pass = "$&switching"
+    set off_$pass   = "$&off_edge"
+    set on_$pass    = "$&on_edge"
+    set sweep_$pass = "$&checked"
   end
 end
 alter vdd dc = $supply
@@ -210,10 +234,22 @@ let vce_partial = $partial
 let fraction    = $partial_at
 let en_level    = $level_1
 let en_level_3v = $level_2
+let en_off      = $off_1
+let en_off_3v   = $off_2
+let en_on       = $on_1
+let en_on_3v    = $on_2
+let sweep_one   = $sweep_1
+let sweep_two   = $sweep_2
+let vce_en      = (sweep_one + sweep_two + abs(sweep_one - sweep_two))/2
 echo "vce_partial_max_v = $&vce_partial"
 echo "partial_peak_fraction = $&fraction"
 echo "en_threshold_v = $&en_level"
 echo "en_threshold_3v0_v = $&en_level_3v"
+echo "en_off_max_v = $&en_off"
+echo "en_off_max_3v0_v = $&en_off_3v"
+echo "en_on_min_v = $&en_on"
+echo "en_on_min_3v0_v = $&en_on_3v"
+echo "vce_en_sweep_max_v = $&vce_en"
 .endc
 
 .end

@@ -230,9 +230,10 @@ analog begin
     //-------------------------------------------------------------------------
     // Bias pins
     //-------------------------------------------------------------------------
+    // EN low opens both IB pins, as the core's pin switches do
     I(vdd, vss) <+ on*idd_on + (1 - on)*idd_off;
-    I(ib1, vss) <+ V(ib1, vss)/r_ib1;
-    I(ib2, vss) <+ V(ib2, vss)/r_ib2;
+    I(ib1, vss) <+ on*V(ib1, vss)/r_ib1;
+    I(ib2, vss) <+ on*V(ib2, vss)/r_ib2;
 end
 
 endmodule

@@ -65,7 +65,8 @@ def simulate(run, path, outputs):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise ModelError(f"ngspice stopped with {result.returncode} on {path.name}, see {log}")
-    # gmin stepping clears a singular matrix at EN low, so only errors count
+    # gmin stepping clears the singular matrix that the compression runs warn
+    # of, so only errors count
     for marker in ("Error", "error:", "Timestep too small"):
         if marker in text:
             raise ModelError(f"{log}: '{marker}' in the log")
