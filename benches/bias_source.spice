@@ -8,13 +8,14 @@
 * at a low supply the output gives only what the supply allows instead of
 * the whole current.
 
+* Sized for 2.32 mA (IB2 at 125 C) from 3.0 V with the output up to 2 V.
 .subckt bias_source SUPPLY REF OUT
-XMREF   REF   REF   0      0      sg13_hv_nmos  w=200u  l=4u  ng=10
-+       as=60p  ad=60p  ps=412u  pd=412u
-XMSINK  GATE  REF   0      0      sg13_hv_nmos  w=200u  l=4u  ng=10
-+       as=60p  ad=60p  ps=412u  pd=412u
-XMDIODE GATE  GATE  SUPPLY SUPPLY sg13_hv_pmos  w=200u  l=2u  ng=10
-+       as=60p  ad=60p  ps=412u  pd=412u
-XMOUT   OUT   GATE  SUPPLY SUPPLY sg13_hv_pmos  w=200u  l=2u  ng=10
-+       as=60p  ad=60p  ps=412u  pd=412u
+XMREF   REF   REF   0      0      sg13_hv_nmos  w=400u  l=4u  ng=20
++       as=120p  ad=120p  ps=824u   pd=824u
+XMSINK  GATE  REF   0      0      sg13_hv_nmos  w=400u  l=4u  ng=20
++       as=120p  ad=120p  ps=824u   pd=824u
+XMDIODE GATE  GATE  SUPPLY SUPPLY sg13_hv_pmos  w=600u  l=2u  ng=30
++       as=180p  ad=180p  ps=1236u  pd=1236u
+XMOUT   OUT   GATE  SUPPLY SUPPLY sg13_hv_pmos  w=600u  l=2u  ng=30
++       as=180p  ad=180p  ps=1236u  pd=1236u
 .ends bias_source

@@ -79,7 +79,8 @@ XPDLY   DLYB  DLY   VDD   VDD  sg13_hv_pmos  w=2u   l=0.45u
 +       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XNDLY   DLYB  DLY   VSS   VSS  sg13_hv_nmos  w=1u   l=0.45u
 +       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
-XMPIN   IB    DLYB  IN    VSS  sg13_hv_nmos  w=20u  l=0.45u  ng=2
-+       as=4.4p  ad=3.6p  ps=25u  pd=20u
+.param wpin = {ie*0.1}
+XMPIN   IB    DLYB  IN    VSS  sg13_hv_nmos  w={wpin}  l=0.45u  ng=10
++       as={wpin*0.3u}  ad={wpin*0.3u}  ps={2*wpin + 10*0.6u}  pd={2*wpin + 10*0.6u}
 
 .ends yerdar_mirror
