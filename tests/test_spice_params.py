@@ -168,9 +168,15 @@ def test_core_cells():
     for name in ("xclamp1", "xclamp2"):
         clamp = core.instance(name)
 
-        # The divider's three bodies and heads make up its 5.5 kohm.
+        # The divider's three bodies and heads, with the top switch's
+        # on-resistance, make up its 5.5 kohm.
         lengths = [clamp.device(part)["l"] for part in ("XRTOP", "XRMID", "XRBOT")]
-        assert sum(lengths) + 3 * 35 * 2.012e-6 / 260 == pytest.approx(5.5e3 * 2.012e-6 / 260)
+        heads = 3 * 35 * 2.012e-6 / 260
+        switch = clamp["rswitch"] * 2.012e-6 / 260
+        assert sum(lengths) + heads + switch == pytest.approx(5.5e3 * 2.012e-6 / 260)
+
+        # The switch's own on-resistance runs from 22 to 54 ohm over the corners.
+        assert 22 <= clamp["rswitch"] <= 54
         assert clamp.device("XMFOL")["w"] == pytest.approx(100 * clamp.device("XMREP")["w"])
 
     # The mirror's emitter resistor sets the copy to n ie / 100.
