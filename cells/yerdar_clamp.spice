@@ -38,7 +38,7 @@ XRTOP   TOP   T     VSS   rppd  w=2u  l={0.5*divider_length - divider_head - rsw
 * follower's gate follows M. A switch at the foot would lift M towards VDD
 * instead. Its on-resistance is taken off the top resistor. It runs from
 * 22 ohm (fast, 3.6 V) to 54 ohm (slow, 3.0 V), and 39 ohm keeps VC within
-* 3.5 mV of its level without the switch. At 80 um the spread was twice as
+* 3.6 mV of its level without the switch. At 80 um the spread was twice as
 * wide and VC moved by up to 11 mV at slow_fast_passives.
 .param wswitch = 160u
 .param rswitch = 39

@@ -79,6 +79,9 @@ XPDLY   DLYB  DLY   VDD   VDD  sg13_hv_pmos  w=2u   l=0.45u
 +       as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 XNDLY   DLYB  DLY   VSS   VSS  sg13_hv_nmos  w=1u   l=0.45u
 +       as=0.34p  ad=0.34p  ps=2.68u  pd=2.68u
+
+* 0.1 um per uA of reference keeps the pin within 65 mV of IN at 125 C and
+* 3.0 V. At 20 um IB2 sat at 2.3 V there and the bias block ran out of room.
 .param wpin = {ie*0.1}
 XMPIN   IB    DLYB  IN    VSS  sg13_hv_nmos  w={wpin}  l=0.45u  ng=10
 +       as={wpin*0.3u}  ad={wpin*0.3u}  ps={2*wpin + 10*0.6u}  pd={2*wpin + 10*0.6u}
