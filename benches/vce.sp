@@ -72,10 +72,10 @@ foreach case 1 2 3
 
   let vce_q1    = v(xlna.c1) - v(xlna.e1)
   let vce_q2    = v(xlna.c2) - v(xlna.e2)
-  let vce_ref1  = v(xlna.xcore.xmirror1.c)
-  let vce_ref2  = v(xlna.xcore.xmirror2.c)
-  let vce_copy1 = v(xlna.xcore.feed1) - v(xlna.xcore.xmirror1.ecopy)
-  let vce_copy2 = v(xlna.xcore.feed2) - v(xlna.xcore.xmirror2.ecopy)
+  let vce_ref1  = v(xlna.xcore.xmirror1_c)
+  let vce_ref2  = v(xlna.xcore.xmirror2_c)
+  let vce_copy1 = v(xlna.xcore.feed1) - v(xlna.xcore.xmirror1_ecopy)
+  let vce_copy2 = v(xlna.xcore.feed2) - v(xlna.xcore.xmirror2_ecopy)
   let probes    = vce_q1 + vce_q2 + vce_ref1 + vce_ref2 + vce_copy1 + vce_copy2
 
   let top = vecmax(vce_q1)
@@ -92,8 +92,8 @@ foreach case 1 2 3
 
   * With EN low the divider is off and M sits at VSS.
   if $case < 3
-    let error1 = vecmax(abs(v(xlna.xcore.xclamp1.m) - v(ratio1)*sweep))
-    let error2 = vecmax(abs(v(xlna.xcore.xclamp2.m) - v(ratio2)*sweep))
+    let error1 = vecmax(abs(v(xlna.xcore.xclamp1_m) - v(ratio1)*sweep))
+    let error2 = vecmax(abs(v(xlna.xcore.xclamp2_m) - v(ratio2)*sweep))
     let error  = (error1 + error2 + abs(error1 - error2))/2
     set error_$case = "$&error"
   end
