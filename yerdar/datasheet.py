@@ -94,7 +94,14 @@ VCE_LABELS  = {
 
 SPARAM_FIGURES = ("s21_min_db", "s21_mid_db", "s21_peak_ghz", "s11_max_db", "s22_max_db",
                   "k_min", "mu_min")
-IDLE_FIGURES   = ("idd_ma", "idd_off_ua")
+IDLE_FIGURES   = ("idd_ma", "idd_off_ua", "t_wake_us")
+ENABLE_FIGURES = ("en_off_max_v", "en_threshold_v", "en_on_min_v",
+                  "en_off_max_3v0_v", "en_threshold_3v0_v", "en_on_min_3v0_v")
+RAMP_RUNS      = (("vce_rise_max_v", "VDD ramp with the references present"),
+                  ("vce_toggle_max_v", "EN low from 2 to 3 us, references present"),
+                  ("vce_late_max_v", "references arriving after VDD has settled"),
+                  ("vce_withdrawn_off_max_v", "references withdrawn at EN's fall"),
+                  ("vce_withdrawn_max_v", "references withdrawn with EN high"))
 RAMP_FIGURES   = ("vce_max_v",)
 NOISE_FIGURES  = ("nf_db",)
 
@@ -109,12 +116,15 @@ PINS = {
     "RFOUT": ("output", "RF output to the 50 ohm mixer input, AC coupled"),
     "VDD":   ("supply", "supply, {vdd_low} to {vdd_high} V"),
     "VSS":   ("ground", "ground and substrate"),
-    "IB1":   ("input",  "stage 1 mirror reference, {ib1} mA into the pin at {t0} C"),
-    "IB2":   ("input",  "stage 2 mirror reference, {ib2} mA into the pin at {t0} C"),
-    "EN":    ("input",  "enable, high enables the amplifier"),
+    "IB1":   ("input",  "stage 1 mirror reference, {ib1} mA into the pin at {t0} C, "
+                        "opened on die while EN is low"),
+    "IB2":   ("input",  "stage 2 mirror reference, {ib2} mA into the pin at {t0} C, "
+                        "opened on die while EN is low"),
+    "EN":    ("input",  "enable, CMOS levels from VSS to VDD, high enables the amplifier"),
 }
 
-DECIMALS = {"dB": 2, "dBm": 2, "GHz": 1, "V": 3, "mA": 2, "uA": 0, "ohm": 3, "um2": 0, "": 4}
+DECIMALS = {"dB": 2, "dBm": 2, "GHz": 1, "V": 3, "mA": 2, "uA": 3, "us": 3, "ohm": 3,
+            "um2": 0, "": 4}
 
 CORNER_COLOURS = {"tt": "black", "slow": "tab:red", "cold": "tab:blue", "fast": "tab:green",
                   "slow_fast_passives": "tab:purple", "fast_slow_passives": "tab:olive"}
@@ -714,6 +724,8 @@ class Sheet:
     ptat_t0: float
     sparam: dict
     idle: dict
+    enable: dict
+    ramp_runs: dict
     summaries: list
     sweeps: Sweeps
     sweeps_path: str
@@ -794,6 +806,18 @@ def gather(runs_root, sweeps_path):
         fail(f"{idle_root}: no run folder")
     dates["idle"] = file_date(idle_paths)
 
+    # EN levels from the vce bench's EN sweep, and each ramp run's largest Vce
+    enable, ramp_runs, enable_paths, ramp_logs = {}, {}, [], []
+    for corner in corners:
+        folder = bench_folder(lna, "vce", corner)
+        enable[corner] = run_figures(folder / "run.log", ENABLE_FIGURES)
+        enable_paths.append(folder / "run.log")
+        folder = bench_folder(lna, "ramp", corner)
+        ramp_runs[corner] = run_figures(folder / "run.log", [name for name, _ in RAMP_RUNS])
+        ramp_logs.append(folder / "run.log")
+    dates["enable"] = file_date(enable_paths)
+    dates["ramp runs"] = file_date(ramp_logs)
+
     # curves
     sparam_paths, band_paths, noise_paths, compression_paths, ramp_paths = [], [], [], [], []
     for corner in corners:
@@ -848,7 +872,8 @@ def gather(runs_root, sweeps_path):
         fail(f"{LAYOUT_PNG} is missing (made by layout/plot.py)")
 
     return Sheet(runs=runs, corners=corners, corner_table=corner_table, pins=pins,
-                 ptat_t0=t0, sparam=sparam, idle=idle, summaries=summaries,
+                 ptat_t0=t0, sparam=sparam, idle=idle, enable=enable,
+                 ramp_runs=ramp_runs, summaries=summaries,
                  sweeps=read_sweeps(sweeps_path, corners), sweeps_path=str(sweeps_path),
                  curves=curves, dates=dates, area=area, layout_checks=layout_checks,
                  faults=planted_faults(runs))
@@ -1088,24 +1113,62 @@ def write_markdown(sheet, runs_root, out):
                     f"it runs the typical corner and the two extremes, so vce_core is not run "
                     f"there.")
 
-    # supply current
-    text.append("### 3.4 Supply current")
-    text.append(f"The supply current from VDD with EN high and with EN low is listed in the "
-                f"following table (idle bench, yerdar configuration, {sheet.dates['idle']}). "
-                f"The reference currents into IB1 and IB2 return through ground and are not "
-                f"included.")
+    # supply current and power-down
+    text.append("### 3.4 Supply current, power-down and wake-up")
+    text.append(f"The supply current with EN high, the current drawn from VDD, IB1 and IB2 "
+                f"together with EN low, and the wake-up time are listed in the following "
+                f"table (idle bench, yerdar configuration, {sheet.dates['idle']}). The bench "
+                f"feeds IB1 and IB2 from a PMOS mirror on a supply of its own, as the chip's "
+                f"bias block does, so the EN-high current excludes the references. With EN "
+                f"low a PMOS switch opens each clamp's divider at its top and each IB pin is "
+                f"opened on die behind the mirror's delay. The wake-up time runs from EN's "
+                f"rise until both collector currents are within 1 % and both collector "
+                f"voltages within 10 mV of their final values.")
     rows = [[corner, rounded(sheet.idle[corner]["idd_ma"], "mA"),
-             rounded(sheet.idle[corner]["idd_off_ua"], "uA")]
+             rounded(sheet.idle[corner]["idd_off_ua"], "uA"),
+             rounded(sheet.idle[corner]["t_wake_us"], "us")]
             for corner in sheet.corners if corner in sheet.idle]
-    text.append(table(["corner", "EN high (mA)", "EN low (uA)"], rows))
+    text.append(table(["corner", "EN high (mA)", "EN low, VDD + IB1 + IB2 (uA)",
+                       "wake-up (us)"], rows))
     not_run = [corner for corner in sheet.corners if corner not in sheet.idle]
     if not_run:
         reasons = [row.reason for row in lna.rows if row.figure.startswith("idle.") and row.reason]
         reason = reasons[0] if reasons else "no row asks for it there"
         text.append(f"The idle bench is not run at {listing(not_run)}, because {reason}.")
+    text.append(f"EN is a CMOS input to an inverter on VDD. Its levels are listed in the "
+                f"following table (vce bench, EN swept at 3.6 V and at 3.0 V, "
+                f"{sheet.dates['enable']}). Below the low level both collector currents "
+                f"are under 1 % of their value, above the high level they are within 1 % of "
+                f"it, and the threshold is where they pass half of it.")
+    rows = [[corner] + [rounded(sheet.enable[corner][name], "V") for name in ENABLE_FIGURES]
+            for corner in sheet.corners]
+    text.append(table(["corner", "low at 3.6 V", "threshold at 3.6 V", "high at 3.6 V",
+                       "low at 3.0 V", "threshold at 3.0 V", "high at 3.0 V"], rows))
+
+    # bias sequencing
+    text.append("### 3.5 Bias sequencing")
+    text.append(f"The ramp bench runs the sequences in the following table at every corner "
+                f"at 3.6 V, each with the references from the bench's PMOS mirror, and gives "
+                f"the largest collector-emitter voltage of any npn13G2 in each "
+                f"(ramp bench, yerdar configuration, {sheet.dates['ramp runs']}). The limit "
+                f"is {vce_limit:g} V.")
+    rows = []
+    for name, sequence in RAMP_RUNS:
+        values = [sheet.ramp_runs[corner][name] for corner in sheet.corners]
+        rows.append([sequence] + [rounded(value, "V") for value in values]
+                    + ["held" if max(values) <= vce_limit else "not held"])
+    text.append(table(["sequence"] + sheet.corners + ["at every corner"], rows))
+    missed = [sequence for name, sequence in RAMP_RUNS
+              if max(sheet.ramp_runs[corner][name] for corner in sheet.corners) > vce_limit]
+    text.append("The references may be present or absent while VDD rises, may arrive after "
+                "it, and may leave together with EN's fall or while EN is low. EN may be "
+                "high or low throughout.")
+    if missed:
+        text.append(f"The IP does not tolerate {listing(missed)}. The bias block must "
+                    f"therefore stop its references together with EN's fall or after it.")
 
     # mismatch
-    text.append("### 3.5 Mismatch")
+    text.append("### 3.6 Mismatch")
     samples = lna.entries("s21_mismatch")
     row = lna.row("s21_mismatch")
     if len(samples) != row.samples:
@@ -1121,7 +1184,7 @@ def write_markdown(sheet, runs_root, out):
                 f"{rounded(spread[0].value, 'dB')} dB (extracted, yerdar, {lna.date}).")
 
     # layout
-    text.append("### 3.6 Layout")
+    text.append("### 3.7 Layout")
     text.append(f"The drawn core measures {rounded(sheet.area, 'um2')} um2 "
                 f"({sheet.area / 1e6:.4f} mm2), the area_um2 figure of the yerdar_core run of "
                 f"{core.date}. In that run DRC {verb(sheet.layout_checks['drc'])} and LVS "
@@ -1129,7 +1192,7 @@ def write_markdown(sheet, runs_root, out):
                 f"layout.")
 
     # faults
-    text.append("### 3.7 Planted faults")
+    text.append("### 3.8 Planted faults")
     text.append("Each planted fault is applied to a copy of the project, and must fail the "
                 "check that it names. The results are listed in the following table.")
     rows = [[f"`{fault}`", name, f"`{fails}`", "caught" if caught else "not caught", detail]

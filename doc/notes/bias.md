@@ -250,3 +250,15 @@ The ramp bench first took the largest Vce of its runs in a loop of `let` stateme
 ### 16.12 EN low in the model's block runs
 
 The model bench took its EN-low supply current with ideal references still driving IB1 and IB2. With the pins open the operating point put them at 30 V and 27 V, which means nothing. The block runs now set both references to zero with EN low. This gives the same VDD current as a bias block that stays on, because the open pins take nothing from it, and the model's idd_off is read from that point (0.195 nA at tt). The model's IB pins now stop drawing current with EN low, as the core's do.
+
+### 16.13 Detectors on the follower's current
+
+Three detectors that watch the follower's own current instead of the feed were tried on the schematic core at slow, in a scratch copy of the cells, with ramp run 3 alone (runs not kept). Each adds a small NMOS beside the follower (gate on G, source on VC), so its current falls with the stage's. The following table lists the largest VC1 in run 3, against 1.538 V for the detector as drawn on the extracted core at slow (ramp bench on commit 4662f62 with the references withdrawn).
+
+| detector | pull-up on LOSS | VC1 peak (V) |
+|---|---|---|
+| sense of a 240th of the follower's width | 100 kohm from VDD | 1.497 |
+| sense of a 50th, 70th, 85th or 100th of the width | a PMOS copy of the feed, 400 kohm to VSS | 1.531, 1.509, 1.488, 1.464 |
+| sense of a 50th, held against its own mean over 0.12 us | a PMOS mirror of a second sense through 200 kohm and a 0.6 pF MIM, at 0.75, 0.85 or 0.9 of that mean | 1.433, 1.405, 1.392 (XMLOSS 30 um) |
+
+The resistor pull-up cannot take LOSS below VC, so the sense trips only at about half the follower's current. Against the feed, the comparator trips later than the stage falls, and at a 100th of the width clamp 2's switch already closed in normal operation (Q2's Vce at 0.82 V over the whole run). Against its own mean, the sense trips at a 10 to 25 % fall, but VC has already risen by 0.12 V by then, the peak still reaches 1.39 V with four more devices in each clamp, and any fast 10 % fall of the stage current, such as a large RF step, would close the gate switch. None was kept. Together with the resizings of section 16.6 these are the recorded attempts on run 3, which stays on the pending list.
