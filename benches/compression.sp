@@ -8,6 +8,7 @@ Yerdar LNA compression
 .include ../cells/yerdar_match.spice
 .include ../cells/yerdar_core.spice
 .include ../cells/yerdar_lna.spice
+.include bias_source.spice
 
 * KLU solves the extracted core's matrix in a quarter of Sparse's time, with
 * the same waveforms. Its operating point found a singular matrix at
@@ -23,8 +24,13 @@ xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna  fq=76.5e9
 
 vdd    vdd   0      {vdd}
 ven    en    vdd    0
-ib1    0     ib1    {stage1_ie*ptat}
-ib2    0     ib2    {stage2_ie*ptat}
+* The references come from the bias block's PMOS outputs on VDD. An ideal
+* source into the IB pin left KLU's operating point without a solution once
+* the pin switch was added.
+iref1  0     ref1   {stage1_ie*ptat}
+iref2  0     ref2   {stage2_ie*ptat}
+xsrc1  vdd   ref1   ib1    bias_source
+xsrc2  vdd   ref2   ib2    bias_source
 
 *------------------------------------------------------------------------------
 * Source and load

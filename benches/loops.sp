@@ -6,6 +6,7 @@ Yerdar inner loops, kicked transient
 .include ../cells/yerdar_core.spice
 .include ../cells/yerdar_match.spice
 .include ../cells/yerdar_lna.spice
+.include bias_source.spice
 
 *------------------------------------------------------------------------------
 * Supply and enable
@@ -18,8 +19,13 @@ ven      en       vdd      0
 *------------------------------------------------------------------------------
 * fq = 1 GHz keeps every Q at 15 or more down to 1 GHz in the transient.
 xlna     rfin     rfout    vdd      0        ib1      ib2      en  yerdar_lna  fq=1e9
-ib1      0        ib1      {stage1_ie*ptat}
-ib2      0        ib2      {stage2_ie*ptat}
+* The references come from the bias block's PMOS outputs on VDD. An ideal
+* source into the IB pin left KLU's operating point without a solution once
+* the pin switch was added.
+iref1  0     ref1   {stage1_ie*ptat}
+iref2  0     ref2   {stage2_ie*ptat}
+xsrc1  vdd   ref1   ib1    bias_source
+xsrc2  vdd   ref2   ib2    bias_source
 rsource  rfin     0        50
 rload    rfout    0        50
 

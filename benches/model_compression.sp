@@ -13,9 +13,11 @@ Yerdar model stage compression
 .option method=gear reltol=1e-4
 .option klu
 
-* KLU's operating point gave every node NaN at slow_fast_passives. 1e12 ohm
-* from every node to ground clears it and moves the gains by under 1e-6 dB.
-.option rshunt=1e12
+* KLU's operating point gave every node NaN at slow_fast_passives with no
+* help, and failed at tt once the power-down switches were added with 1e12
+* ohm from every node to ground. A gmin of 1e-11 S clears both, as in the
+* compression bench.
+.option gmin=1e-11
 
 *------------------------------------------------------------------------------
 * LNA and bias
@@ -24,8 +26,13 @@ xlna   rfin  rfout  vdd  0  ib1  ib2  en  yerdar_lna  fq=76.5e9
 
 vdd    vdd   0      {vdd}
 ven    en    vdd    0
-ib1    0     ib1    {stage1_ie*ptat}
-ib2    0     ib2    {stage2_ie*ptat}
+* The references come from the bias block's PMOS outputs on VDD. An ideal
+* source into the IB pin left KLU's operating point without a solution once
+* the pin switch was added.
+iref1  0     ref1   {stage1_ie*ptat}
+iref2  0     ref2   {stage2_ie*ptat}
+xsrc1  vdd   ref1   ib1    bias_source
+xsrc2  vdd   ref2   ib2    bias_source
 
 *------------------------------------------------------------------------------
 * Source and load

@@ -112,7 +112,7 @@ def build(root, run, header, netlist):
     frequencies, admittances = model.read_admittances(run/"blocks_y.txt")
 
     # each stage's compression inside the LNA, stopping once both are 1 dB down
-    includes = [header, netlist, params, lna]
+    includes = [header, netlist, params, lna, root/"benches"/"bias_source.spice"]
     count = step_count(root/"benches"/"model_compression.sp")
     first, last = 0, min(FIRST_BATCH, count) - 1
     steps = []
@@ -164,7 +164,8 @@ def check(root, run, header, netlist):
     ip1db = p1db(pin, pout).ip1db_dbm
 
     powers = [f".csparam pin_small = {PIN_SMALL:.6f}", f".csparam pin_model = {ip1db:.6f}"]
-    lna = deck(root, run, "model_check", [header, netlist, params, root/"cells"/"yerdar_lna.spice"],
+    lna = deck(root, run, "model_check", [header, netlist, params, root/"cells"/"yerdar_lna.spice",
+                                          root/"benches"/"bias_source.spice"],
                powers)
     simulate(run, lna, ["check_0.dat", "check_1.dat"])
     return ip1db, model.compression_at(run/"check_0.dat", run/"check_1.dat")
