@@ -42,8 +42,11 @@ XRTOP   TOP   T     VSS   rppd  w=2u  l={0.5*divider_length - divider_head - rsw
 * wide and VC moved by up to 11 mV at slow_fast_passives.
 .param wswitch = 160u
 .param rswitch = 39
-XMTOP   TOP   ENB   VDD   VDD   sg13_hv_pmos  w={wswitch}  l=0.45u  ng=16
-+       as={wswitch*0.3u}  ad={wswitch*0.3u}  ps={2*wswitch + 16*0.6u}  pd={2*wswitch + 16*0.6u}
+* Eight fingers of 20 um, because sixteen of 10 um, each extracted as a
+* device of its own, left KLU's operating point without a solution at a
+* reltol of 1e-4 in the transient benches.
+XMTOP   TOP   ENB   VDD   VDD   sg13_hv_pmos  w={wswitch}  l=0.45u  ng=8
++       as={wswitch*0.3u}  ad={wswitch*0.3u}  ps={2*wswitch + 8*0.6u}  pd={2*wswitch + 8*0.6u}
 XRMID   T     M     VSS   rppd  w=2u  l={(0.5 - ratio)*divider_length - divider_head}
 XRBOT   M     VSS   VSS   rppd  w=2u  l={ratio*divider_length - divider_head}
 

@@ -619,7 +619,7 @@ def clamp(x0, y0, cell):
                           f"holds 4 to 16 fingers")
     fingers_top = int(fingers_top)
     wswitch = snap(microns(switch["w"]))
-    within(cell.name("XMTOP") + " w / ng", wswitch / fingers_top, 5.0, 12.0)
+    within(cell.name("XMTOP") + " w / ng", wswitch / fingers_top, 5.0, 20.0)
     for name, length in (("XMSENSE", 1.0), ("XMLOSS", 0.45)):
         model(cell.device(name), "sg13_hv_nmos")
         fixed(cell.device(name), "l", length)
@@ -870,7 +870,8 @@ def clamp(x0, y0, cell):
     # divider
     place("rppd", 81.0, base, w="2u", l=um(ltop), b=0)
     riser(81.5, base - 0.28, "T")
-    xtop, ytop = 92.0, 42.0
+    # The switch's drain bar stays 1 um under the VDD bar.
+    xtop, ytop = 92.0, snap(vdd_bar[0] - 1.8 - microns(switch["w"]) / fingers_top)
     if base + ltop + 0.43 > ytop - 1.5:
         raise LayoutError(f"{cell.name('XRTOP')} of {ltop:g} um reaches the power-down switch")
     via("Metal1", "Metal2", 82.5, base + ltop + 0.28)

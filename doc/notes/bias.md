@@ -262,3 +262,7 @@ Three detectors that watch the follower's own current instead of the feed were t
 | sense of a 50th, held against its own mean over 0.12 us | a PMOS mirror of a second sense through 200 kohm and a 0.6 pF MIM, at 0.75, 0.85 or 0.9 of that mean | 1.433, 1.405, 1.392 (XMLOSS 30 um) |
 
 The resistor pull-up cannot take LOSS below VC, so the sense trips only at about half the follower's current. Against the feed, the comparator trips later than the stage falls, and at a 100th of the width clamp 2's switch already closed in normal operation (Q2's Vce at 0.82 V over the whole run). Against its own mean, the sense trips at a 10 to 25 % fall, but VC has already risen by 0.12 V by then, the peak still reaches 1.39 V with four more devices in each clamp, and any fast 10 % fall of the stage current, such as a large RF step, would close the gate switch. None was kept. Together with the resizings of section 16.6 these are the recorded attempts on run 3, which stays on the pending list.
+
+### 16.14 KLU's operating point and the switches
+
+With the switches drawn, the compression bench and the model's compression and check decks on the extracted core at tt stopped with "Transient op failed" under KLU at a reltol of 1e-4, whatever their gmin (1e-9 to 1e-12) or node shunt (1e10 to 1e12 ohm), and with the bench bias source instead of ideal references. Sparse, or a reltol of 1e-3, found the point. Shorting each clamp's TOP to VDD in the extracted netlist also cleared it, and so did merging the sixteen extracted 10 um fingers of each top switch into eight, four, two or one devices of the same total width (model_compression.sp at tt run by hand on the run folder's netlist, runs not kept). The switch is now drawn as eight fingers of 20 um. The transient benches keep the bench bias source, so that every bench that moves EN, the references or the operating point sees the pin's finite compliance.
