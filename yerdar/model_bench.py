@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from yerdar import model
+from yerdar import model, twopass
 from yerdar.compression import p1db
 from yerdar.model import ModelError
 
@@ -58,13 +58,13 @@ def simulate(run, path, outputs):
     """ngspice on one deck; every output file must then exist."""
     for name in outputs:
         (run/name).unlink(missing_ok=True)
+    try:
+        code, text, _ = twopass.solve(run, path)
+    except twopass.TwoPassError as failure:
+        raise ModelError(str(failure)) from None
     log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=run,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ModelError(f"ngspice stopped with {result.returncode} on {path.name}, see {log}")
+    if code != 0:
+        raise ModelError(f"ngspice stopped with {code} on {path.name}, see {log}")
     # gmin stepping clears the singular matrix that the compression runs warn
     # of, so only errors count
     for marker in ("Error", "error:", "Timestep too small"):

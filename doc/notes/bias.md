@@ -265,4 +265,4 @@ The resistor pull-up cannot take LOSS below VC, so the sense trips only at about
 
 ### 16.14 KLU's operating point and the switches
 
-With the switches drawn, the compression bench and the model's compression and check decks on the extracted core at tt stopped with "Transient op failed" under KLU at a reltol of 1e-4, whatever their gmin (1e-9 to 1e-12) or node shunt (1e10 to 1e12 ohm), and with the bench bias source instead of ideal references. Sparse, or a reltol of 1e-3, found the point. Shorting each clamp's TOP to VDD in the extracted netlist also cleared it, and so did merging the sixteen extracted 10 um fingers of each top switch into eight, four, two or one devices of the same total width (model_compression.sp at tt run by hand on the run folder's netlist, runs not kept). The switch is now drawn as eight fingers of 20 um. The transient benches keep the bench bias source, so that every bench that moves EN, the references or the operating point sees the pin's finite compliance.
+With the switches drawn, the compression bench and the model's compression and check decks on the extracted core at tt stopped with "Transient op failed" under KLU at a reltol of 1e-4, whatever their gmin (1e-9 to 1e-12) or node shunt (1e10 to 1e12 ohm), and with the bench bias source instead of ideal references. Sparse, or a reltol of 1e-3, found the point. Shorting each clamp's TOP to VDD in the extracted netlist also cleared it, and so did merging the sixteen extracted 10 um fingers of each top switch into eight, four, two or one devices of the same total width (model_compression.sp at tt run by hand on the run folder's netlist, runs not kept). The switch is now drawn as eight fingers of 20 um. That cleared tt, but a clean-clone run then failed the same way at fast in the compression, loops and model benches, and with the layout redrawn in other ways (two fingers of 20 um, the EN inverter in fewer fingers) the point failed again at fast, while merging the same devices in the netlist cleared it. KLU's operating point is therefore not held by the drawing. The transient benches now run through yerdar/twopass.py. A deck runs under KLU as before, and where its operating point fails, it runs again from .nodeset values on the LNA's named nets, taken from a Sparse operating point of the same netlist, and wholly under Sparse if that fails too. Each run folder's solver.txt says which. From the nodesets KLU solved compression, loops and both model decks at fast, on the extracted core and at fast_slow_passives on the schematic core (signoff sim, 2026-12-23). Wholly under Sparse, the model bench took 785 s at fast against about 100 s. The transient benches keep the bench bias source, so that every bench that moves EN, the references or the operating point sees the pin's finite compliance.
