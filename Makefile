@@ -13,7 +13,7 @@ BENCHES := sparam noise compression vce ramp idle zout loops
 PDK_ROOT    ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all budget sim layout lvs pex crossings model sweeps datasheet test pytest signoff clean
+.PHONY: all budget sim layout lef lvs pex crossings model sweeps datasheet test pytest signoff clean
 
 all: test
 
@@ -57,6 +57,13 @@ build/layout/yerdar_core.gds: layout/yerdar_core.py yerdar/spice_params.py $(LAY
 	@mkdir -p build/layout/tmp
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(KIT_KLAYOUT) \
 	  $(KLAYOUT) -zz -r layout/yerdar_core.py -rd out=$@
+
+# The abstract is read from the drawn GDS, so a device added to the layout
+# reaches it with no edit.
+lef: build/lef/yerdar_core.lef
+
+build/lef/yerdar_core.lef: build/layout/yerdar_core.gds layout/lef.py yerdar/spice_params.py cells/yerdar_core.spice
+	$(KLAYOUT) -zz -r layout/lef.py -rd gds=$< -rd out=$@
 
 lvs: layout
 	signoff run signoff/yerdar_core.toml --only drc,lvs
@@ -126,7 +133,7 @@ datasheet:
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
-test: pytest layout signoff
+test: pytest layout lef signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
