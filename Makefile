@@ -13,7 +13,7 @@ BENCHES := sparam noise compression vce ramp idle zout loops
 PDK_ROOT    ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all budget sim layout lef lvs pex crossings model sweeps datasheet test pytest signoff clean
+.PHONY: all budget sim layout lef lvs pex crossings model sweeps touchstone datasheet test pytest signoff clean
 
 all: test
 
@@ -115,6 +115,38 @@ sweeps:
 	done; \
 	$(PYTHON) -m yerdar.sweeps --models build/model --out doc/sweeps $(CORNERS) || status=1; \
 	exit $$status
+
+#------------------------------------------------------------------------------
+# Touchstone views
+#------------------------------------------------------------------------------
+# Outside CI. At every corner, the extracted core's own 9-port at the ports
+# that the match cell meets, and the LNA's own two-port from the sparam
+# bench, labelled with the band where its lumped match holds. Each corner's
+# time is kept in build/touchstone/times.txt.
+
+TOUCHSTONE := build/touchstone
+JOBS       ?= 2
+
+touchstone: layout
+	@mkdir -p $(TOUCHSTONE)
+	@rm -f $(TOUCHSTONE)/times.txt
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j $(JOBS) $(CORNERS:%=touchstone-%) || status=1; \
+	cat $(TOUCHSTONE)/times.txt; \
+	exit $$status
+
+touchstone-%:
+	@start=$$(date +%s); \
+	signoff sim benches/touchstone.toml core_ports --corner $* --samples 0 \
+	  --out $(TOUCHSTONE)/run.core.$* || exit 1; \
+	cp $(TOUCHSTONE)/run.core.$*/spec/core_ports/$*/yerdar_core_$*.s9p $(TOUCHSTONE)/ || exit 1; \
+	middle=$$(date +%s); \
+	signoff sim signoff/yerdar.toml sparam --corner $* --samples 0 \
+	  --out $(TOUCHSTONE)/run.lna.$* || exit 1; \
+	$(PYTHON) -m yerdar.core_ports lna $(TOUCHSTONE)/run.lna.$*/spec/sparam/$*/sp_fixed.s2p \
+	  $(TOUCHSTONE)/yerdar_lna_$*.s2p $* || exit 1; \
+	end=$$(date +%s); \
+	echo "$* core $$((middle - start)) s, lna $$((end - middle)) s" >> $(TOUCHSTONE)/times.txt
 
 #------------------------------------------------------------------------------
 # Datasheet

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_touchstone.py  Touchstone reader against scikit-rf and bad files
+# test_touchstone.py  Touchstone reader and writer against scikit-rf and bad files
 # =============================================================================
 
 from pathlib import Path
@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 import skrf
 
-from yerdar.touchstone import TouchstoneError, read_s2p
+from yerdar.touchstone import TouchstoneError, read_s2p, read_snp, write_snp
 
 SAMPLE = Path(__file__).parent / "cases" / "touchstone" / "ngspice_sample.s2p"
 
@@ -115,3 +115,156 @@ def test_no_data_rows(tmp_path):
 
 def test_error_is_value_error():
     assert issubclass(TouchstoneError, ValueError)
+
+
+#------------------------------------------------------------------------------
+# N-port files
+#------------------------------------------------------------------------------
+
+def known(ports, points=5, seed=3):
+    """Unequal values that show any swap of row and column or of real and imaginary."""
+    rng = np.random.default_rng(seed)
+    freq = np.linspace(0.1e9, 150e9, points)
+    s = rng.uniform(-1, 1, (points, ports, ports)) + 1j * rng.uniform(-1, 1, (points, ports, ports))
+    return freq, s
+
+
+@pytest.mark.parametrize("ports", [1, 2, 3, 4, 5, 9])
+def test_written_and_read_back(tmp_path, ports):
+    freq, s = known(ports)
+    path = tmp_path / f"case.s{ports}p"
+    write_snp(path, freq, s, 50.0, ["known network"])
+    ours = read_snp(path)
+    theirs = skrf.Network(str(path))
+    assert ours.z0 == 50.0
+    assert ours.freq == pytest.approx(freq, rel=1e-11)
+    assert np.abs(ours.s - s).max() < 1e-9
+    assert theirs.f == pytest.approx(freq, rel=1e-11)
+    assert np.abs(theirs.s - ours.s).max() < 1e-12
+    assert np.all(theirs.z0 == 50.0)
+
+
+def test_nine_port_layout(tmp_path):
+    freq, s = known(9, points=2)
+    path = tmp_path / "case.s9p"
+    write_snp(path, freq, s)
+    rows = [line.split() for line in path.read_text().splitlines() if not line.startswith(("!", "#"))]
+
+    # each row of the matrix starts a line and holds 4, 4 and 1 pairs
+    assert [len(row) for row in rows[:3]] == [9, 8, 2]
+    assert len(rows) == 2 * 9 * 3
+    assert float(rows[0][0]) == pytest.approx(0.1)
+    assert float(rows[0][3]) == pytest.approx(s[0, 0, 1].real)
+    assert float(rows[2][1]) == pytest.approx(s[0, 0, 8].imag)
+    assert float(rows[3][0]) == pytest.approx(s[0, 1, 0].real)
+
+
+def test_scikit_rf_nine_port(tmp_path):
+    freq, s = known(9, points=4, seed=5)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="Hz"), s=s, z0=50)
+    network.write_touchstone("case", dir=str(tmp_path), form="ri")
+    ours = read_snp(tmp_path / "case.s9p")
+    assert ours.freq == pytest.approx(freq, rel=1e-9)
+    assert np.abs(ours.s - s).max() < 1e-9
+
+
+def test_swapped_ports_in_file(tmp_path):
+    freq, s = known(3)
+    order = [2, 0, 1]
+    write_snp(tmp_path / "straight.s3p", freq, s)
+    write_snp(tmp_path / "swapped.s3p", freq, s[:, order][:, :, order])
+    straight = read_snp(tmp_path / "straight.s3p")
+    swapped = read_snp(tmp_path / "swapped.s3p")
+    assert swapped.s[:, 0, 1] == pytest.approx(straight.s[:, 2, 0])
+    assert swapped.s[:, 1, 2] == pytest.approx(straight.s[:, 0, 1])
+    assert np.abs(swapped.s - straight.s).max() > 0.1
+
+
+def test_two_port_agrees_with_s2p_reader():
+    assert np.array_equal(read_snp(SAMPLE).s, read_s2p(SAMPLE).s)
+
+
+# refused files
+def nine_port_lines(tmp_path):
+    freq, s = known(9, points=3)
+    path = tmp_path / "good.s9p"
+    write_snp(path, freq, s)
+    return path.read_text().splitlines(keepends=True)
+
+
+def cut_mid_line(lines):
+    """The last line cut after its first value."""
+    last = lines[-1]
+    return "".join(lines[:-1]) + last[:last.index(last.split()[0]) + len(last.split()[0])]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: "".join(lines[:-1]), "stops after 26 of its 27 lines"),
+    (lambda lines: "".join(lines[:-14]), "stops after 13 of its 27 lines"),
+    (cut_mid_line, "truncated"),
+    (lambda lines: cut_mid_line(lines) + "\n", "line 27 of a 9-port"),
+    (lambda lines: "".join(lines[:10] + lines[11:]), "values"),
+    (lambda lines: "".join(lines[:10] + [lines[10].rstrip() + " 0.5\n"] + lines[11:]), "values"),
+    (lambda lines: "".join(lines).replace("e-01", "e-0l", 1), "not a number"),
+    (lambda lines: "".join(lines[:5] + [lines[5].replace(lines[5].split()[1], "nan")] + lines[6:]),
+     "non-finite"),
+    (lambda lines: "".join(lines[:1]), "no data"),
+    (lambda lines: "".join(lines[1:]), "option line"),
+    (lambda lines: "".join(lines[:1] + lines), "second option"),
+    (lambda lines: "".join(lines).replace("# GHz S RI", "# GHz Z RI"), "only S"),
+])
+def test_nine_port_refused(tmp_path, change, message):
+    text = change(nine_port_lines(tmp_path))
+    path = tmp_path / "bad.s9p"
+    path.write_text(text)
+    with pytest.raises(TouchstoneError, match=message):
+        read_snp(path)
+
+
+def test_frequency_order_refused(tmp_path):
+    lines = nine_port_lines(tmp_path)
+    first, second = lines[1:28], lines[28:55]
+    path = tmp_path / "bad.s9p"
+    path.write_text("".join(lines[:1] + second + first + lines[55:]))
+    with pytest.raises(TouchstoneError, match="does not increase"):
+        read_snp(path)
+
+
+def test_port_count_must_agree(tmp_path):
+    freq, s = known(3)
+    write_snp(tmp_path / "case.s3p", freq, s)
+    with pytest.raises(TouchstoneError, match="says 3 ports"):
+        read_snp(tmp_path / "case.s3p", ports=4)
+    renamed = tmp_path / "case.s4p"
+    renamed.write_text((tmp_path / "case.s3p").read_text())
+    with pytest.raises(TouchstoneError):
+        read_snp(renamed)
+    (tmp_path / "case.txt").write_text((tmp_path / "case.s3p").read_text())
+    with pytest.raises(TouchstoneError, match="no port count"):
+        read_snp(tmp_path / "case.txt")
+    assert read_snp(tmp_path / "case.txt", ports=3).s.shape == (5, 3, 3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("name", "must be named .s3p"),
+    ("shape", "points by ports by ports"),
+    ("nan", "non-finite"),
+    ("order", "increase"),
+    ("z0", "positive"),
+])
+def test_writer_refuses(tmp_path, change, message):
+    freq, s = known(3)
+    path, z0 = tmp_path / "case.s3p", 50.0
+    if change == "name":
+        path = tmp_path / "case.s2p"
+    elif change == "shape":
+        s = s[:, :, :2]
+    elif change == "nan":
+        s[2, 1, 1] = np.nan
+    elif change == "order":
+        freq = freq[::-1]
+    elif change == "z0":
+        z0 = 0.0
+    with pytest.raises(TouchstoneError, match=message):
+        write_snp(path, freq, s, z0)
+    assert not path.exists()
