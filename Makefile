@@ -13,7 +13,7 @@ BENCHES := sparam noise compression vce ramp idle zout loops
 PDK_ROOT    ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all budget sim layout lef lvs pex crossings model sweeps touchstone datasheet test pytest signoff clean
+.PHONY: all budget sim layout lef lvs pex xschem crossings model sweeps touchstone datasheet test pytest signoff clean
 
 all: test
 
@@ -70,6 +70,26 @@ lvs: layout
 
 pex: layout
 	signoff extract signoff/yerdar_core.toml
+
+#------------------------------------------------------------------------------
+# xschem views
+#------------------------------------------------------------------------------
+# The LNA's schematic and its test bench netlisted with the kit's xschemrc,
+# then the bench's S21 at 76.5 GHz. xschem can exit 1 with no netlist where
+# HOME has no .xschem folder, so the runs get a HOME of their own.
+
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRUN := build/xschem
+XSCHEM     = cd xschem && HOME=$(CURDIR)/$(XSCHEMRUN)/home PDK=ihp-sg13g2 \
+             xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/$(XSCHEMRUN)
+
+xschem:
+	@mkdir -p $(XSCHEMRUN)/home/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' yerdar_lna.sch
+	$(XSCHEM) --tcl 'set undo_type memory' yerdar_lna_tb.sch
+	@! grep -l "IS MISSING" $(XSCHEMRUN)/*.spice
+	cd $(XSCHEMRUN) && HOME=$(CURDIR)/$(XSCHEMRUN)/home ngspice -b yerdar_lna_tb.spice > yerdar_lna_tb.log 2>&1
+	@grep '^s21_db = ' $(XSCHEMRUN)/yerdar_lna_tb.log
 
 #------------------------------------------------------------------------------
 # Crossings
