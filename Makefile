@@ -141,8 +141,10 @@ sweeps:
 #------------------------------------------------------------------------------
 # Outside CI. At every corner, the extracted core's own 9-port at the ports
 # that the match cell meets, and the LNA's own two-port from the sparam
-# bench, labelled with the band where its lumped match holds. Each corner's
-# time is kept in build/touchstone/times.txt.
+# bench, labelled with the band where its lumped match holds. The 9-port
+# joined with the match cell's elements must give back the LNA's two-port.
+# Each corner's times and that difference are kept in
+# build/touchstone/times.txt.
 
 TOUCHSTONE := build/touchstone
 JOBS       ?= 2
@@ -166,7 +168,9 @@ touchstone-%:
 	$(PYTHON) -m yerdar.core_ports lna $(TOUCHSTONE)/run.lna.$*/spec/sparam/$*/sp_fixed.s2p \
 	  $(TOUCHSTONE)/yerdar_lna_$*.s2p $* || exit 1; \
 	end=$$(date +%s); \
-	echo "$* core $$((middle - start)) s, lna $$((end - middle)) s" >> $(TOUCHSTONE)/times.txt
+	joined=$$($(PYTHON) -m yerdar.join $(TOUCHSTONE)/yerdar_core_$*.s9p \
+	  $(TOUCHSTONE)/yerdar_lna_$*.s2p) || exit 1; \
+	echo "$* core $$((middle - start)) s, lna $$((end - middle)) s, $$joined" >> $(TOUCHSTONE)/times.txt
 
 #------------------------------------------------------------------------------
 # Datasheet
