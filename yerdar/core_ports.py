@@ -16,14 +16,19 @@ from yerdar.touchstone import TouchstoneError, read_s2p, write_snp
 # Every port that the match cell meets, in the file's order
 PORTS = ("RFI", "E1", "C1", "VC1", "I2", "E2", "C2", "RFO", "VC2")
 
+# The LNA's own grid. ngspice 45 inverts the port matrices of .sp by
+# cofactor expansion, so a 9-port costs about 1.4 s a frequency point
+# whatever the circuit, and the 1500 points about 36 minutes a corner.
 START  = 0.1e9
 STOP   = 150e9
 POINTS = 1500
 Z0     = 50.0
 
-# A feed inductor of 1 H is 0.6 Gohm at 0.1 GHz. A DC block of 100 uF is
-# 16 uohm there, and larger ones lose digits at 150 GHz (1 F gave errors of
-# 3e-3 on a resistive 3-port, 100 uF 4e-7).
+# An ngspice port loads the operating point with its z0, so every port sits
+# behind a DC block and every DC path is a feed inductor. A feed of 1 H is
+# 0.6 Gohm at 0.1 GHz. A block of 100 uF is 16 uohm there, and larger ones
+# lose digits at 150 GHz (1 F gave errors of 3e-3 on a resistive 3-port,
+# 100 uF 4e-7).
 FEED_HENRY  = 1.0
 BLOCK_FARAD = 1e-4
 
