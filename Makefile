@@ -13,7 +13,7 @@ BENCHES := sparam noise compression vce ramp idle zout loops
 PDK_ROOT    ?= /opt/pdk
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all budget sim layout lvs pex crossings model sweeps datasheet test pytest signoff clean
+.PHONY: all budget sim layout lef lvs pex xschem crossings model sweeps touchstone datasheet test pytest signoff clean
 
 all: test
 
@@ -58,11 +58,38 @@ build/layout/yerdar_core.gds: layout/yerdar_core.py yerdar/spice_params.py $(LAY
 	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(KIT_KLAYOUT) \
 	  $(KLAYOUT) -zz -r layout/yerdar_core.py -rd out=$@
 
+# The abstract is read from the drawn GDS, so a device added to the layout
+# reaches it with no edit.
+lef: build/lef/yerdar_core.lef
+
+build/lef/yerdar_core.lef: build/layout/yerdar_core.gds layout/lef.py yerdar/spice_params.py cells/yerdar_core.spice
+	$(KLAYOUT) -zz -r layout/lef.py -rd gds=$< -rd out=$@
+
 lvs: layout
 	signoff run signoff/yerdar_core.toml --only drc,lvs
 
 pex: layout
 	signoff extract signoff/yerdar_core.toml
+
+#------------------------------------------------------------------------------
+# xschem views
+#------------------------------------------------------------------------------
+# The LNA's schematic and its test bench netlisted with the kit's xschemrc,
+# then the bench's S21 at 76.5 GHz. xschem can exit 1 with no netlist where
+# HOME has no .xschem folder, so the runs get a HOME of their own.
+
+XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRUN := build/xschem
+XSCHEM     = cd xschem && HOME=$(CURDIR)/$(XSCHEMRUN)/home PDK=ihp-sg13g2 \
+             xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/$(XSCHEMRUN)
+
+xschem:
+	@mkdir -p $(XSCHEMRUN)/home/.xschem
+	$(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' yerdar_lna.sch
+	$(XSCHEM) --tcl 'set undo_type memory' yerdar_lna_tb.sch
+	@! grep -l "IS MISSING" $(XSCHEMRUN)/*.spice
+	cd $(XSCHEMRUN) && HOME=$(CURDIR)/$(XSCHEMRUN)/home ngspice -b yerdar_lna_tb.spice > yerdar_lna_tb.log 2>&1
+	@grep '^s21_db = ' $(XSCHEMRUN)/yerdar_lna_tb.log
 
 #------------------------------------------------------------------------------
 # Crossings
@@ -110,6 +137,42 @@ sweeps:
 	exit $$status
 
 #------------------------------------------------------------------------------
+# Touchstone views
+#------------------------------------------------------------------------------
+# Outside CI. At every corner, the extracted core's own 9-port at the ports
+# that the match cell meets, and the LNA's own two-port from the sparam
+# bench, labelled with the band where its lumped match holds. The 9-port
+# joined with the match cell's elements must give back the LNA's two-port.
+# Each corner's times and that difference are kept in
+# build/touchstone/times.txt.
+
+TOUCHSTONE := build/touchstone
+JOBS       ?= 2
+
+touchstone: layout
+	@mkdir -p $(TOUCHSTONE)
+	@rm -f $(TOUCHSTONE)/times.txt
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j $(JOBS) $(CORNERS:%=touchstone-%) || status=1; \
+	cat $(TOUCHSTONE)/times.txt; \
+	exit $$status
+
+touchstone-%:
+	@start=$$(date +%s); \
+	signoff sim benches/touchstone.toml core_ports --corner $* --samples 0 \
+	  --out $(TOUCHSTONE)/run.core.$* || exit 1; \
+	cp $(TOUCHSTONE)/run.core.$*/spec/core_ports/$*/yerdar_core_$*.s9p $(TOUCHSTONE)/ || exit 1; \
+	middle=$$(date +%s); \
+	signoff sim signoff/yerdar.toml sparam --corner $* --samples 0 \
+	  --out $(TOUCHSTONE)/run.lna.$* || exit 1; \
+	$(PYTHON) -m yerdar.core_ports lna $(TOUCHSTONE)/run.lna.$*/spec/sparam/$*/sp_fixed.s2p \
+	  $(TOUCHSTONE)/yerdar_lna_$*.s2p $* || exit 1; \
+	end=$$(date +%s); \
+	joined=$$($(PYTHON) -m yerdar.join $(TOUCHSTONE)/yerdar_core_$*.s9p \
+	  $(TOUCHSTONE)/yerdar_lna_$*.s2p) || exit 1; \
+	echo "$* core $$((middle - start)) s, lna $$((end - middle)) s, $$joined" >> $(TOUCHSTONE)/times.txt
+
+#------------------------------------------------------------------------------
 # Datasheet
 #------------------------------------------------------------------------------
 # From the sign-off runs and the model sweep summary. RUNS, SWEEPS and DOCS
@@ -126,7 +189,7 @@ datasheet:
 # Tests and sign-off
 #------------------------------------------------------------------------------
 
-test: pytest layout signoff
+test: pytest layout lef signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
