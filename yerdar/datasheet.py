@@ -1202,8 +1202,32 @@ def write_markdown(sheet, runs_root, out):
     if bare:
         text.append(f"The {listing(bare)} configuration lists no planted fault.")
 
+    # views
+    text.append("## 4. Views")
+    lef = core.report["checks"].get("lef", {}).get("status", "not run")
+    text.append(f"The views that a chip's integrator takes are listed in the following table, "
+                f"each with the make target that writes it. None of their outputs is committed. "
+                f"In the yerdar_core run of {core.date} signoff's lef check "
+                f"{verb(lef)}.")
+    text.append(table(["view", "make target", "contents"], [
+        ["LEF abstract", "`make lef`",
+         "build/lef/yerdar_core.lef, read from the drawn GDS, with every port on its own "
+         "net's metal and all other metal under OBS"],
+        ["xschem symbol, schematic and test bench", "`make xschem`",
+         "xschem/yerdar_lna.sym and yerdar_lna.sch, which netlist to the yerdar_lna "
+         "subcircuit of the cells, and yerdar_lna_tb.sch, a 50 ohm bench that ngspice runs "
+         "and that prints S21 at 76.5 GHz"],
+        ["core S-parameters", "`make touchstone`",
+         "build/touchstone/yerdar_core_CORNER.s9p at every corner, the extracted core's own "
+         "S-parameters from 0.1 to 150 GHz at RFI, E1, C1, VC1, I2, E2, C2, RFO and VC2, "
+         "every port that the match cell meets, without the match cell"],
+        ["LNA two-port", "`make touchstone`",
+         "build/touchstone/yerdar_lna_CORNER.s2p, the LNA with its lumped match, valid from "
+         "72 to 81 GHz only, because below the band the match's lumped Q falls under 15"],
+    ]))
+
     # model sweeps
-    text.append("## 4. Model sweeps")
+    text.append("## 5. Model sweeps")
     text.append(f"The long compression and two-tone sweeps run on the Verilog-A model, not on "
                 f"transistors, so every figure in the following table is a model figure. They "
                 f"are read from {sheet.sweeps_path}, whose first line reads "
@@ -1213,7 +1237,7 @@ def write_markdown(sheet, runs_root, out):
     text.append(table(header, rows))
 
     # plots
-    text.append("## 5. Plots")
+    text.append("## 6. Plots")
     text.append("Every curve below is read from the yerdar configuration's run folders, on the "
                 "extracted core inside the lumped match cell, at the configuration's corners.")
     captions = [
