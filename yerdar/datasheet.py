@@ -97,6 +97,7 @@ SPARAM_FIGURES = ("s21_min_db", "s21_mid_db", "s21_peak_ghz", "s11_max_db", "s22
 IDLE_FIGURES   = ("idd_ma", "idd_off_ua", "t_wake_us")
 ENABLE_FIGURES = ("en_off_max_v", "en_threshold_v", "en_on_min_v",
                   "en_off_max_3v0_v", "en_threshold_3v0_v", "en_on_min_3v0_v")
+HELD_FIGURES   = ("vce_partial_max_v", "vce_en_sweep_max_v")
 RAMP_RUNS      = (("vce_rise_max_v", "VDD ramp with the references present"),
                   ("vce_toggle_max_v", "EN low from 2 to 3 us, references present"),
                   ("vce_late_max_v", "references arriving after VDD has settled"),
@@ -443,12 +444,23 @@ def bench_folder(run, bench, corner):
     return found[0]
 
 
+def bench_deck(entry):
+    """A bench's deck, also where yerdar.twopass runs it as a command."""
+    if "deck" in entry:
+        return entry["deck"]
+    words = entry.get("command", "").split()
+    if "yerdar.twopass" in words and words.index("yerdar.twopass") + 1 < len(words):
+        return f"benches/{words[words.index('yerdar.twopass') + 1]}.sp"
+    fail(f"bench {entry.get('name')} has neither a deck nor a yerdar.twopass command")
+
+
 def row_source(run, row):
     """'model', 'extracted' or 'schematic', from the row's figure and its bench's deck."""
     if row.figure.startswith("model."):
         return "model"
     bench = row.figure.split(".")[0]
-    decks = [entry["deck"] for entry in run.config.get("bench", []) if entry.get("name") == bench]
+    decks = [bench_deck(entry) for entry in run.config.get("bench", [])
+             if entry.get("name") == bench]
     if len(decks) != 1:
         fail(f"signoff/{run.name}.toml: no single [[bench]] {bench} for row {row.name}")
 
@@ -810,7 +822,7 @@ def gather(runs_root, sweeps_path):
     enable, ramp_runs, enable_paths, ramp_logs = {}, {}, [], []
     for corner in corners:
         folder = bench_folder(lna, "vce", corner)
-        enable[corner] = run_figures(folder / "run.log", ENABLE_FIGURES)
+        enable[corner] = run_figures(folder / "run.log", ENABLE_FIGURES + HELD_FIGURES)
         enable_paths.append(folder / "run.log")
         folder = bench_folder(lna, "ramp", corner)
         ramp_runs[corner] = run_figures(folder / "run.log", [name for name, _ in RAMP_RUNS])
@@ -1144,6 +1156,14 @@ def write_markdown(sheet, runs_root, out):
             for corner in sheet.corners]
     text.append(table(["corner", "low at 3.6 V", "threshold at 3.6 V", "high at 3.6 V",
                        "low at 3.0 V", "threshold at 3.0 V", "high at 3.0 V"], rows))
+    partial = max(sheet.enable[corner]["vce_partial_max_v"] for corner in sheet.corners)
+    between = max(sheet.enable[corner]["vce_en_sweep_max_v"] for corner in sheet.corners)
+    if max(partial, between) > vce_limit:
+        text.append(f"EN must be driven by a logic output and the references held at their "
+                    f"values while EN is high. With both references at a few percent of "
+                    f"their values the largest collector-emitter voltage reaches "
+                    f"{rounded(partial, 'V')} V, and with EN held between its levels "
+                    f"{rounded(between, 'V')} V (vce bench, {sheet.dates['enable']}).")
 
     # bias sequencing
     text.append("### 3.5 Bias sequencing")
@@ -1161,8 +1181,8 @@ def write_markdown(sheet, runs_root, out):
     missed = [sequence for name, sequence in RAMP_RUNS
               if max(sheet.ramp_runs[corner][name] for corner in sheet.corners) > vce_limit]
     text.append("The references may be present or absent while VDD rises, may arrive after "
-                "it, and may leave together with EN's fall or while EN is low. EN may be "
-                "high or low throughout.")
+                "it, and may leave together with EN's fall or while EN is low, and EN may "
+                "toggle with the references present.")
     if missed:
         text.append(f"The IP does not tolerate {listing(missed)}. The bias block must "
                     f"therefore stop its references together with EN's fall or after it.")

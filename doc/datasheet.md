@@ -8,15 +8,15 @@ Yerdar is a single-ended low-noise amplifier for the 76 to 77 GHz receive channe
 
 The pins are listed in the following table, in the order of the yerdar_lna subcircuit.
 
-| pin   | direction | description                                            |
-|-------|-----------|--------------------------------------------------------|
-| RFIN  | input     | RF input from the antenna, 50 ohm, AC coupled          |
-| RFOUT | output    | RF output to the 50 ohm mixer input, AC coupled        |
-| VDD   | supply    | supply, 3.0 to 3.6 V                                   |
-| VSS   | ground    | ground and substrate                                   |
-| IB1   | input     | stage 1 mirror reference, 1.00 mA into the pin at 27 C |
-| IB2   | input     | stage 2 mirror reference, 1.75 mA into the pin at 27 C |
-| EN    | input     | enable, high enables the amplifier                     |
+| pin   | direction | description                                                                           |
+|-------|-----------|---------------------------------------------------------------------------------------|
+| RFIN  | input     | RF input from the antenna, 50 ohm, AC coupled                                         |
+| RFOUT | output    | RF output to the 50 ohm mixer input, AC coupled                                       |
+| VDD   | supply    | supply, 3.0 to 3.6 V                                                                  |
+| VSS   | ground    | ground and substrate                                                                  |
+| IB1   | input     | stage 1 mirror reference, 1.00 mA into the pin at 27 C, opened on die while EN is low |
+| IB2   | input     | stage 2 mirror reference, 1.75 mA into the pin at 27 C, opened on die while EN is low |
+| EN    | input     | enable, CMOS levels from VSS to VDD, high enables the amplifier                       |
 
 The reference currents into IB1 and IB2 are proportional to absolute temperature (T / 300.15 K, the ptat factor of each corner), as the chip's bias block supplies them.
 
@@ -38,9 +38,9 @@ Every figure in this section was read from the sign-off runs in the following ta
 
 | configuration    | simulates                                                     | verdict | date       |
 |------------------|---------------------------------------------------------------|---------|------------|
-| yerdar           | the extracted core inside the lumped match cell               | OPEN    | 2026-12-23 |
-| yerdar_core      | the drawn core: DRC, LVS, extraction and the core alone in DC | PASS    | 2026-12-23 |
-| yerdar_schematic | the schematic core inside the lumped match cell               | PASS    | 2026-12-23 |
+| yerdar           | the extracted core inside the lumped match cell               | OPEN    | 2026-12-24 |
+| yerdar_core      | the drawn core: DRC, LVS, extraction and the core alone in DC | PASS    | 2026-12-24 |
+| yerdar_schematic | the schematic core inside the lumped match cell               | PASS    | 2026-12-24 |
 
 The reports of yerdar, yerdar_core and yerdar_schematic record no date, so each date is the modification time (UTC) of the configuration's report.json.
 
@@ -52,52 +52,56 @@ The zout bench instantiates neither yerdar_lna nor yerdar_core, and the zout row
 
 Every row of the sign-off tables is listed in the following table with its value at tt and its worst value, over the corners and mismatch samples at which it is judged. The source names the netlist and the configuration.
 
-| row                 | parameter                                                                                   | limit                      | unit | tt     | worst  | at                         | source                      | status                  |
-|---------------------|---------------------------------------------------------------------------------------------|----------------------------|------|--------|--------|----------------------------|-----------------------------|-------------------------|
-| `s21_tt`            | S21, least value across 76 to 77 GHz, typical corner                                        | at least 8                 | dB   | 13.39  | 13.39  | tt                         | extracted, yerdar           | met                     |
-| `s21`               | S21, least value across 76 to 77 GHz                                                        | at least 8                 | dB   | 13.39  | 9.35   | slow_fast_passives         | extracted, yerdar           | met                     |
-| `nf`                | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K                                | at most 7                  | dB   | 3.71   | 5.83   | slow_fast_passives         | extracted, yerdar           | met                     |
-| `s11`               | S11, largest value across 76 to 77 GHz                                                      | at most -10                | dB   | -15.17 | -12.33 | fast                       | extracted, yerdar           | met                     |
-| `ip1db`             | input 1 dB compression point at 76.5 GHz                                                    | at least -17               | dBm  | -9.69  | -12.55 | fast                       | extracted, yerdar           | met                     |
-| `ip1db`             | input 1 dB compression point at 76.5 GHz, schematic transistors                             | at least -17               | dBm  | -11.57 | -15.21 | fast_slow_passives         | schematic, yerdar_schematic | met on the schematic    |
-| `k`                 | Rollett K, least value from 0.1 to 150 GHz, above 1                                         | at least 1                 |      | 4.1856 | 3.2222 | fast                       | extracted, yerdar           | met                     |
-| `mu`                | Edwards-Sinsky mu, least value from 0.1 to 150 GHz, above 1                                 | at least 1                 |      | 1.0099 | 1.0055 | slow_fast_passives         | extracted, yerdar           | met                     |
-| `vce_dc`            | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | at most 1.4                | V    | 1.268  | 1.279  | slow_fast_passives vdd=3.6 | extracted, yerdar           | met                     |
-| `vce_ramp`          | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | at most 1.4                | V    | 1.268  | 1.279  | slow_fast_passives vdd=3.6 | extracted, yerdar           | met                     |
-| `idd`               | supply current from VDD, bench reference currents excluded                                  | at most 24                 | mA   | 22.14  | 22.14  | tt                         | extracted, yerdar           | met                     |
-| `s21_mismatch`      | S21 across 76 to 77 GHz in each of 30 fixed-seed mismatch samples                           | at least 8                 | dB   | 12.81  | 12.81  | tt sample 16               | extracted, yerdar           | met                     |
-| `model_s21`         | magnitude of the Verilog-A model's S21 error against the transistors at 76.5 GHz            | at most 1                  | dB   | 0.00   | 0.01   | slow                       | model, yerdar               | met on the schematic    |
-| `nf_stretch`        | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K, stretch goal                  | at most 5.5                | dB   | 3.71   | 3.71   | tt                         | extracted, yerdar           | met (stretch)           |
-| `s21_stretch`       | S21, least value across 76 to 77 GHz, stretch goal                                          | at least 12                | dB   | 13.39  | 13.39  | tt                         | extracted, yerdar           | met (stretch)           |
-| `s21_spread`        | sigma of S21 at 76.5 GHz over mismatch, for the four-channel array that follows             | none                       | dB   | 0.24   | 0.24   | tt, sigma of 30 samples    | extracted, yerdar           | measured (stretch)      |
-| `s21_peak`          | frequency of the largest S21 from 0.1 to 150 GHz                                            | at least 70, at most 85    | GHz  | 71.9   | 71.9   | tt                         | extracted, yerdar           | met                     |
-| `nf_margin`         | noise figure at 76.5 GHz, 1 dB inside the specification's 7 dB                              | at most 6                  | dB   | 3.71   | 5.83   | slow_fast_passives         | extracted, yerdar           | met                     |
-| `nf_design`         | noise figure at 76.5 GHz, typical corner                                                    | at most 3.8                | dB   | 3.71   | 3.71   | tt                         | extracted, yerdar           | met                     |
-| `ip1db_margin`      | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm           | at least -16               | dBm  | -9.69  | -12.55 | fast                       | extracted, yerdar           | met                     |
-| `ip1db_margin`      | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm           | at least -16               | dBm  | -11.57 | -15.21 | fast_slow_passives         | schematic, yerdar_schematic | met on the schematic    |
-| `s11_margin`        | S11, largest value across 76 to 77 GHz, 1 dB inside the specification's -10 dB              | at most -11                | dB   | -15.17 | -12.33 | fast                       | extracted, yerdar           | met                     |
-| `s22`               | S22, largest value across 76 to 77 GHz, so that the mixer sees 50 ohm                       | at most -10                | dB   | -14.90 | -11.65 | slow_fast_passives         | extracted, yerdar           | met                     |
-| `model_gain`        | S21 of the Verilog-A model at 76.5 GHz, from that corner's block runs                       | at least 8                 | dB   | 13.45  | 9.37   | slow_fast_passives         | model, yerdar               | met on the schematic    |
-| `model_band`        | largest magnitude of the model's S21 error against the transistors from 71 to 82 GHz        | at most 1                  | dB   | 0.00   | 0.01   | slow_fast_passives         | model, yerdar               | met on the schematic    |
-| `model_compression` | the transistor LNA's gain compression at the model's own input P1dB, against -35 dBm        | at least 0.7, at most 1.25 | dB   | 0.95   | 1.28   | slow                       | model, yerdar               | missed on the schematic |
-| `zout`              | least real part of each clamp's output impedance at VC, 0.1 to 150 GHz                      | at least 0                 | ohm  | 0.150  | 0.119  | slow                       | schematic, yerdar           | met on the schematic    |
-| `kick`              | ringing 1 to 2 ns after a 1 ps kick at VC1, VC2, C1 or B2, against its first peak           | at most 0.1                |      | 0.0055 | 0.0150 | cold                       | extracted, yerdar           | met                     |
+| row                 | parameter                                                                                               | limit                      | unit | tt     | worst  | at                         | source                      | status                  |
+|---------------------|---------------------------------------------------------------------------------------------------------|----------------------------|------|--------|--------|----------------------------|-----------------------------|-------------------------|
+| `s21_tt`            | S21, least value across 76 to 77 GHz, typical corner                                                    | at least 8                 | dB   | 13.39  | 13.39  | tt                         | extracted, yerdar           | met                     |
+| `s21`               | S21, least value across 76 to 77 GHz                                                                    | at least 8                 | dB   | 13.39  | 9.34   | slow_fast_passives         | extracted, yerdar           | met                     |
+| `nf`                | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K                                            | at most 7                  | dB   | 3.71   | 5.83   | slow_fast_passives         | extracted, yerdar           | met                     |
+| `s11`               | S11, largest value across 76 to 77 GHz                                                                  | at most -10                | dB   | -15.17 | -12.33 | fast                       | extracted, yerdar           | met                     |
+| `ip1db`             | input 1 dB compression point at 76.5 GHz                                                                | at least -17               | dBm  | -9.66  | -12.48 | fast                       | extracted, yerdar           | met                     |
+| `ip1db`             | input 1 dB compression point at 76.5 GHz, schematic transistors                                         | at least -17               | dBm  | -11.52 | -15.08 | fast_slow_passives         | schematic, yerdar_schematic | met on the schematic    |
+| `k`                 | Rollett K, least value from 0.1 to 150 GHz, above 1                                                     | at least 1                 |      | 4.1840 | 3.2210 | fast                       | extracted, yerdar           | met                     |
+| `mu`                | Edwards-Sinsky mu, least value from 0.1 to 150 GHz, above 1                                             | at least 1                 |      | 1.0099 | 1.0055 | slow_fast_passives         | extracted, yerdar           | met                     |
+| `vce_dc`            | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                                           | at most 1.4                | V    | 1.268  | 1.274  | slow_fast_passives vdd=3.6 | extracted, yerdar           | met                     |
+| `vce_ramp`          | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V             | at most 1.4                | V    | 1.457  | 1.512  | slow_fast_passives vdd=3.6 | extracted, yerdar           | missed                  |
+| `idd`               | supply current from VDD, bench reference currents excluded                                              | at most 24                 | mA   | 22.44  | 22.44  | tt                         | extracted, yerdar           | met                     |
+| `s21_mismatch`      | S21 across 76 to 77 GHz in each of 30 fixed-seed mismatch samples                                       | at least 8                 | dB   | 12.64  | 12.64  | tt sample 24               | extracted, yerdar           | met                     |
+| `model_s21`         | magnitude of the Verilog-A model's S21 error against the transistors at 76.5 GHz                        | at most 1                  | dB   | 0.00   | 0.00   | slow                       | model, yerdar               | met on the schematic    |
+| `nf_stretch`        | noise figure at 76.5 GHz from .noise, 50 ohm source at 290 K, stretch goal                              | at most 5.5                | dB   | 3.71   | 3.71   | tt                         | extracted, yerdar           | met (stretch)           |
+| `s21_stretch`       | S21, least value across 76 to 77 GHz, stretch goal                                                      | at least 12                | dB   | 13.39  | 13.39  | tt                         | extracted, yerdar           | met (stretch)           |
+| `s21_spread`        | sigma of S21 at 76.5 GHz over mismatch, for the four-channel array that follows                         | none                       | dB   | 0.36   | 0.36   | tt, sigma of 30 samples    | extracted, yerdar           | measured (stretch)      |
+| `s21_peak`          | frequency of the largest S21 from 0.1 to 150 GHz                                                        | at least 70, at most 85    | GHz  | 71.9   | 71.9   | tt                         | extracted, yerdar           | met                     |
+| `nf_margin`         | noise figure at 76.5 GHz, 1 dB inside the specification's 7 dB                                          | at most 6                  | dB   | 3.71   | 5.83   | slow_fast_passives         | extracted, yerdar           | met                     |
+| `nf_design`         | noise figure at 76.5 GHz, typical corner                                                                | at most 3.8                | dB   | 3.71   | 3.71   | tt                         | extracted, yerdar           | met                     |
+| `ip1db_margin`      | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm                       | at least -16               | dBm  | -9.66  | -12.48 | fast                       | extracted, yerdar           | met                     |
+| `ip1db_margin`      | input 1 dB compression point at 76.5 GHz, 1 dB inside the specification's -17 dBm                       | at least -16               | dBm  | -11.52 | -15.08 | fast_slow_passives         | schematic, yerdar_schematic | met on the schematic    |
+| `s11_margin`        | S11, largest value across 76 to 77 GHz, 1 dB inside the specification's -10 dB                          | at most -11                | dB   | -15.17 | -12.33 | fast                       | extracted, yerdar           | met                     |
+| `s22`               | S22, largest value across 76 to 77 GHz, so that the mixer sees 50 ohm                                   | at most -10                | dB   | -14.91 | -11.65 | slow_fast_passives         | extracted, yerdar           | met                     |
+| `idd_off`           | current drawn from VDD, IB1 and IB2 together with EN low, from a transient                              | at most 10                 | uA   | 0.050  | 0.081  | slow                       | extracted, yerdar           | met                     |
+| `t_wake`            | time from EN's rise until Ic1 and Ic2 are within 1 % and VC1 and VC2 within 10 mV of their final values | at most 1                  | us   | 0.227  | 0.259  | cold                       | extracted, yerdar           | met                     |
+| `model_gain`        | S21 of the Verilog-A model at 76.5 GHz, from that corner's block runs                                   | at least 8                 | dB   | 13.45  | 9.37   | slow_fast_passives         | model, yerdar               | met on the schematic    |
+| `model_band`        | largest magnitude of the model's S21 error against the transistors from 71 to 82 GHz                    | at most 1                  | dB   | 0.01   | 0.02   | slow_fast_passives         | model, yerdar               | met on the schematic    |
+| `model_compression` | the transistor LNA's gain compression at the model's own input P1dB, against -35 dBm                    | at least 0.7, at most 1.25 | dB   | 0.95   | 1.29   | slow                       | model, yerdar               | missed on the schematic |
+| `zout`              | least real part of each clamp's output impedance at VC, 0.1 to 150 GHz                                  | at least 0                 | ohm  | 0.150  | 0.119  | slow                       | schematic, yerdar           | met on the schematic    |
+| `kick`              | ringing 1 to 2 ns after a 1 ps kick at VC1, VC2, C1 or B2, against its first peak                       | at most 0.1                |      | 0.0054 | 0.0148 | cold                       | extracted, yerdar           | met                     |
 
-The model_compression row of yerdar is open, because missed at slow: the transistors compress by 1.284 dB at the model's input P1dB (1.240 dB at slow_fast_passives, 0.87 to 1.02 dB elsewhere), because stage 1's gain inside the LNA falls by 0.25 to 0.3 dB there while Q2 compresses, and the model's stage 1 and Q2's input are linear; three fits recorded in the behavioural model notes, section 4; signoff run signoff/yerdar.toml in a clean clone of commit 34ded54, 2026-12-23. It stands in signoff/pending, so the run ends OPEN.
+The vce_ramp row of yerdar is open, because missed at every corner by ramp run 3 alone, the references withdrawn in 2 ns while EN stays high: Vce reaches 1.42 to 1.51 V (1.510 V at slow on the extracted core), while runs 1, 2 and 4 (VDD ramp with EN toggled, late references, references withdrawn at EN's fall) stay at or below 1.278 V; the stage currents fall within a few ns while the degenerated feed copy lingers, and the feed-loss switch trips tens of ns later; resizings of the detector, an ideal detector's bound and three detectors on the follower's own current are recorded in the bias design notes, sections 16.6 and 16.13; the datasheet requires EN low before the references leave; ramp bench, signoff sim at slow on commit f4e5a7b, 2026-12-23. It stands in signoff/pending, so the run ends OPEN.
+
+The model_compression row of yerdar is open, because missed at slow: the transistors compress by 1.284 dB at the model's input P1dB (1.240 dB at slow_fast_passives, 0.87 to 1.02 dB elsewhere), because stage 1's gain inside the LNA falls by 0.25 to 0.3 dB there while Q2 compresses, and the model's stage 1 and Q2's input are linear; three fits recorded in the behavioural model notes, section 4; signoff run signoff/yerdar.toml in a clean clone of commit dfcbf73, 2026-12-23. It stands in signoff/pending, so the run ends OPEN.
 
 ### 3.2 S-parameters by corner
 
-The sparam bench's figures at each corner are listed in the following table (yerdar configuration, post.log of each corner, 2026-12-23). The S21 and S11 columns are taken across 76 to 77 GHz, K and mu from 0.1 to 150 GHz. S22 is not a row of the specification.
+The sparam bench's figures at each corner are listed in the following table (yerdar configuration, post.log of each corner, 2026-12-24). The S21 and S11 columns are taken across 76 to 77 GHz, K and mu from 0.1 to 150 GHz. S22 is not a row of the specification.
 
 | corner             | S21 least (dB) | S21 at 76.5 GHz (dB) | S21 peak (GHz) | S11 largest (dB) | S22 largest (dB) | K least | mu least |
 |--------------------|----------------|----------------------|----------------|------------------|------------------|---------|----------|
-| tt                 | 13.39          | 13.45                | 71.9           | -15.17           | -14.90           | 4.1856  | 1.0099   |
-| slow               | 9.56           | 9.63                 | 71.9           | -18.34           | -15.52           | 6.3472  | 1.0081   |
-| cold               | 12.21          | 12.28                | 71.9           | -15.48           | -17.32           | 3.7303  | 1.0118   |
-| fast               | 16.22          | 16.24                | 75.7           | -12.33           | -13.36           | 3.2222  | 1.0095   |
-| slow_fast_passives | 9.35           | 9.37                 | 75.3           | -16.01           | -11.65           | 6.8680  | 1.0055   |
+| tt                 | 13.39          | 13.45                | 71.9           | -15.17           | -14.91           | 4.1840  | 1.0099   |
+| slow               | 9.55           | 9.62                 | 71.9           | -18.35           | -15.52           | 6.3451  | 1.0081   |
+| cold               | 12.21          | 12.28                | 71.9           | -15.48           | -17.32           | 3.7287  | 1.0117   |
+| fast               | 16.22          | 16.25                | 75.7           | -12.33           | -13.37           | 3.2210  | 1.0095   |
+| slow_fast_passives | 9.34           | 9.37                 | 75.3           | -16.02           | -11.65           | 6.8658  | 1.0055   |
 
-The least S21 in the band runs from 9.35 dB at slow_fast_passives to 16.22 dB at fast, a range of 6.87 dB over the corners, against the design's aim of at most 6 dB, which is not met.
+The least S21 in the band runs from 9.34 dB at slow_fast_passives to 16.22 dB at fast, a range of 6.88 dB over the corners, against the design's aim of at most 6 dB, which is not met.
 
 ### 3.3 Collector-emitter voltage
 
@@ -105,45 +109,86 @@ The largest collector-emitter voltage of any npn13G2 is listed in the following 
 
 | row        | parameter                                                                                   | tt    | slow  | cold    | fast  | slow_fast_passives | source                 |
 |------------|---------------------------------------------------------------------------------------------|-------|-------|---------|-------|--------------------|------------------------|
-| `vce_dc`   | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | 1.268 | 1.252 | 1.269   | 1.269 | 1.279              | extracted, yerdar      |
-| `vce_ramp` | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | 1.268 | 1.256 | 1.269   | 1.270 | 1.279              | extracted, yerdar      |
-| `vce_core` | largest collector-emitter voltage of Q1 and Q2 on the core alone                            | 1.166 | 1.033 | not run | 1.275 | not run            | extracted, yerdar_core |
+| `vce_dc`   | largest DC collector-emitter voltage of any npn13G2, at 3.6 V                               | 1.268 | 1.248 | 1.269   | 1.271 | 1.274              | extracted, yerdar      |
+| `vce_ramp` | largest collector-emitter voltage of any npn13G2 through a 1 us ramp of VDD from 0 to 3.6 V | 1.457 | 1.510 | 1.426   | 1.423 | 1.512              | extracted, yerdar      |
+| `vce_core` | largest collector-emitter voltage of Q1 and Q2 on the core alone                            | 1.167 | 1.031 | not run | 1.278 | not run            | extracted, yerdar_core |
 
 The yerdar_core configuration has no cold and slow_fast_passives corner, because it runs the typical corner and the two extremes, so vce_core is not run there.
 
-### 3.4 Supply current
+### 3.4 Supply current, power-down and wake-up
 
-The supply current from VDD with EN high and with EN low is listed in the following table (idle bench, yerdar configuration, 2026-12-23). The reference currents into IB1 and IB2 return through ground and are not included.
+The supply current with EN high, the current drawn from VDD, IB1 and IB2 together with EN low, and the wake-up time are listed in the following table (idle bench, yerdar configuration, 2026-12-24). The bench feeds IB1 and IB2 from a PMOS mirror on a supply of its own, as the chip's bias block does, so the EN-high current excludes the references. With EN low a PMOS switch opens each clamp's divider at its top and each IB pin is opened on die behind the mirror's delay. The wake-up time runs from EN's rise until both collector currents are within 1 % and both collector voltages within 10 mV of their final values.
 
-| corner | EN high (mA) | EN low (uA) |
-|--------|--------------|-------------|
-| tt     | 22.14        | 1349        |
+| corner             | EN high (mA) | EN low, VDD + IB1 + IB2 (uA) | wake-up (us) |
+|--------------------|--------------|------------------------------|--------------|
+| tt                 | 22.44        | 0.050                        | 0.227        |
+| slow               | 28.25        | 0.081                        | 0.232        |
+| cold               | 17.36        | 0.039                        | 0.259        |
+| fast               | 18.64        | 0.042                        | 0.214        |
+| slow_fast_passives | 28.57        | 0.080                        | 0.165        |
 
-The idle bench is not run at slow, cold, fast and slow_fast_passives, because the specification states the supply current at the typical corner and 3.3 V.
+EN is a CMOS input to an inverter on VDD. Its levels are listed in the following table (vce bench, EN swept at 3.6 V and at 3.0 V, 2026-12-24). Below the low level both collector currents are under 1 % of their value, above the high level they are within 1 % of it, and the threshold is where they pass half of it.
 
-### 3.5 Mismatch
+| corner             | low at 3.6 V | threshold at 3.6 V | high at 3.6 V | low at 3.0 V | threshold at 3.0 V | high at 3.0 V |
+|--------------------|--------------|--------------------|---------------|--------------|--------------------|---------------|
+| tt                 | 1.622        | 1.632              | 1.667         | 1.356        | 1.363              | 1.381         |
+| slow               | 1.650        | 1.664              | 1.715         | 1.390        | 1.399              | 1.426         |
+| cold               | 1.618        | 1.624              | 1.638         | 1.356        | 1.360              | 1.368         |
+| fast               | 1.608        | 1.618              | 1.648         | 1.334        | 1.339              | 1.354         |
+| slow_fast_passives | 1.650        | 1.664              | 1.715         | 1.390        | 1.399              | 1.426         |
 
-Over 30 fixed-seed mismatch samples at tt, the least S21 across 76 to 77 GHz is 12.81 dB (tt sample 16), and the sigma of S21 at 76.5 GHz is 0.24 dB (extracted, yerdar, 2026-12-23).
+EN must be driven by a logic output and the references held at their values while EN is high. With both references at a few percent of their values the largest collector-emitter voltage reaches 1.430 V, and with EN held between its levels 1.420 V (vce bench, 2026-12-24).
 
-### 3.6 Layout
+### 3.5 Bias sequencing
 
-The drawn core measures 51516 um2 (0.0515 mm2), the area_um2 figure of the yerdar_core run of 2026-12-23. In that run DRC passes and LVS passes. The match cell is lumped and has no layout.
+The ramp bench runs the sequences in the following table at every corner at 3.6 V, each with the references from the bench's PMOS mirror, and gives the largest collector-emitter voltage of any npn13G2 in each (ramp bench, yerdar configuration, 2026-12-24). The limit is 1.4 V.
 
-### 3.7 Planted faults
+| sequence                                  | tt    | slow  | cold  | fast  | slow_fast_passives | at every corner |
+|-------------------------------------------|-------|-------|-------|-------|--------------------|-----------------|
+| VDD ramp with the references present      | 1.268 | 1.248 | 1.269 | 1.271 | 1.274              | held            |
+| EN low from 2 to 3 us, references present | 1.269 | 1.258 | 1.270 | 1.272 | 1.275              | held            |
+| references arriving after VDD has settled | 1.268 | 1.248 | 1.269 | 1.271 | 1.274              | held            |
+| references withdrawn at EN's fall         | 1.270 | 1.249 | 1.270 | 1.273 | 1.274              | held            |
+| references withdrawn with EN high         | 1.457 | 1.510 | 1.426 | 1.423 | 1.512              | not held        |
+
+The references may be present or absent while VDD rises, may arrive after it, and may leave together with EN's fall or while EN is low, and EN may toggle with the references present.
+
+The IP does not tolerate references withdrawn with EN high. The bias block must therefore stop its references together with EN's fall or after it.
+
+### 3.6 Mismatch
+
+Over 30 fixed-seed mismatch samples at tt, the least S21 across 76 to 77 GHz is 12.64 dB (tt sample 24), and the sigma of S21 at 76.5 GHz is 0.36 dB (extracted, yerdar, 2026-12-24).
+
+### 3.7 Layout
+
+The drawn core measures 51516 um2 (0.0515 mm2), the area_um2 figure of the yerdar_core run of 2026-12-24. In that run DRC passes and LVS passes. The match cell is lumped and has no layout.
+
+### 3.8 Planted faults
 
 Each planted fault is applied to a copy of the project, and must fail the check that it names. The results are listed in the following table.
 
 | fault                       | configuration | must fail         | result     | as reported                                                                                                                                                                                                                                                                                                                                             |
 |-----------------------------|---------------|-------------------|------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `clamp_replica_open`        | yerdar        | `spec:vce_dc`     | caught     | caught by spec:vce_dc: 2.11835 V (at most 1.4) at fast vdd=3.6; 5 values from 2 to 2.1183, 5 outside                                                                                                                                                                                                                                                    |
+| `clamp_replica_open`        | yerdar        | `spec:vce_dc`     | caught     | caught by spec:vce_dc: 2.11779 V (at most 1.4) at fast vdd=3.6; 5 values from 1.9989 to 2.1178, 5 outside                                                                                                                                                                                                                                               |
 | `model_mirror_emitters`     | yerdar        | `spec:model_gain` | not caught | no item of spec:model_gain went from pass to fail; see build/signoff/yerdar/faults/model_mirror_emitters                                                                                                                                                                                                                                                |
-| `model_mirror_emitters_s11` | yerdar        | `spec:s11`        | caught     | caught by spec:s11: -9.1598 dB (at most -10) at fast; 5 values from -16.748 to -9.1598, 1 outside                                                                                                                                                                                                                                                       |
-| `model_emitter_coil`        | yerdar        | `spec:model_gain` | caught     | caught by spec:model_gain: 2.02222 dB (at least 8) at slow_fast_passives; 5 values from 2.0222 to 5.2092, 5 outside                                                                                                                                                                                                                                     |
-| `layout_base_wire`          | yerdar_core   | `lvs`             | caught     | caught by lvs:yerdar_core: 42 nets in the layout, 41 in the schematic; unmatched nets of the layout: well@(19.635,147.53) (1 cap_cmim bottom plate, 1 npn13g2 base), net@(33.2,143.4) (1 rppd end); unmatched nets of the schematic: b1 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end), b2 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end) |
+| `model_mirror_emitters_s11` | yerdar        | `spec:s11`        | caught     | caught by spec:s11: -9.16182 dB (at most -10) at fast; 5 values from -16.75 to -9.1618, 1 outside                                                                                                                                                                                                                                                       |
+| `model_emitter_coil`        | yerdar        | `spec:model_gain` | caught     | caught by spec:model_gain: 2.01185 dB (at least 8) at slow_fast_passives; 5 values from 2.0118 to 5.2263, 5 outside                                                                                                                                                                                                                                     |
+| `layout_base_wire`          | yerdar_core   | `lvs`             | caught     | caught by lvs:yerdar_core: 50 nets in the layout, 49 in the schematic; unmatched nets of the layout: well@(19.635,147.53) (1 cap_cmim bottom plate, 1 npn13g2 base), net@(33.2,143.4) (1 rppd end); unmatched nets of the schematic: b1 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end), b2 (1 cap_cmim bottom plate, 1 npn13g2 base, 1 rppd end) |
 
 The yerdar_schematic configuration lists no planted fault.
 
-## 4. Model sweeps
+## 4. Views
+
+The views that a chip's integrator takes are listed in the following table, each with the make target that writes it. None of their outputs is committed. In the yerdar_core run of 2026-12-24 signoff's lef check passes.
+
+| view                                    | make target       | contents                                                                                                                                                                                                                      |
+|-----------------------------------------|-------------------|-------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| LEF abstract                            | `make lef`        | build/lef/yerdar_core.lef, read from the drawn GDS, with every port on its own net's metal and all other metal under OBS                                                                                                      |
+| xschem symbol, schematic and test bench | `make xschem`     | xschem/yerdar_lna.sym and yerdar_lna.sch, which netlist to the yerdar_lna subcircuit of the cells, and yerdar_lna_tb.sch, a 50 ohm bench that ngspice runs and that prints S21 at 76.5 GHz                                    |
+| core S-parameters                       | `make touchstone` | build/touchstone/yerdar_core_CORNER.s9p at every corner, the extracted core's own S-parameters from 0.1 to 150 GHz at RFI, E1, C1, VC1, I2, E2, C2, RFO and VC2, every port that the match cell meets, without the match cell |
+| LNA two-port                            | `make touchstone` | build/touchstone/yerdar_lna_CORNER.s2p, the LNA with its lumped match, valid from 72 to 81 GHz only, because below the band the match's lumped Q falls under 15                                                               |
+
+## 5. Model sweeps
 
 The long compression and two-tone sweeps run on the Verilog-A model, not on transistors, so every figure in the following table is a model figure. They are read from doc/sweeps/model_sweeps.csv, whose first line reads "Generated by python3 -m yerdar.sweeps (make sweeps); do not edit.". A point whose sweep failed is given as failed.
 
@@ -164,49 +209,49 @@ The long compression and two-tone sweeps run on the Verilog-A model, not on tran
 | twotone     | 76.5            | input third-order intercept   | dBm  | -0.08  | 3.33  | -0.38  | -3.54  | 3.17               |
 | twotone     | 76.5            | output third-order intercept  | dBm  | 13.51  | 13.01 | 12.01  | 12.95  | 12.74              |
 
-## 5. Plots
+## 6. Plots
 
 Every curve below is read from the yerdar configuration's run folders, on the extracted core inside the lumped match cell, at the configuration's corners.
 
 ### 5.1 S21
 
-S21 from 0.1 to 150 GHz is shown below (sparam bench, sp_fixed.s2p, 2026-12-23). The losses of this span are sized at 76.5 GHz. The curves are exact in the band and overstate the losses below it.
+S21 from 0.1 to 150 GHz is shown below (sparam bench, sp_fixed.s2p, 2026-12-24). The losses of this span are sized at 76.5 GHz. The curves are exact in the band and overstate the losses below it.
 
 ![S21](plots/s21.png)
 
 ### 5.2 S11
 
-S11 over the same span is shown below (sparam bench, sp_fixed.s2p, 2026-12-23).
+S11 over the same span is shown below (sparam bench, sp_fixed.s2p, 2026-12-24).
 
 ![S11](plots/s11.png)
 
 ### 5.3 Stability
 
-Rollett K is shown below over the band segments, each with its losses sized at its own start frequency, as the sparam post script takes it (sparam bench, sp_band_N.s2p, 2026-12-23).
+Rollett K is shown below over the band segments, each with its losses sized at its own start frequency, as the sparam post script takes it (sparam bench, sp_band_N.s2p, 2026-12-24).
 
 ![Stability](plots/k.png)
 
 ### 5.4 Noise figure
 
-The noise figure from 72 to 81 GHz is shown below, each point with its losses sized at its own frequency up to 76.5 GHz (noise bench, nf_sweep.dat, 2026-12-23).
+The noise figure from 72 to 81 GHz is shown below, each point with its losses sized at its own frequency up to 76.5 GHz (noise bench, nf_sweep.dat, 2026-12-24).
 
 ![Noise figure](plots/nf.png)
 
 ### 5.5 Compression
 
-Output power against available input power at 76.5 GHz is shown below, with each corner's 1 dB compression point marked (compression bench, compression_NN.dat, 2026-12-23).
+Output power against available input power at 76.5 GHz is shown below, with each corner's 1 dB compression point marked (compression bench, compression_NN.dat, 2026-12-24).
 
 ![Compression](plots/compression.png)
 
 ### 5.6 Collector-emitter voltage through the ramp
 
-The collector-emitter voltage of every npn13G2 is shown below through the 1 us ramp of VDD with the bias present, and EN low from 2 to 3 us (ramp bench run 1, vce_run1.dat, 2026-12-23). The traces are sampled on a 10 ns grid, and the vce_ramp row is taken from every time point of the run.
+The collector-emitter voltage of every npn13G2 is shown below through the 1 us ramp of VDD with the bias present, and EN low from 2 to 3 us (ramp bench run 1, vce_run1.dat, 2026-12-24). The traces are sampled on a 10 ns grid, and the vce_ramp row is taken from every time point of the run.
 
 ![Collector-emitter voltage through the ramp](plots/vce_ramp.png)
 
 ### 5.7 Collector-emitter voltage with late bias
 
-The same voltages are shown below when the bias arrives after VDD has settled (ramp bench run 2, vce_run2.dat, 2026-12-23).
+The same voltages are shown below when the bias arrives after VDD has settled (ramp bench run 2, vce_run2.dat, 2026-12-24).
 
 ![Collector-emitter voltage with late bias](plots/vce_late.png)
 
