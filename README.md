@@ -78,7 +78,7 @@ doc/datasheet.md is written by `make datasheet` from the sign-off runs' tables a
 
 ### 2.4 Views
 
-A chip's integrator takes three views, each made by a target of its own. `make lef` writes build/lef/yerdar_core.lef from the drawn GDS, and signoff's lef check in signoff/yerdar_core.toml passed on it in the run of section 2. `make xschem` netlists xschem/yerdar_lna.sch, whose symbols place the cells' subcircuits, and its test bench xschem/yerdar_lna_tb.sch, and runs the bench in ngspice, which prints S21 at 76.5 GHz (tests/test_xschem.py checks that the netlist is the cell's and that the bench runs). `make touchstone` writes, at every corner, the extracted core's own S-parameters from 0.1 to 150 GHz at RFI, E1, C1, VC1, I2, E2, C2, RFO and VC2, without the match cell, as build/touchstone/yerdar_core_CORNER.s9p. These are nine ports, because Q2's emitter coil now sits in the match cell with the others. The product code writes the file (yerdar/touchstone.py, with known-answer tests in tests/test_touchstone.py and tests/test_core_ports.py), and joined with the match cell's elements (yerdar/join.py) the nine-port is held to the LNA's own two-port, which is copied as build/touchstone/yerdar_lna_CORNER.s2p and labelled valid from 72 to 81 GHz only. make touchstone runs outside CI, because its nine-port .sp takes 31 to 36 minutes a corner. It was run at tt, slow and cold on the core as drawn before the power-down switches, and was not run again on the present core.
+A chip's integrator takes three views, each made by a target of its own. `make lef` writes build/lef/yerdar_core.lef from the drawn GDS, and signoff's lef check in signoff/yerdar_core.toml passed on it in the run of section 2. `make xschem` netlists xschem/yerdar_lna.sch, whose symbols place the cells' subcircuits, and its test bench xschem/yerdar_lna_tb.sch, and runs the bench in ngspice, which prints S21 at 76.5 GHz (tests/test_xschem.py checks that the netlist is the cell's and that the bench runs). `make touchstone` writes, at every corner, the extracted core's own S-parameters from 0.1 to 150 GHz at RFI, E1, C1, VC1, I2, E2, C2, RFO and VC2, without the match cell, as build/touchstone/yerdar_core_CORNER.s9p. These are nine ports, because Q2's emitter coil now sits in the match cell with the others. The product code writes the file (yerdar/touchstone.py, with known-answer tests in tests/test_touchstone.py and tests/test_core_ports.py), and joined with the match cell's elements (yerdar/join.py) the nine-port is held to the LNA's own two-port, which is copied as build/touchstone/yerdar_lna_CORNER.s2p and labelled valid from 72 to 81 GHz only. make touchstone runs outside CI, because ngspice 45's nine-port .sp takes 28 to 36 minutes a corner (about 1.1 to 1.4 s a frequency point). It was run at all five corners on 2026-12-23 and 2026-12-24 on the core as drawn before the power-down switches, where the joined nine-port gave back the LNA's own two-port within 2.1e-5 in every S-parameter from 0.1 to 150 GHz. It was not run again on the present core.
 
 ### 2.5 Release
 
