@@ -969,6 +969,15 @@ def clamp(x0, y0, cell):
         x0 + xsense_n - 0.27, y0 + base - 0.52,
         x0 + xloss + 1.4, y0 + base + max(wsink, 10.0) + 0.52))
 
+    # Substrate tie beside the detector, as tall as its taller transistor, so
+    # that every part of their N+ lies within 20 um of a tie (LU.b); the row
+    # tie at the bottom reaches only to y = 21.3 um. It stands 1 um clear of
+    # the thick-oxide box and goes down to the VSS track on Metal2.
+    xtie = xloss + 2.4
+    ltie = snap(max(wsink, 10.0))
+    place("ptap1", xtie, base, w="1u", l=um(ltie))
+    riser(xtie + 0.5, base + 0.5, "VSS")
+
     # bleeder and damping resistor
     place("rppd", 134.5, base, w="1u", l="30.87u", b=0)
     riser(135.0, base - 0.28, "VSS")

@@ -64,7 +64,7 @@ The first model fault is not caught, because the base resistor of n Rb in mirror
 
 ### 2.1 Layout
 
-The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 318 by 162 um (51,516 um2, the area_um2 figure of `signoff run signoff/yerdar_core.toml`), under the plan's 0.06 mm2. The RF row runs along the top edge, where the RF ports leave towards the match cell, each mirror hangs below its stage with its reference abutting the RF transistor, and the clamps sit at the bottom with the replica beside the follower. Q2's emitter leaves on a wide strap to the E2 pin on the top edge. The script reads every size from the cells, and a changed size in a copy of the cells is drawn, matched and extracted with no edit to it (tests/test_layout_sizes.py). The picture below is made by layout/plot.py from the drawn GDS.
+The core is drawn by layout/yerdar_core.py from the kit's PCells and measures 318 by 162 um (51,516 um2, the area_um2 figure of `signoff run signoff/yerdar_core.toml`), under the plan's 0.06 mm2. The RF row runs along the top edge, where the RF ports leave towards the match cell, each mirror hangs below its stage with its reference abutting the RF transistor, and the clamps sit at the bottom with the replica beside the follower. Q2's emitter leaves on a wide strap to the E2 pin on the top edge. The script reads every size from the cells, and a changed size in a copy of the cells is drawn, matched and extracted with no edit to it (tests/test_layout_sizes.py). Every part of the core's N+ Activ in PWell lies within 20 um of a substrate tie, as the kit's rule LU.b requires, which tests/test_latchup.py checks on the drawn GDS: signoff's DRC runs the kit's deck, whose LU.b flags only an N+ region that reaches no tie at all. The picture below is made by layout/plot.py from the drawn GDS.
 
 ![Drawn core](doc/layout.png)
 

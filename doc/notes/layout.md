@@ -152,7 +152,7 @@ Note that the extraction carries no wire or gate resistance. By the kit's sheet 
 
 ## 11. Power-down devices
 
-Each clamp's power-down switch (XMTOP, 4 to 16 fingers of at most 20 um, read from the cell, now 8 of 20 um) stands above the divider from x = 92 um in the clamp, its drain bar 1 um under the VDD bar, under the bulk MIM, with its well tie on its right and its gate bar below, dropped to the ENB track. Its drains meet on a Metal1 bar above it, which runs back on Metal3 to XRTOP's upper head. Metal2 there would cross the VSS riser of the substrate tie under the follower, which the first drawing did, and LVS found both TOP nets on VSS. The feed-loss detector's transistors (XMSENSE and XMLOSS, in one thick-oxide box) sit at x = 109.5 to 114.4 um, left of the follower's gate drop at x = 118.6 um, and XRSENSE stands right of that drop, folded in five segments with its VDD head at the top. A wider switch first pushed XMSENSE onto the gate drop, which LVS showed as LOSS joined to G in both clamps, so the detector no longer moves with the switch, and the script stops if the switch's tie reaches it. LOSS joins the three on a short Metal3 line at y = 13.2 to 14.0 um, below the resistor row and above the channel's G track, so the channel's risers pass under it on Metal2. XMSENSE's source lands on the Metal2 of the substrate tie's via stack at x = 110 um, because a via of its own there overlapped that stack's vias (V2.b).
+Each clamp's power-down switch (XMTOP, 4 to 16 fingers of at most 20 um, read from the cell, now 8 of 20 um) stands above the divider from x = 92 um in the clamp, its drain bar 1 um under the VDD bar, under the bulk MIM, with its well tie on its right and its gate bar below, dropped to the ENB track. Its drains meet on a Metal1 bar above it, which runs back on Metal3 to XRTOP's upper head. Metal2 there would cross the VSS riser of the substrate tie under the follower, which the first drawing did, and LVS found both TOP nets on VSS. The feed-loss detector's transistors (XMSENSE and XMLOSS, in one thick-oxide box) sit at x = 109.5 to 114.4 um, left of the follower's gate drop at x = 118.6 um, and XRSENSE stands right of that drop, folded in five segments with its VDD head at the top. A wider switch first pushed XMSENSE onto the gate drop, which LVS showed as LOSS joined to G in both clamps, so the detector no longer moves with the switch, and the script stops if the switch's tie reaches it. LOSS joins the three on a short Metal3 line at y = 13.2 to 14.0 um, below the resistor row and above the channel's G track, so the channel's risers pass under it on Metal2. XMSENSE's source lands on the Metal2 of the substrate tie's via stack at x = 110 um, because a via of its own there overlapped that stack's vias (V2.b). A substrate tie (ptap1, 1 um wide and as tall as the taller of XMSENSE and XMLOSS, now 10 um) stands at x = 115.4 um, 1 um right of the detector's thick-oxide box, and goes down to the VSS track on Metal2 at x = 115.9 um. The row tie along the clamp's bottom edge reaches only to y = 21.3 um, and the kit's rule LU.b wants every part of N+ Activ in PWell within 20 um of a substrate tie. The kit's deck flags only an N+ region that reaches no grown tie at all, so tests/test_latchup.py checks each part of the drawn core's N+ against ties grown as the deck grows them, with three known-answer layouts beside it.
 
 The EN inverter is drawn by a routine of its own in the column left of clamp 1, the NMOS below the PMOS with their fingers (read from the cell) upright, the gate bars joined on the left and contacted beside EN's Metal1 line, and the drains on one bar between the devices that runs right to the ENB drop. Its gate bars stop 0.18 um clear of the active areas (Cnt.f, Gat.d), which the first drawing missed.
 
