@@ -964,18 +964,19 @@ def clamp(x0, y0, cell):
     riser(xloss + 0.98, base + 0.3, "G")
     box("Metal3", xsense_n + 1.38, loss[0], xsense_r + 0.45, loss[1])
 
-    # both detector transistors in one thick-oxide region (TGO.e)
+    # both detector transistors in one thick-oxide region (TGO.e), as tall
+    # as the taller of them
+    tall = snap(max(wsink, 10.0))
     top.shapes(layout.layer(44, 0)).insert(pya.DBox(
         x0 + xsense_n - 0.27, y0 + base - 0.52,
-        x0 + xloss + 1.4, y0 + base + max(wsink, 10.0) + 0.52))
+        x0 + xloss + 1.4, y0 + base + tall + 0.52))
 
     # Substrate tie beside the detector, as tall as its taller transistor, so
     # that every part of their N+ lies within 20 um of a tie (LU.b); the row
     # tie at the bottom reaches only to y = 21.3 um. It stands 1 um clear of
     # the thick-oxide box and goes down to the VSS track on Metal2.
     xtie = xloss + 2.4
-    ltie = snap(max(wsink, 10.0))
-    place("ptap1", xtie, base, w="1u", l=um(ltie))
+    place("ptap1", xtie, base, w="1u", l=um(tall))
     riser(xtie + 0.5, base + 0.5, "VSS")
 
     # bleeder and damping resistor
