@@ -22,7 +22,7 @@ RFIN--[line, stub]--Cin--B1--Q1--C1--[interstage coil]--Cis--B2--Q2--C2--Cout--[
 
 ## 2. Results
 
-The figures below are from `signoff run` of the three configurations on 2026-12-24, by `.ci/run` in a clean clone of commit e6a45c9 with an empty HOME, which ended with rc 0 in 24 minutes on 8 cores. The commits after it change the datasheet generator, documents and the pending list, and add a substrate tie beside each clamp's feed-loss detector (section 2.1). `.ci/run` in a clean clone of commit 4f37173, which holds that tie, ended with rc 0 in 26 minutes with the same three verdicts, and each row's worst figure over its corners in the reports of signoff/yerdar.toml and signoff/yerdar_schematic.toml from that run equals the table's at the precision printed; the figures at the other corners were not compared. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression rows are also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states them. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout. Its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). The four model rows come from the model bench, which builds the Verilog-A model from that corner's block runs on the extracted core and compares it with the transistor LNA. Each row is judged at every corner of its configuration, and both collector-emitter rows run at 3.6 V. The fifth corner is slow_fast_passives (sfp) on the extracted core and fast_slow_passives (fsp) on the schematic core. The results are listed in the following table.
+The figures below are from `signoff run` of the three configurations on 2026-12-24, by `.ci/run` in a clean clone of commit e6a45c9 with an empty HOME, which ended with rc 0 in 24 minutes on 8 cores. The commits after it change the datasheet generator, documents and the pending list, and add a substrate tie beside each clamp's feed-loss detector (section 2.1). `.ci/run` in a clean clone of commit 647887c, which holds that tie, with an empty HOME, ended with rc 0 in 27 minutes with the same three verdicts, and each row's worst figure over its corners in the reports of signoff/yerdar.toml and signoff/yerdar_schematic.toml from that run equals the table's at the precision printed; the figures at the other corners were not compared. Every row of signoff/yerdar.toml simulates the extracted core (drawn by layout/yerdar_core.py, extracted by signoff with its wiring capacitance) inside the lumped match cell, and the input compression rows are also judged on the schematic core in signoff/yerdar_schematic.toml, as the specification states them. signoff labels the extracted rows "met on the schematic" because the match cell, lumped by design, has no layout. Its notes name the match, mirror and clamp as the only cells simulated from SPICE (the mirror and clamp for the clamp-alone zout bench). The four model rows come from the model bench, which builds the Verilog-A model from that corner's block runs on the extracted core and compares it with the transistor LNA. Each row is judged at every corner of its configuration, and both collector-emitter rows run at 3.6 V. The fifth corner is slow_fast_passives (sfp) on the extracted core and fast_slow_passives (fsp) on the schematic core. The results are listed in the following table.
 
 | row | limit | tt | slow | cold | fast | fifth corner | source, bench |
 |---|---|---|---|---|---|---|---|
